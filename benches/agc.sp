@@ -1,0 +1,19 @@
+* ishquadosc amplitude loop, reference step from 200 to 220 mV after settling
+.include ../circuits/ishquadosc.spice
+.include ../circuits/osc_core.spice
+
+.param code = 32 next = 32 tcode = 1
+.param ten = 1u
+.param aref0 = 0.2 aref1 = 0.22 tref = 45u
+vvdd sup 0 {vdd}
+vvddl supl 0 {vddl}
+.include fixture.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(v1) v(v2) v(vcm) v(arefs)
+tran 2n 90u 0 5n
+wrdata agc.dat v(v1) v(v2) v(vcm) v(arefs)
+.endc
+.end

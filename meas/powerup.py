@@ -1,0 +1,40 @@
+"""Post script of the powerup bench: bottom plates over power-up and a code change."""
+
+import numpy as np
+
+from .ip import edge_time
+from .wave import MeasureError, column, load, report, run_file
+
+PLATES = [f"v(xdut.xosc.xc{array}.bp{bit})" for array in (1, 2) for bit in range(6)]
+
+def highest(time, plates, t0, t1):
+    """Highest bottom-plate voltage of any bit within [t0, t1]."""
+    inside = (time >= t0) & (time <= t1)
+    if not inside.any():
+        raise MeasureError("empty window")
+    return max(float(np.max(plate[inside])) for plate in plates)
+
+
+def centre_step(time, node, at, period=1e-6):
+    before = (time >= at - 2 * period) & (time < at)
+    after = (time > at + period) & (time <= at + 3 * period)
+    if not before.any() or not after.any():
+        raise MeasureError("no samples around the code change")
+    return float(np.mean(node[after]) - np.mean(node[before]))
+
+
+if __name__ == "__main__":
+    table = load(run_file("powerup.dat"))
+    time = column(table, "time")
+    plates = [column(table, name) for name in PLATES]
+    enable = edge_time(time, column(table, "v(enable)"))
+    logic_up = edge_time(time, column(table, "v(supl)"), 0.9)
+    bit5 = column(table, "v(cs5)")
+    change = edge_time(time, bit5[0] - bit5)
+    report({
+        "bp_max_before_vddl_v": highest(time, plates, 0, logic_up),
+        "bp_max_powerup_v": highest(time, plates, 0, enable),
+        "bp_max_running_v": highest(time, plates, enable, time[-1]),
+        "a_step_mv": 1e3 * centre_step(time, column(table, "v(xdut.a)"), change),
+        "a_max_before_vddl_v": float(np.max(column(table, "v(xdut.a)")[time <= logic_up])),
+    })

@@ -1,0 +1,107 @@
+import numpy as np
+import pytest
+
+from meas import envelope, ip, sine
+from meas.wave import MeasureError, load
+from tests.cases import signals
+
+CASES = "tests/cases"
+
+
+def figures(tmp_path, **options):
+    return ip.tran_figures(load(signals.write(tmp_path / "tran.dat", signals.table(**options))))
+
+
+def test_known_sine(tmp_path):
+    result = figures(tmp_path)
+    assert result["f_mhz"] == pytest.approx(1.0, abs=1e-4)
+    assert result["v1_amp_mv"] == pytest.approx(200, rel=2e-3)
+    assert result["v2_amp_mv"] == pytest.approx(200, rel=2e-3)
+    assert result["thd_pct"] == pytest.approx(0.5, abs=0.02)
+    assert result["hd2_pct"] == pytest.approx(0.3, abs=0.02)
+    assert result["hd3_pct"] == pytest.approx(0.4, abs=0.02)
+    assert result["power_mw"] == pytest.approx(3.3 * 0.5 + 1.2 * 0.01, rel=1e-3)
+
+
+def test_phase_sign_and_size(tmp_path):
+    assert figures(tmp_path, lag_deg=90)["phase_deg"] == pytest.approx(90, abs=0.1)
+    assert figures(tmp_path, lag_deg=-90)["phase_deg"] == pytest.approx(-90, abs=0.1)
+    assert figures(tmp_path, lag_deg=45)["phase_deg"] == pytest.approx(45, abs=0.1)
+
+
+def test_frequency_and_amplitude_scale(tmp_path):
+    result = figures(tmp_path, f=0.5e6, amplitude=0.1, stop=80e-6)
+    assert result["f_mhz"] == pytest.approx(0.5, abs=1e-4)
+    assert result["v1_amp_mv"] == pytest.approx(100, rel=2e-3)
+
+
+def test_thd_tracks_harmonics(tmp_path):
+    assert figures(tmp_path, h2=0.0, h3=0.0)["thd_pct"] < 0.01
+    assert figures(tmp_path, h2=0.006, h3=0.008)["thd_pct"] == pytest.approx(1.0, abs=0.03)
+
+
+def test_startup_time(tmp_path):
+    # the envelope enters 10% of its final value at tau*ln(5) after enable;
+    # the figure is the end of the last cycle outside the band, so up to one period later
+    fast = figures(tmp_path, tau=5e-6)["startup_us"]
+    slow = figures(tmp_path, tau=10e-6, stop=120e-6)["startup_us"]
+    assert 5 * np.log(5) <= fast <= 5 * np.log(5) + 1.0
+    assert 10 * np.log(5) <= slow <= 10 * np.log(5) + 1.0
+
+
+def test_startup_counts_from_enable(tmp_path):
+    early = signals.table()
+    late = signals.table()
+    late["v(enable)"] = np.where(late["time"] >= 0.5e-6, 1.2, 0.0)
+    a = ip.tran_figures(load(signals.write(tmp_path / "a.dat", early)))["startup_us"]
+    b = ip.tran_figures(load(signals.write(tmp_path / "b.dat", late)))["startup_us"]
+    assert b == pytest.approx(a + 0.5, abs=0.01)
+
+
+def test_unsettled_envelope_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        figures(tmp_path, tau=50e-6, stop=30e-6)
+
+
+def test_pk_ripple_is_the_largest_in_any_cycle():
+    time = np.arange(0, 5e-6, 1e-9)
+    edges = np.array([0, 1, 2, 3, 4]) * 1e-6
+    for order in ([0.002, 0.010], [0.010, 0.002]):
+        pk = np.zeros_like(time)
+        pk[(time > 1.2e-6) & (time < 1.3e-6)] = order[0]
+        pk[(time > 3.2e-6) & (time < 3.3e-6)] = order[1]
+        assert envelope.cycle_ripple(time, pk, edges) == pytest.approx(0.010)
+
+
+def test_overshoot():
+    ends = np.arange(1, 61) * 1e-6
+    sizes = np.full(60, 0.200)
+    sizes[30:] = 0.220
+    sizes[32] = 0.225
+    assert envelope.overshoot_pct(ends, sizes, 30.5e-6) == pytest.approx(25.0, abs=0.1)
+    sizes[32] = 0.221
+    assert envelope.overshoot_pct(ends, sizes, 30.5e-6) == pytest.approx(5.0, abs=0.1)
+
+
+def test_overshoot_needs_a_step():
+    ends = np.arange(1, 61) * 1e-6
+    with pytest.raises(MeasureError):
+        envelope.overshoot_pct(ends, np.full(60, 0.2), 30.5e-6)
+
+
+def test_no_oscillation_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        figures(tmp_path, amplitude=0.0)
+
+
+@pytest.mark.parametrize("name", ["garbled.dat", "short_row.dat", "time_backwards.dat", "missing.dat"])
+def test_bad_tables_fail(name):
+    with pytest.raises(MeasureError):
+        load(f"{CASES}/{name}")
+
+
+def test_missing_vector_fails(tmp_path):
+    columns = signals.table()
+    del columns["v(vcm)"]
+    with pytest.raises(MeasureError):
+        ip.tran_figures(load(signals.write(tmp_path / "tran.dat", columns)))
