@@ -1,6 +1,5 @@
 * ishquadosc amplitude loop, reference step from 200 to 220 mV after settling
 .include ../circuits/ishquadosc.spice
-.include ../circuits/osc_core.spice
 
 .param code = 32 next = 32 tcode = 1
 .param ten = 1u

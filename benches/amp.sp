@@ -1,6 +1,5 @@
 * ishquadosc settled amplitude at code 32, one mismatch sample a run
 .include ../circuits/ishquadosc.spice
-.include ../circuits/osc_core.spice
 
 .param code = 32 next = 32 tcode = 1
 .param ten = 1u

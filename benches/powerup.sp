@@ -1,6 +1,5 @@
 * ishquadosc vdd before vddl with en low, then enable, then code 32 to 31 while running
 .include ../circuits/ishquadosc.spice
-.include ../circuits/osc_core.spice
 
 .param code = 32 next = 31 tcode = 35u
 .param ten = 15u

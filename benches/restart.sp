@@ -1,6 +1,5 @@
 * ishquadosc enabled with aref at vcm, aref raised to vcm + 200 mV later
 .include ../circuits/ishquadosc.spice
-.include ../circuits/osc_core.spice
 
 .param code = 32 next = 32 tcode = 1
 .param ten = 1u

@@ -1,6 +1,5 @@
 * ishquadosc untrimmed frequency at codes 0 and 63
 .include ../circuits/ishquadosc.spice
-.include ../circuits/osc_core.spice
 
 .param code = 0 next = 0 tcode = 1
 .param ten = 1u

@@ -1,6 +1,5 @@
 * ishquadosc whole circuit, enable to settled sine at code 32
 .include ../circuits/ishquadosc.spice
-.include ../circuits/osc_core.spice
 
 .param code = 32 next = 32 tcode = 1
 .param ten = 1u

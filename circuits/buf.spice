@@ -24,7 +24,7 @@ xm6 out pb vdd vdd sg13_hv_pmos w=10u l=1u m=22 as=3p ad=3p ps=20.6u pd=20.6u $ 
 
 * miller compensation
 * rz puts the left-half-plane zero on the output pole of a 10 pf load
-xcc nz out cap_cmim w=36u l=36u $ 2 pf, ugf about 20 mhz
+xcc nz out cap_cmim w=31u l=31u $ 1.45 pf, ugf about 18 mhz
 xrz n1 nz vss rppd w=1u l=18u $ 4.7 kohm
 
 cw_out out vss 20f $ wire load

@@ -1,0 +1,27 @@
+CONFIG := signoff/ishquadosc.toml
+CORNER ?= tt_3v3_27
+SIGNOFF ?= signoff
+
+.PHONY: test meas sim tran corners signoff clean
+
+test: meas signoff
+
+meas:
+	python3 -m pytest -q tests
+
+signoff:
+	@echo "signoff/pending:"; cat signoff/pending
+	$(SIGNOFF) run $(CONFIG)
+
+tran:
+	$(SIGNOFF) sim $(CONFIG) tran --corner $(CORNER)
+
+# one bench at one corner: make sim BENCH=stab CORNER=ff_3v6_85
+sim:
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+corners:
+	$(SIGNOFF) run $(CONFIG) --only spec -v
+
+clean:
+	rm -rf build
