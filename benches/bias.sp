@@ -28,7 +28,13 @@ xr5 r5 r5 0 0 sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 va6 izcd r6 0
 xr6 r6 r6 0 0 sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 va7 iagc r7 0
-xr7 r7 r7 0 0 sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* amplitude loop output stage, held at its preset
+vpk pk 0 1.7
+vagcs vdd vdda 0
+xagc pk pk ib1 r7 en_h en_hb vdda 0 agc_ota
+va8 ib1 r8 0
+xr8 r8 r8 0 0 sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * enable loads
 cl_en_h en_h 0 100f
@@ -36,22 +42,26 @@ cl_en_hb en_hb 0 50f
 cl_dis dis_l 0 200f
 
 .control
-save en en_h en_hb dis_l vsup#branch vsupl#branch va1#branch va2#branch va3#branch va4#branch va5#branch va6#branch va7#branch
+save en en_h en_hb dis_l vsup#branch vsupl#branch va1#branch va2#branch va3#branch va4#branch va5#branch va6#branch va7#branch va8#branch vagcs#branch
 tran 5n 20u 0 20n
 let i1 = va1#branch
 let i2 = va2#branch
 let i7 = va7#branch
+let i8 = va8#branch
 let iout = va1#branch + va2#branch + va3#branch + va4#branch + va5#branch + va6#branch + va7#branch
-let iown = -vsup#branch - iout - vsupl#branch
+let iown = -vsup#branch - iout - vsupl#branch - vagcs#branch
 meas tran f1 find i1 at=19.9u
 meas tran f2 find i2 at=19.9u
 meas tran f7 find i7 at=19.9u
+meas tran f8 find i8 at=19.9u
 let e1 = abs(i1 - f1)/f1
 let e2 = abs(i2 - f2)/f2
 let e7 = abs(i7 - f7)/f7
+let e8 = abs(i8 - f8)/f8
 meas tran t1 when e1=0.1 cross=last
 meas tran t2 when e2=0.1 cross=last
 meas tran t7 when e7=0.1 cross=last
+meas tran t8 when e8=0.1 cross=last
 meas tran own_on find iown at=19.9u
 meas tran own_off find iown at=9u
 meas tran ioff find i1 at=9u
@@ -67,6 +77,9 @@ end
 if t7 > tl
   let tl = t7
 end
+if t8 > tl
+  let tl = t8
+end
 let start = (tl - 10u)*1e6
 let ib2_ua = f1*1e6
 let ib3_ua = f2*1e6
@@ -78,6 +91,8 @@ echo "start_us = $&start"
 echo "ib2_ua = $&ib2_ua"
 echo "ib3_ua = $&ib3_ua"
 echo "iagc_ua = $&iagc_ua"
+let ib1_ua = f8*1e6
+echo "ib1_preset_ua = $&ib1_ua"
 echo "bias_own_ua = $&own_ua"
 echo "bias_own_off_ua = $&own_off_ua"
 echo "ib2_off_ua = $&ib2_off_ua"

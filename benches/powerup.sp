@@ -14,7 +14,7 @@ set wr_vecnames
 save v(v1) v(v2) v(vcm) v(enable) v(sup) v(supl) v(cs5) v(xdut.a) v(xdut.b)
 + v(xdut.xosc.xc1.bp0) v(xdut.xosc.xc1.bp1) v(xdut.xosc.xc1.bp2) v(xdut.xosc.xc1.bp3) v(xdut.xosc.xc1.bp4) v(xdut.xosc.xc1.bp5)
 + v(xdut.xosc.xc2.bp0) v(xdut.xosc.xc2.bp1) v(xdut.xosc.xc2.bp2) v(xdut.xosc.xc2.bp3) v(xdut.xosc.xc2.bp4) v(xdut.xosc.xc2.bp5)
-tran 2n 45u 0 5n
+tran 2n 45u 0 5n uic
 wrdata powerup.dat v(v1) v(v2) v(vcm) v(enable) v(sup) v(supl) v(cs5) v(xdut.a) v(xdut.b)
 + v(xdut.xosc.xc1.bp0) v(xdut.xosc.xc1.bp1) v(xdut.xosc.xc1.bp2) v(xdut.xosc.xc1.bp3) v(xdut.xosc.xc1.bp4) v(xdut.xosc.xc1.bp5)
 + v(xdut.xosc.xc2.bp0) v(xdut.xosc.xc2.bp1) v(xdut.xosc.xc2.bp2) v(xdut.xosc.xc2.bp3) v(xdut.xosc.xc2.bp4) v(xdut.xosc.xc2.bp5)

@@ -2,17 +2,19 @@
 .include ../circuits/ishquadosc.spice
 
 .param code = 32 next = 32 tcode = 1
-.param ten = 1u
+.param ten = 2u
 .param aref0 = 0 aref1 = 0.2 tref = 30u
-vvdd sup 0 {vdd}
-vvddl supl 0 {vddl}
+* supplies ramp from rest and the run starts there (uic), because the
+* operating point with en low does not always converge
+vvdd sup 0 pwl(0 0 0.3u {vdd})
+vvddl supl 0 pwl(0 0 0.3u {vddl})
 .include fixture.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(v1) v(v2) v(vcm) v(arefs) v(xdut.run_h)
-tran 2n 90u 0 5n
+tran 2n 90u 0 5n uic
 wrdata restart.dat v(v1) v(v2) v(vcm) v(arefs) v(xdut.run_h)
 .endc
 .end
