@@ -2,8 +2,8 @@
 .include ../circuits/ishquadosc.spice
 
 .param code = 32 next = 32 tcode = 1
-.param ten = 2u
-.param aref0 = 0.2 aref1 = 0.22 tref = 45u
+.param ten = 12u
+.param aref0 = 0.2 aref1 = 0.22 tref = 52u
 * supplies ramp from rest and the run starts there (uic), because the
 * operating point with en low does not always converge
 vvdd sup 0 pwl(0 0 0.3u {vdd})
@@ -13,8 +13,8 @@ vvddl supl 0 pwl(0 0 0.3u {vddl})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(v1) v(v2) v(vcm) v(arefs)
-tran 2n 90u 0 5n uic
-wrdata agc.dat v(v1) v(v2) v(vcm) v(arefs)
+save v(v1) v(v2) v(vcm) v(arefs) v(enable)
+tran 2n 92u 0 5n uic
+wrdata agc.dat v(v1) v(v2) v(vcm) v(arefs) v(enable)
 .endc
 .end

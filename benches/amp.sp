@@ -2,7 +2,7 @@
 .include ../circuits/ishquadosc.spice
 
 .param code = 32 next = 32 tcode = 1
-.param ten = 2u
+.param ten = 12u
 .param aref0 = 0.2 aref1 = 0.2 tref = 1
 * supplies ramp from rest and the run starts there (uic), because the
 * operating point with en low does not always converge
@@ -14,7 +14,7 @@ vvddl supl 0 pwl(0 0 0.3u {vddl})
 set wr_singlescale
 set wr_vecnames
 save v(v1) v(v2) v(vcm) v(enable)
-tran 2n 60u 0 5n uic
+tran 2n 62u 0 5n uic
 wrdata amp.dat v(v1) v(v2) v(vcm) v(enable)
 .endc
 .end

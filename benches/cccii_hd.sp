@@ -12,8 +12,8 @@ vzn zn vcmi 0
 
 .control
 save i(vzp) i(vzn) v(x) v(y) v(vcmi)
-* skip 6 us so the ac-coupled load inside the conveyor has settled
-tran 1n 9.999u 6u 1n
+* skip 2 us of start
+tran 1n 5.999u 2u 1n
 linearize i(vzp) i(vzn) v(x) v(y) v(vcmi)
 let w = 2*pi*1meg
 let tt = time

@@ -2,7 +2,7 @@
 .include ../circuits/ishquadosc.spice
 
 .param code = 0 next = 0 tcode = 1
-.param ten = 2u
+.param ten = 12u
 .param aref0 = 0.2 aref1 = 0.2 tref = 1
 * supplies ramp from rest and the run starts there (uic), because the
 * operating point with en low does not always converge
@@ -14,12 +14,12 @@ vvddl supl 0 pwl(0 0 0.3u {vddl})
 set wr_singlescale
 set wr_vecnames
 save v(v1) v(v2) v(vcm)
-tran 2n 30u 0 5n uic
+tran 2n 40u 0 5n uic
 wrdata span_code0.dat v(v1) v(v2) v(vcm)
 alterparam code = 63
 reset
 save v(v1) v(v2) v(vcm)
-tran 2n 30u 0 5n uic
+tran 2n 40u 0 5n uic
 wrdata span_code63.dat v(v1) v(v2) v(vcm)
 .endc
 .end

@@ -14,8 +14,9 @@ xm1 oa pref tail vss sg13_hv_nmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xm2 ob pk tail vss sg13_hv_nmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * 8:1 output mirrors
-* The mirrors scale the pair's gm down to 0.5 us, which with the 5 Mohm
-* zero resistor puts the crossover near 24 khz on a 10 pF integrator.
+* The mirrors scale the pair's gm down to 0.5 us. With the 1.6 Mohm zero
+* resistor the envelope loop crosses over near 35 khz, a decade below the
+* 1 us sampling, and the zero sits at 10 khz on the 10 pf integrator.
 xm3 oa oa vdd vdd sg13_hv_pmos w=4u l=8u ng=8 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xm4 ob ob vdd vdd sg13_hv_pmos w=4u l=8u ng=8 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xm5 o oa vdd vdd sg13_hv_pmos w=0.5u l=8u as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -27,15 +28,15 @@ xm7 nc nc vss vss sg13_hv_nmos w=0.5u l=8u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xm8c o nm oc vss sg13_hv_nmos w=0.5u l=8u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xm8 oc nc vss vss sg13_hv_nmos w=0.5u l=8u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
-* zero resistor, 5 mohm
-xrz1 o z1 vss rhigh w=0.5u l=212u
-xrz2 z1 z2 vss rhigh w=0.5u l=212u
-xrz3 z2 z3 vss rhigh w=0.5u l=212u
-xrz4 z3 z4 vss rhigh w=0.5u l=212u
-xrz5 z4 z5 vss rhigh w=0.5u l=212u
-xrz6 z5 z6 vss rhigh w=0.5u l=212u
-xrz7 z6 z7 vss rhigh w=0.5u l=212u
-xrz8 z7 ci vss rhigh w=0.5u l=212u
+* zero resistor, 1.6 mohm
+xrz1 o z1 vss rhigh w=0.5u l=68u
+xrz2 z1 z2 vss rhigh w=0.5u l=68u
+xrz3 z2 z3 vss rhigh w=0.5u l=68u
+xrz4 z3 z4 vss rhigh w=0.5u l=68u
+xrz5 z4 z5 vss rhigh w=0.5u l=68u
+xrz6 z5 z6 vss rhigh w=0.5u l=68u
+xrz7 z6 z7 vss rhigh w=0.5u l=68u
+xrz8 z7 ci vss rhigh w=0.5u l=68u
 
 * integrator, 10 pf returned to vr
 * C_int sits on vr rather than vss, so the preset switches only empty it
@@ -69,11 +70,12 @@ xmvt1 vt ib vt1 vss sg13_hv_nmos w=6u l=2u ng=3 as=1.8p ad=1.8p ps=12.6u pd=12.6
 xmvt2 vt1 ib vt2 vss sg13_hv_nmos w=6u l=2u ng=3 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 xmvt3 vt2 ib vt3 vss sg13_hv_nmos w=6u l=2u ng=3 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 xmvt4 vt3 ib vss vss sg13_hv_nmos w=6u l=2u ng=3 as=1.8p ad=1.8p ps=12.6u pd=12.6u
-* Two units against one: at o = vr the tail splits 3 ua to 1.5 ua, which
-* is the 1.5x preset of ib1 without any matched reference voltage.
-xmva1 pm o vt vss sg13_hv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmva2 pm o vt vss sg13_hv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmvb pbd vr vt vss sg13_hv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* One unit against two: at o = vr the tail splits 1.5 ua to 3 ua, so the
+* preset of ib1 is 1.0x ib2 without any matched reference voltage. The
+* core balances near 0.93x ib2, so the preset sits just above it.
+xmva pm o vt vss sg13_hv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmvb1 pbd vr vt vss sg13_hv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmvb2 pbd vr vt vss sg13_hv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * dummy diode, same drain voltage as the active side
 xmvd pbd pbd vdd vdd sg13_hv_pmos w=8u l=2u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 

@@ -27,6 +27,13 @@ xm6 out pb vdd vdd sg13_hv_pmos w=10u l=1u m=22 as=3p ad=3p ps=20.6u pd=20.6u $ 
 xcc nz out cap_cmim w=31u l=31u $ 1.45 pf, ugf about 18 mhz
 xrz n1 nz vss rppd w=1u l=18u $ 4.7 kohm
 
+* output off without bias
+* without ib, n1 floats and xm5 would pull the output, and through the 10 kohm
+* loads the vcm pin, towards vss while the ip is powered down
+xms sn ib vss vss sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 1.2 ua copy of ib, three times the load
+xml sn vss vdd vdd sg13_hv_pmos w=0.5u l=100u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ weak load, about 0.4 ua
+xmo n1 sn vss vss sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ holds xm5 off
+
 cw_out out vss 20f $ wire load
 cw_n1 n1 vss 5f $ wire load
 .ends

@@ -1,16 +1,17 @@
 .subckt cap_array top code0 code1 code2 code3 code4 code5 dis_l vddl vss
 
-* fixed part, trimmed so that c(32) with the off-bit and wire parasitics is 10 pf
-xc0 top vss cap_cmim w=9.08u l=9.08u m=47
-xc0t top vss cap_cmim w=7.76u l=7.76u $ fraction of a unit
+* fixed part, trimmed so that c(32) with the off-bit and wire parasitics is 10.52 pf:
+* with the buffer inputs on a and b that sets 1 mhz at tt
+xc0 top vss cap_cmim w=9.315u l=9.315u m=47
+xc0t top vss cap_cmim w=7.9u l=7.9u $ fraction of a unit
 
-* binary bits, 0.125 pf unit
-xcb0 top bp0 cap_cmim w=9.08u l=9.08u m=1
-xcb1 top bp1 cap_cmim w=9.08u l=9.08u m=2
-xcb2 top bp2 cap_cmim w=9.08u l=9.08u m=4
-xcb3 top bp3 cap_cmim w=9.08u l=9.08u m=8
-xcb4 top bp4 cap_cmim w=9.08u l=9.08u m=16
-xcb5 top bp5 cap_cmim w=9.08u l=9.08u m=32
+* binary bits, 0.1316 pf unit
+xcb0 top bp0 cap_cmim w=9.315u l=9.315u m=1
+xcb1 top bp1 cap_cmim w=9.315u l=9.315u m=2
+xcb2 top bp2 cap_cmim w=9.315u l=9.315u m=4
+xcb3 top bp3 cap_cmim w=9.315u l=9.315u m=8
+xcb4 top bp4 cap_cmim w=9.315u l=9.315u m=16
+xcb5 top bp5 cap_cmim w=9.315u l=9.315u m=32
 xms0 bp0 g0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ width at the floor
 xms1 bp1 g1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ width at the floor
 xms2 bp2 g2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u

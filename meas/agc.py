@@ -15,7 +15,8 @@ if __name__ == "__main__":
     if step is None:
         raise SystemExit("agc: no reference step in the table")
     centre = float(np.mean(v1[time > time[-1] - 10e-6]))
-    ends, sizes = envelope.cycles(time, v1, centre, start=2e-6)
+    enable = edge_time(raw, column(table, "v(enable)"))
+    ends, sizes = envelope.cycles(time, v1, centre, start=enable)
     report({
         "overshoot_pct": envelope.overshoot_pct(ends, sizes, step),
         "amp_before_mv": 1e3 * float(np.mean(sizes[ends < step][-5:])),
