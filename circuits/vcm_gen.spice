@@ -5,9 +5,9 @@ xmi1 enb en_h vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmi2 enb en_h vss vss sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * replica divider
-* xmrp and xmrn are the conveyor's m3 and m1 at its current density (two copies, 3 ua each). the
-* matched sources xmst and xmsn stand for its m6 and m8 and, with equal resistors above and below,
-* put ctr at (vdd + vgs_m1 - vsg_m3)/2, the middle of the y window.
+* xmrp and xmrn stand for the conveyor's input stack (two copies, 3 ua each) and the
+* matched sources xmst and xmsn for its m6 and m8. with equal resistors above and below
+* they put ctr within 25 mv of the middle of the conveyor's y window at every corner.
 * while running, 5 of the 6 ua come from the bias, so the replica's vsg follows the conveyor's
 * rather than the supply. while disabled, xrtd and xrbd take over and hold about 5 ua.
 xrt1 vdd rt1 vss rhigh w=1u l=103u $ 140 kohm
@@ -17,10 +17,10 @@ xrt4 rt3 rt vss rhigh w=1u l=103u $ 560 kohm in all, 1 ua
 xmtd rtd en_h vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ on while disabled
 xrtd rtd rt vss rhigh w=1u l=103u $ 140 kohm
 xmst rt pb vdd vdd sg13_hv_pmos w=50u l=4u as=15p ad=15p ps=100.6u pd=100.6u $ 5 ua, long because its vsd differs from xmnr's
-xmrp atap atap rt rt sg13_hv_pmos w=2.5u l=2u m=2 as=0.75p ad=0.75p ps=5.6u pd=5.6u $ conveyor m3, well at source
+xmrp atap atap rt rt sg13_hv_pmos w=2.5u l=2u m=2 as=0.75p ad=0.75p ps=5.6u pd=5.6u $ long, well at source
 xrmu atap ctr vss rhigh w=1u l=9.8u $ 13.3 kohm, atap about 100 mv above the centre
 xrmd ctr ng vss rhigh w=1u l=9.8u $ 13.3 kohm
-xmrn ng ng nb vss sg13_hv_nmos w=40u l=1u m=2 as=12p ad=12p ps=80.6u pd=80.6u $ conveyor m1, body at vss
+xmrn ng ng nb vss sg13_hv_nmos w=40u l=1u m=2 as=12p ad=12p ps=80.6u pd=80.6u $ weak inversion, body at vss
 xmsn nb nn vss vss sg13_hv_nmos w=52u l=8u as=15.6p ad=15.6p ps=104.6u pd=104.6u $ 5 ua, vdsat 0.12 v
 xrb1 nb rb1 vss rhigh w=1u l=103u $ 140 kohm
 xrb2 rb1 rb2 vss rhigh w=1u l=103u

@@ -1,0 +1,181 @@
+# Design failures
+
+Each entry gives what was seen, its cause, the fix and the run that showed
+it. Runs named development copies were made outside the configuration on
+copies of the circuits; all others are benches of signoff/ishquadosc.toml.
+
+## Oscillator core
+
+### Translinear loop starved
+
+The first cut sized M1 and M3 as half copies of M2 and M4. M2 then ran at
+32 nA with X 0.22 V below Y. With X at Y the loop pairs M3 with M2
+(VSG3 = VGS2) and M1 with M4 (VGS1 = VSG4), each an nMOS against a pMOS,
+and M2 carries about 0.3 V more body effect than M1. Fix: M3 long and M1
+wide, so that both pairs matched at 7 uA at tt. The matching held at one
+corner only, and the stack was later replaced (see "Centre 34 mV above
+vcmi"). Run: a development deck, the operating point of one cccii at Y = 1.35 V.
+
+### Frequency 28% low
+
+The first oscillation ran at 0.72 MHz. The Y-to-X follow gain of the
+gate-input stack was 0.82-0.88, not 1, because M1 and M2 have their bulk
+at vss. Fix at the time: every Z output mirror scaled by kz = 1.32 to
+restore I_Z = V_Y/(R + RB). The present stack follows with a gain of 0.993,
+so kz is 1 again. Run: core.sp at tt_3v3_27.
+
+### Core current over budget
+
+With kz = 1.32 the three conveyors drew 137 uA. Fix: the bias rail legs run
+at 0.75 uA and the Z- copies at a quarter of the M2 and M4 current, in one
+finger of the output mirror. With kz = 1 a conveyor draws 35 uA and the
+core 94 uA at tt. Run: core.sp (core_ua).
+
+### Sine rail-limited
+
+With IB1 fixed at 7.5 uA the amplitude grew with a 5 us time constant to
+0.9 V, where the period stretched to 1.45 us. The excess phase of the X-to-Z
+mirrors undamps the loop, so the balance sits below IB2 (4.4-5.2 uA over the
+corners with the buffer loads). With the buffers in place of the 1 pF loads
+a fixed IB1 of 5.6 uA ran away to 640 mV. Fix: core.sp closes a proportional
+amplitude loop on IB1 from the vector length of a and b. Run: core.sp at
+tt_3v3_27.
+
+### Centre 34 mV above vcmi
+
+A and B sat 34 mV above vcmi at tt, +7 mV at ss_3v0_m20 and 74 mV at
+ff_3v6_85. Node B integrates Z2+, so A settles where CCCII2 carries no X
+current, that is at vcmi minus its zero-current X-Y offset, which was
+-33 mV at tt. The offset was VSG4 - VGS1 of the mixed n/p loop, with body
+effect on M1 and M2 only, so it moved with process, temperature and Y
+(-0.18 mV/mV). cccii_window showed -17 mV because its R returns to Y, so X
+carried offset/R. Fix: Y on the sources of the diodes M1 (nMOS) and M3
+(pMOS), fed by M6 and M8, with M2 and M4 on their gates. Each loop pair is
+now of one type with the same source voltage and body effect, and the
+offset is -0.2 to -1.2 mV at every corner. Run: op of osc_core
+(a development deck) and cccii_window at the three corners.
+
+### Z and Y offsets after the stack change
+
+B then sat 6-9 mV above vcmi. The Z- copies gave 2-3% too much current,
+because each copy's drain sits 0.6-1.6 V further from its rail than its
+diode's, and M8 (one 5 um finger) against its 1.25 um rail diode left
+100-200 nA in the Y input. Fix: M6 and M8 in four fingers of the rail
+diode's width, and every copy 1-6% narrower than its diode. The Y current
+left (-100 to +40 nA, from the channel-length modulation of xmb3) puts B
+3.8 mV high at ss_3v0_m20. Run: development decks of the conveyor and core operating points at the three corners.
+
+### HD2 1.0% with the new stack
+
+With M4 = M2 in the old ratio the X-to-Z HD2 was 1.0%. M2 carries body
+effect from X and M4 does not, so the class-AB pair is balanced only when
+M4 is stronger. Fix: M3 and M4 1.8 times wider (sweep 1.0-3.0, null near
+1.8): HD2 0.08-0.11%, HD3 0.04-0.13%. Run: cccii_hd at the three corners.
+
+### DC level read over part of a cycle
+
+core.sp averaged a and b over a fixed 5 us, 4.7 cycles at 0.94 MHz, which
+misreads the DC level by several mV. Fix: the average runs between rising
+crossings, over three whole cycles. Run: core.sp at tt_3v3_27.
+
+### Frequency with the real loads
+
+With a buffer input on A and B in place of 1 pF the core ran 6% fast with
+the new conveyors. Fix: the cap_array unit is 0.1316 pF and C(32) is
+10.52 pF, keeping C(0)/C(32) = 0.60 and C(63)/C(32) = 1.39. Run: core.sp
+at tt_3v3_27 (f_mhz 0.9998).
+
+## Output buffer, common mode and bias
+
+### Level shifter powered up enabled
+
+The bias bench at ss_3v0_m20 showed en_h rising to 1.64 V and ib2 reaching
+5.9 uA during the supply ramp, with en held low. While vddl is still below
+threshold, neither pull-down of the cross-coupled level shifter conducts, and
+the two pMOS loads race as vdd rises. A 54 fF cap_cmim from sx to vdd and one
+from sy to vss now bias the latch into the disabled state. After the fix,
+en_h stays below 0.10 V and ib2 below 4 nA during the ramp at all three
+corners (bias bench).
+
+### vcm off the centre of the Y window
+
+With a resistor-only replica divider, vcm sat 55 mV above the centre of the
+conveyor's Y window at ss_3v0_m20 and 48 mV below it at ff_3v6_85. The
+replica current followed vdd and the rhigh corner, while the conveyor's M3
+runs at a fixed bias current with a large overdrive, so its VSG did not
+track. Now 5 of the 6 uA come from matched sources (xmst, xmsn) mirrored
+from ib, and the resistors only define the symmetry. A second run showed a
+residual of up to 40 mV from the channel-length modulation of those sources
+(different VSD on xmst and xmnr, different VDS on xmsn and xmnd), so the
+pMOS sources were lengthened to 4 um and the nMOS rail to 8 um. The residual
+is now -19 mV (tt), -6 mV (ss) and -35 mV (ff) against the conveyor as it
+stands (development deck vcmdc, centre taken with a 0.14 V Vdsat for M6 and
+M8).
+
+After the conveyor's input stack was rebuilt on diodes, the replica no
+longer copies it, yet vcm sits 5 mV below (tt), 25 mV below (ss) and 6 mV
+above (ff) the new centre of the Y window (stab vcm_v against cccii_window
+y_mid_v). A replica rebuilt on the new diodes put vcm 39, 22 and 55 mV
+below the centre, because the window's edges are set by the output
+devices as well, so the earlier replica was kept.
+
+### vcmi loop gain flattened above 100 MHz
+
+With the output buffers' compensation (1.45 pF, 4.7 kOhm), the vcmi loop
+gain levelled off at about -6 dB from 100 MHz to 300 MHz, because its light
+load (3.3 kOhm, tens of fF) leaves the left-half-plane zero of Rz uncancelled.
+Rz is now 1.3 kOhm, close to 1/gm of the output device, with Cc = 1 pF. The
+loop gain is now -13 dB at 100 MHz and -20 dB at 300 MHz, and the phase
+margin is 88-91 degrees (development copy of the stab bench).
+
+## Amplitude loop and whole circuit
+
+### Amplitude loop ringing near 120 kHz
+
+The first whole-circuit runs at tt_3v3_27 showed the envelope of v1 ringing
+with an 8 us period and pk swinging by 150 mV around pref. The OTA's gm of
+0.5 uS on the 5 MOhm zero resistor gave a proportional gain of 2.5 V/V,
+which put the envelope loop's crossover near 115 kHz, where the sample
+delay of the master-slave detector (one to two cycles) takes about 80
+degrees. Fix: the zero resistor is 1.6 MOhm (crossover about 35 kHz, zero
+at 10 kHz on the 10 pF integrator). Run: development copies of tran at
+tt_3v3_27, 5 MOhm against 1.6 MOhm and 2.5 MOhm.
+
+### Start-up limited by the integrator's slew
+
+With ib1 preset to 1.5 times ib2, while the core balances near 0.8 to
+0.93 times ib2, the sine grew to the rails. The OTA can drive only about
+0.19 uA into the 10 pF integrator, so bringing its output the 0.35 V from
+the preset to the balance took 20 to 30 us. Fix: the V-to-I pair is one
+unit against two, which presets ib1 to 1.0 times ib2. Run: development
+copies of tran at tt_3v3_27.
+
+### Operating point with en low not found
+
+One development run of tran at tt_3v3_27 stopped with 'Transient op
+failed' after gmin and source stepping, with singular-matrix warnings at
+the resistor taps of the vcm_gen replica; the same circuit with another
+zero resistor converged. Fix: every whole-circuit deck ramps the supplies
+from zero in 0.3 us and starts from rest (uic), as a real power-up does.
+
+### vcm pulled low by the unbiased buffers
+
+Starting from rest, vcm sat at 0.65 V instead of 1.5 V while en was low,
+and the clamped nodes A and B followed it. Without ib the buffers' output
+nMOS was left on, and the 10 kOhm loads pulled vcm towards vss against the
+5 uA power-down divider. At enable, A then jumped by 0.8 V to the rail,
+and the bottom plates of the bits switched off at that moment followed it
+to 2.69 V (powerup at tt_3v3_27). Fix: a sense device on ib holds the
+output nMOS's gate low while ib is absent, so the output floats and the
+loads carry no current (0.4 uA while biased). Run: a development deck of
+one buffer with ib off and on, at the three corners, and powerup at
+tt_3v3_27 (vcm 1.495 V before enable).
+
+### Core released together with vcm_gen
+
+With the power-down levels right, vcm still rose by up to 0.58 V for about
+1 us at enable, while the vcm amplifier started, and node A was kicked to
+2.6 V. The sine then took 15 us to come down from 600 mV and settled only
+after an undershoot to 127 mV (tran at tt_3v3_27). Fix: a latch in zcd,
+set by the first timer pulse after enable, keeps run_h low and the core
+clamped for about 3 us, until vcm, vcmi and the conveyor bias have settled.
