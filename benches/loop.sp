@@ -1,7 +1,7 @@
 amplitude loop blocks: zcd, peak_det and agc_ota against ideal quadrature sources
 
 .param vcm=1.55 amp=0.2 amplow=0.02 amphigh=0.4
-.param ton=2u tstop1=20u tstart1=30u tlow=45u thigh=60u
+.param ton=2u tsine=8u tstop1=20u tstart1=30u tlow=45u thigh=60u
 
 * supplies, one source a block for its current
 vdd vdd 0 {vdd}
@@ -19,9 +19,10 @@ izcd 0 zib pwl(0 0 {ton} 0 {ton+1n} 3u)
 iagc 0 aib pwl(0 0 {ton} 0 {ton+1n} 6u)
 
 * quadrature sources
-* The envelope stops for the timeout case, then drops and rises to drive
-* ib1 into both clamps.
-vamp aenv 0 pwl(0 {amp} {tstop1} {amp} {tstop1+10n} 0 {tstart1} 0 {tstart1+10n} {amp}
+* The sine starts once the comparator's start latch has released run_h. The
+* envelope stops for the timeout case, then drops and rises to drive ib1
+* into both clamps.
+vamp aenv 0 pwl(0 0 {tsine} 0 {tsine+10n} {amp} {tstop1} {amp} {tstop1+10n} 0 {tstart1} 0 {tstart1+10n} {amp}
 + {tlow} {amp} {tlow+10n} {amplow} {thigh} {amplow} {thigh+10n} {amphigh})
 b1 v1s 0 v = {vcm} + v(aenv)*cos(2*pi*1e6*time)
 b2 v2s 0 v = {vcm} + v(aenv)*sin(2*pi*1e6*time)

@@ -65,25 +65,24 @@ xrd9 d8 d9 vss rhigh w=0.5u l=100u
 xrd10 d9 vss vss rhigh w=0.5u l=100u
 
 * v-to-i pair
-* 4.5 ua tail, three times the fixed part: four triple-finger devices in series
+* 4.5 ua tail, six times the fixed part: four triple-finger devices in series
 xmvt1 vt ib vt1 vss sg13_hv_nmos w=6u l=2u ng=3 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 xmvt2 vt1 ib vt2 vss sg13_hv_nmos w=6u l=2u ng=3 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 xmvt3 vt2 ib vt3 vss sg13_hv_nmos w=6u l=2u ng=3 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 xmvt4 vt3 ib vss vss sg13_hv_nmos w=6u l=2u ng=3 as=1.8p ad=1.8p ps=12.6u pd=12.6u
-* One unit against two: at o = vr the tail splits 1.5 ua to 3 ua, so the
-* preset of ib1 is 1.0x ib2 without any matched reference voltage. The
-* core balances near 0.93x ib2, so the preset sits just above it.
-xmva pm o vt vss sg13_hv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* Two units against three: at o = vr the tail gives 1.8 ua of its 4.5 ua,
+* so the preset of ib1 is 0.85x ib2, near the core's balance, without any
+* matched reference voltage.
+xmva1 pm o vt vss sg13_hv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmva2 pm o vt vss sg13_hv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmvb1 pbd vr vt vss sg13_hv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmvb2 pbd vr vt vss sg13_hv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmvb3 pbd vr vt vss sg13_hv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * dummy diode, same drain voltage as the active side
 xmvd pbd pbd vdd vdd sg13_hv_pmos w=8u l=2u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
-* fixed part, 1.5 ua
-xmfx1 pm ib fx1 vss sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmfx2 fx1 ib fx2 vss sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmfx3 fx2 ib fx3 vss sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmfx4 fx3 ib vss vss sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* fixed part, 0.75 ua: the lower clamp of ib1 is 0.25x ib2
+xmfx pm ib vss vss sg13_hv_nmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * output mirror, 1:2
 * vov 0.35 v at 6 ua

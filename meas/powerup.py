@@ -3,7 +3,8 @@
 import numpy as np
 
 from .ip import edge_time
-from .wave import MeasureError, column, load, report, run_file
+from .sine import rising_crossings
+from .wave import MeasureError, column, load, report, run_file, uniform
 
 PLATES = [f"v(xdut.xosc.xc{array}.bp{bit})" for array in (1, 2) for bit in range(6)]
 
@@ -15,12 +16,23 @@ def highest(time, plates, t0, t1):
     return max(float(np.max(plate[inside])) for plate in plates)
 
 
-def centre_step(time, node, at, period=1e-6):
-    before = (time >= at - 2 * period) & (time < at)
-    after = (time > at + period) & (time <= at + 3 * period)
-    if not before.any() or not after.any():
-        raise MeasureError("no samples around the code change")
-    return float(np.mean(node[after]) - np.mean(node[before]))
+def centre_step(time, node, at, cycles=2):
+    """Change of a node's mean across a step at time at, each mean taken over
+    whole cycles: the last ones before at, and the first ones that start a
+    cycle after it."""
+    time, node = uniform(time, node, 1e-9)
+    before = time < at
+    if np.count_nonzero(before) < 10:
+        raise MeasureError("no samples before the code change")
+    level = float(np.mean(node[before & (time > at - 5e-6)]))
+    edges = rising_crossings(time, node, level=level)
+    early, late = edges[edges < at], edges[edges > at]
+    if len(early) < cycles + 1 or len(late) < cycles + 2:
+        raise MeasureError("too few whole cycles around the code change")
+    first = (time >= early[-cycles - 1]) & (time < early[-1])
+    start = late[1]
+    second = (time >= start) & (time < late[cycles + 1])
+    return float(np.mean(node[second]) - np.mean(node[first]))
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas import envelope, ip, sine
+from meas import envelope, ip, powerup, sine
 from meas.wave import MeasureError, load
 from tests.cases import signals
 
@@ -105,3 +105,17 @@ def test_missing_vector_fails(tmp_path):
     del columns["v(vcm)"]
     with pytest.raises(MeasureError):
         ip.tran_figures(load(signals.write(tmp_path / "tran.dat", columns)))
+
+
+def test_centre_step_over_whole_cycles():
+    time = np.arange(0, 20e-6, 2e-9)
+    for shift in (0.03, -0.011):
+        node = 1.5 + 0.2 * np.sin(2 * np.pi * 0.86e6 * time) + shift * (time > 10e-6)
+        assert powerup.centre_step(time, node, 10e-6) == pytest.approx(shift, abs=1e-3)
+
+
+def test_centre_step_needs_cycles():
+    time = np.arange(0, 12e-6, 2e-9)
+    node = 1.5 + 0.2 * np.sin(2 * np.pi * 0.86e6 * time)
+    with pytest.raises(MeasureError):
+        powerup.centre_step(time, node, 11e-6)
