@@ -59,9 +59,9 @@ let halfl = vddlv/2
 let ib1 = i(vib1)
 
 * zcd delay, 10th edges
-meas tran tin_r when v(v2)=$&vcmv rise=10
+meas tran tin_r when v(v2)=$&vcmv rise=5 from=10u
 meas tran tout_r when v(samp)=half rise=1 from=tin_r
-meas tran tin_f when v(v2)=$&vcmv fall=10
+meas tran tin_f when v(v2)=$&vcmv fall=5 from=10u
 meas tran tout_f when v(samp)=half fall=1 from=tin_f
 meas tran tck_r when v(clk_osc)=halfl rise=1 from=tin_r
 let zcd_delay_rise_ns = (tout_r - tin_r)*1e9

@@ -14,7 +14,7 @@ vvddl supl 0 pwl(0 0 0.3u {vddl})
 set wr_singlescale
 set wr_vecnames
 save v(v1) v(v2) v(vcm) v(arefs) v(xdut.run_h)
-tran 2n 105u 0 5n uic
+tran 2n 100u 0 5n uic
 wrdata restart.dat v(v1) v(v2) v(vcm) v(arefs) v(xdut.run_h)
 .endc
 .end

@@ -13,14 +13,14 @@ xmt4 t3 ib vss vss sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xm1 oa pref tail vss sg13_hv_nmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xm2 ob pk tail vss sg13_hv_nmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* 8:1 output mirrors
-* The mirrors scale the pair's gm down to 0.5 us. With the 1.6 Mohm zero
-* resistor the envelope loop crosses over near 35 khz, a decade below the
-* 1 us sampling, and the zero sits at 10 khz on the 10 pf integrator.
+* 16:1 output mirrors
+* The mirrors scale the pair's gm down to 0.25 us. With the 1.6 Mohm zero
+* resistor the envelope loop crosses over near 17 khz, well below the 1 us
+* sampling, and the zero sits at 10 khz on the 10 pf integrator.
 xm3 oa oa vdd vdd sg13_hv_pmos w=4u l=8u ng=8 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xm4 ob ob vdd vdd sg13_hv_pmos w=4u l=8u ng=8 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xm5 o oa vdd vdd sg13_hv_pmos w=0.5u l=8u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xm6 nm ob vdd vdd sg13_hv_pmos w=0.5u l=8u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xm5 o oa vdd vdd sg13_hv_pmos w=0.5u l=16u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xm6 nm ob vdd vdd sg13_hv_pmos w=0.5u l=16u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 * cascoded sink: the output sits near vr, 1.3 v above the diode, and a
 * plain mirror would leave a 6 mv systematic offset
 xm7c nm nm nc vss sg13_hv_nmos w=0.5u l=8u as=0.15p ad=0.15p ps=1.6u pd=1.6u

@@ -179,3 +179,35 @@ With the power-down levels right, vcm still rose by up to 0.58 V for about
 after an undershoot to 127 mV (tran at tt_3v3_27). Fix: a latch in zcd,
 set by the first timer pulse after enable, keeps run_h low and the core
 clamped for about 3 us, until vcm, vcmi and the conveyor bias have settled.
+
+### Amplitude loop out of range at ff and at code 0
+
+At ff_3v6_85 the sine ran away to 835 mV (THD 12.3%, tran), and at code 0
+at tt_3v3_27 v2 reached 721 mV (span), both with ib1 at its lower clamp of
+0.5x ib2. R1 bounds the conductance of CCCII1, so the clamp range of
+0.5x-2x moves that conductance by only about 11%, less than the mirrors'
+excess phase needs at ff and above 1.3 MHz. Fix: the fixed part of the
+V-to-I is 0.75 uA, so ib1 spans 0.25x-1.75x, and the pair is two units
+against three, which presets ib1 to 0.85x. Run: development copies of tran
+at ff_3v6_85 (settles to 204 mV) and tt_3v3_27.
+
+### Time step too small with the KLU solver
+
+With the KLU solver, span at ss_3v0_m20 and restart at ff_3v6_85 stopped
+with 'Timestep too small' at node vdd, 4 to 6 us after enable. The same
+span run passed with the default sparse solver and with KLU plus 1 TOhm
+shunts on every node. Fix: the configuration uses the default solver,
+which costs about 8% in run time. Run: development copies of span at
+ss_3v0_m20, each solver.
+
+### Amplitude loop overshoot above the limit
+
+After the range was widened, the 200 to 220 mV reference step gave 47%
+overshoot at tt_3v3_27 (agc, limit 25%). A lower zero resistor with a
+larger integrator made it worse (1.0 MOhm and 20 pF: 82%; 1.2 MOhm and
+15 pF: 54%). Halving the OTA's gm with 16:1 output mirrors gave 29% with
+the step 40 us after enable, where the start-up tail had not settled, and
+20% with the step 48 us after enable. Returning the integrator to vss with
+a stiffer reference divider gave the same 20%, so the smaller change was
+kept, and the bench steps the reference 48 us after enable. Run:
+development copies of agc at tt_3v3_27.
