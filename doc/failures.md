@@ -196,9 +196,9 @@ at ff_3v6_85 (settles to 204 mV) and tt_3v3_27.
 With the KLU solver, span at ss_3v0_m20 and restart at ff_3v6_85 stopped
 with 'Timestep too small' at node vdd, 4 to 6 us after enable. The same
 span run passed with the default sparse solver and with KLU plus 1 TOhm
-shunts on every node. Fix: the configuration uses the default solver,
-which costs about 8% in run time. Run: development copies of span at
-ss_3v0_m20, each solver.
+shunts on every node. The configuration went back to the default solver,
+which costs about 8% in run time, but see the next entry. Run: development
+copies of span at ss_3v0_m20, each solver.
 
 ### Amplitude loop overshoot above the limit
 
@@ -211,3 +211,14 @@ the step 40 us after enable, where the start-up tail had not settled, and
 a stiffer reference divider gave the same 20%, so the smaller change was
 kept, and the bench steps the reference 48 us after enable. Run:
 development copies of agc at tt_3v3_27.
+
+### Time step too small 5 us after enable
+
+The same stop came back with the default solver: span at tt_3v3_27 (in the
+code 63 run) and restart at tt_3v3_27 stopped at 17.26 us, about when the
+start latch releases the core, with the time step collapsing at node vdd.
+A development copy of the code 63 run repeated it, also with gmin raised
+to 1e-10, and passed with a 2 ns step limit or with 1 TOhm shunts on every
+node. Fix: the configuration adds the 1 TOhm shunts (rshunt), which leak
+1.5 pA at mid supply, against the 5 ns step limit that the benches keep
+for speed. Run: development copies of span at tt_3v3_27.
