@@ -24,9 +24,10 @@ def centre_step(time, node, at, cycles=2):
     before = time < at
     if np.count_nonzero(before) < 10:
         raise MeasureError("no samples before the code change")
-    level = float(np.mean(node[before & (time > at - 5e-6)]))
-    edges = rising_crossings(time, node, level=level)
-    early, late = edges[edges < at], edges[edges > at]
+    window = before & (time > at - 5e-6)
+    early = rising_crossings(time[window], node[window], level=float(np.mean(node[window])))
+    after = time > at
+    late = rising_crossings(time[after], node[after], level=float(np.mean(node[after])))
     if len(early) < cycles + 1 or len(late) < cycles + 2:
         raise MeasureError("too few whole cycles around the code change")
     first = (time >= early[-cycles - 1]) & (time < early[-1])
