@@ -219,6 +219,11 @@ code 63 run) and restart at tt_3v3_27 stopped at 17.26 us, about when the
 start latch releases the core, with the time step collapsing at node vdd.
 A development copy of the code 63 run repeated it, also with gmin raised
 to 1e-10, and passed with a 2 ns step limit or with 1 TOhm shunts on every
-node. Fix: the configuration adds the 1 TOhm shunts (rshunt), which leak
-1.5 pA at mid supply, against the 5 ns step limit that the benches keep
-for speed. Run: development copies of span at tt_3v3_27.
+node. The configuration added the 1 TOhm shunts (rshunt), which leak
+1.5 pA at mid supply, but two of the first amp mismatch samples at
+tt_3v3_27 still stopped the same way. A development run saved every node
+up to the stop: the output f0 of the comparator timer's Schmitt trigger was
+in mid transition at the end of the first timer pulse, on a slow ramp of
+its input. Fix: 54 fF on f0 slows that regenerative edge to a few ns, and
+the failing development run then passed with and without the shunts, which
+stay in the configuration. Run: development copies of span at tt_3v3_27.
