@@ -225,5 +225,5 @@ tt_3v3_27 still stopped the same way. A development run saved every node
 up to the stop: the output f0 of the comparator timer's Schmitt trigger was
 in mid transition at the end of the first timer pulse, on a slow ramp of
 its input. Fix: 54 fF on f0 slows that regenerative edge to a few ns, and
-the failing development run then passed with and without the shunts, which
+the failing development run (without the shunts) then passed. The shunts
 stay in the configuration. Run: development copies of span at tt_3v3_27.
