@@ -2,7 +2,7 @@ CONFIG := signoff/ishquadosc.toml
 CORNER ?= tt_3v3_27
 SIGNOFF ?= signoff
 
-.PHONY: test meas sim tran corners signoff clean
+.PHONY: test meas sim tran corners signoff plots clean
 
 test: meas signoff
 
@@ -22,6 +22,10 @@ sim:
 
 corners:
 	$(SIGNOFF) run $(CONFIG) --only spec -v
+
+# needs matplotlib; reads the tran table of the last signoff run
+plots:
+	python3 doc/plots.py $(wildcard build/signoff/ishquadosc/spec/tran/tt_3v3_27/tran.dat)
 
 clean:
 	rm -rf build

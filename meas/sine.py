@@ -32,7 +32,11 @@ def last_cycles(time, values, cycles, start=None):
     edges = rising_crossings(t, x, level=np.mean(x))
     if len(edges) < cycles + 1:
         raise MeasureError(f"only {max(len(edges) - 1, 0)} whole cycles, need {cycles}")
-    return edges[-cycles - 1:]
+    edges = edges[-cycles - 1:]
+    period = (edges[-1] - edges[0]) / cycles
+    if t[-1] - edges[-1] > 2 * period:
+        raise MeasureError("the signal stopped before the end of the record")
+    return edges
 
 
 def frequency(time, values, cycles=10, start=None):

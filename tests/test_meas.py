@@ -119,3 +119,11 @@ def test_centre_step_needs_cycles():
     node = 1.5 + 0.2 * np.sin(2 * np.pi * 0.86e6 * time)
     with pytest.raises(MeasureError):
         powerup.centre_step(time, node, 11e-6)
+
+
+def test_sine_that_stops_fails():
+    time = np.arange(0, 40e-6, 2e-9)
+    alive = np.sin(2 * np.pi * 1e6 * time) * (time < 25e-6)
+    with pytest.raises(MeasureError):
+        sine.analyse(time, 0.2 * alive + 0.001 * np.sin(2 * np.pi * 3.1e6 * time))
+    assert sine.analyse(time, 0.2 * np.sin(2 * np.pi * 1e6 * time))["amplitude"] == pytest.approx(0.2, rel=1e-3)

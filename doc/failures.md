@@ -227,3 +227,48 @@ in mid transition at the end of the first timer pulse, on a slow ramp of
 its input. Fix: 54 fF on f0 slows that regenerative edge to a few ns, and
 the failing development run (without the shunts) then passed. The shunts
 stay in the configuration. Run: development copies of span at tt_3v3_27.
+
+### Amplitude with mismatch outside the row
+
+The amp bench's eight mismatch samples gave 125 to 243 mV at tt_3v3_27
+and 85 to 207 mV at ss_3v0_m20 (sign-off run recorded in the README),
+against 170 to 230 mV. In the low and high samples the envelope is still
+moving at the end of the run: sample 4 at tt_3v3_27 undershot to 128 mV
+and was recovering at about 0.5 mV per us, and sample 2 was still falling
+from an overshoot. Its centre also sat 20 mV above vcm, which the loop
+turns into amplitude error because it regulates v1's value at v2's
+crossing. Not fixed yet: the amplitude loop must settle faster without
+more overshoot, and the conveyors' offsets under mismatch must be measured
+and budgeted. The row stands in signoff/pending.
+
+### Start-up at ff_3v6_85 over the row
+
+tran at ff_3v6_85 gives startup_us 63.7 against 60. The preset of ib1
+sits further above the core's balance at ff, the envelope overshoots to
+twice its final size (startup_overshoot_pct 108), and the integrator,
+limited to about 0.09 uA into 10 pF, needs tens of microseconds to bring it
+back, with an undershoot on the way.
+Not fixed yet: the OTA needs more output current at the same small-signal
+gain (source degeneration of its pair), or a preset that follows the
+corner. The row stands in signoff/pending.
+
+### A dead sine read as a live one
+
+A development copy of the restart bench without the timer's effect left
+the sine dead after aref rose, yet its post printed a v2 amplitude of
+217 mV: the last ten whole cycles it found lay before the sine died, so the
+fit ran over a live part of the record. Fix: the measurement fails when the
+last cycle it uses ends more than two periods before the record does, with
+a test of a sine that stops. Re-applied to the sign-off run's tables, this
+turned two ff_3v6_85 amp samples, whose sine stopped before the end, into
+runs without a value; every other figure was unchanged.
+
+### Amplitude not held at code 0
+
+In span, the amplitude loop still loses hold at code 0: v2 reaches 628 mV
+at tt_3v3_27, 293 mV at ss_3v0_m20 and 975 mV at ff_3v6_85 within the
+28 us after enable, and the large swing pulls the frequency down (fmax
+1.44 MHz at tt_3v3_27 against 1.65 MHz from the core bench). The span rows
+are met even so. Not fixed yet: above 1.3 MHz the mirrors' excess phase
+needs a lower ib1 than the 0.25x clamp, or a correction of that phase in
+the conveyor.
