@@ -2,7 +2,7 @@ Design review
 =============
 
 The table holds each finding of the design review and each later case: the
-failing case in brief, its severity, the fix, and the run that covers it
+failing case, its severity, the fix, and the run that covers it
 with that run's figure. Unless a run is named otherwise, figures come from
 the schematic in the sign-off run of signoff/ishquadosc.toml recorded in
 the README, at tt_3v3_27 / ss_3v0_m20 / ff_3v6_85.
