@@ -15,8 +15,8 @@ xbuf2 b v2 ibuf2 vdd vss buf
 
 * amplitude loop
 xzcd v2 vcm clk_osc samp sampb run_h run_hb izcd en_h vdd vddl vss zcd
-xpk v1 aref samp sampb pk pref vdd vss peak_det
-xagc pk pref ib1 iagc run_h run_hb vdd vss agc_ota
+xpk v1 aref vcm samp run_h pk pn pref pcm vdd vss peak_det
+xagc pk pn pref pcm ib1 iagc run_h run_hb vdd vss agc_ota
 
 * wire loads
 cw_v1 v1 vss 30f $ wire load, buffer to pin
@@ -24,5 +24,4 @@ cw_v2 v2 vss 30f $ wire load, buffer to pin and zcd
 cw_vcm vcm vss 50f $ wire load, vcm spine
 cw_vcmi vcmi vss 40f $ wire load, core ground spine
 cw_samp samp vss 10f $ wire load
-cw_sampb sampb vss 10f $ wire load
 .ends

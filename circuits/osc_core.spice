@@ -7,7 +7,7 @@ xcc3 b x3 vcmi a ib3 vdd vss cccii
 
 * r, r1, r3: 10 kohm rppd, matched
 xr x2 vcmi vss rppd w=2u l=77u
-xr1 x1 vcmi vss rppd w=2u l=77u
+xr1 x1 vcmi vss rppd w=2u l=84.7u
 xr3 x3 vcmi vss rppd w=2u l=77u
 
 * c1 at b, c2 at a

@@ -23,8 +23,11 @@ xmh1 vdd tp h1 vdd sg13_hv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmh2 h1 tp h2 vdd sg13_hv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmh3 h2 tp h3 vdd sg13_hv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmh4 h3 tp hs vdd sg13_hv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmha da samp hs vdd sg13_hv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmhb db sampb hs vdd sg13_hv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* The steering takes the delayed copies of samp: switched at samp's own edge,
+* its gates kicked da and db while the output was still near the threshold,
+* and at ff_3v6_85 samp fell back for 2 ns.
+xmha da sd hs vdd sg13_hv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmhb db sdb hs vdd sg13_hv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * second preamplifier
 xm21 ha db tail2 vss sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u

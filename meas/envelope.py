@@ -30,6 +30,18 @@ def final_size(sizes, count=5):
     return float(np.mean(sizes[-count:]))
 
 
+def check_steady(ends, sizes, t0, t1, band=0.02):
+    """Fail unless every cycle ending within [t0, t1] lies within band of their
+    mean: a figure taken there would otherwise come from a moving envelope."""
+    inside = sizes[(ends > t0) & (ends <= t1)]
+    if len(inside) < 3:
+        raise MeasureError("fewer than three cycles in the window")
+    mean = float(np.mean(inside))
+    if np.ptp(inside) > band * mean:
+        raise MeasureError(f"the envelope moves by {100 * np.ptp(inside) / mean:.1f}% in the window")
+    return mean
+
+
 def settle_time(ends, sizes, since, band=0.10, count=5):
     """Time after since from which every cycle lies within band of the final size.
     A cycle's size stands for its middle, so the end of the first cycle inside
@@ -50,9 +62,9 @@ def overshoot_pct(ends, sizes, step_time, count=5):
     as a share of the step in amplitude."""
     before = sizes[ends < step_time]
     after = sizes[ends > step_time]
-    if len(before) < count:
+    if len(before) < 2 * count:
         raise MeasureError("too few cycles before the step")
-    initial = float(np.mean(before[-count:]))
+    initial = check_steady(ends[ends < step_time], before, ends[ends < step_time][-2 * count], step_time)
     final = final_size(after, count)
     step = final - initial
     if abs(step) < 0.02 * abs(initial):

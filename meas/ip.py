@@ -27,9 +27,15 @@ def outputs(table):
 
 
 def settled(table, start=None):
+    """Figures of v1 and v2 over their last whole cycles, which must hold a
+    steady envelope."""
     time, v1, v2 = outputs(table)
     first = sine.analyse(time, v1, CYCLES, start)
     second = sine.analyse(time, v2, CYCLES, start)
+    for values, figures in ((v1, first), (v2, second)):
+        centre = float(np.mean(values[(time >= figures["t0"]) & (time <= figures["t1"])]))
+        ends, sizes = envelope.cycles(time, values, centre, start=figures["t0"] - 1e-9)
+        envelope.check_steady(ends, sizes, figures["t0"], figures["t1"] + 1e-9)
     return time, v1, v2, first, second
 
 
