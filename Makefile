@@ -2,7 +2,7 @@ CONFIG := signoff/ishquadosc.toml
 CORNER ?= tt_3v3_27
 SIGNOFF ?= signoff
 
-.PHONY: test meas sim tran corners signoff plots clean
+.PHONY: test meas sim tran corners signoff plots rules crossings clean
 
 test: meas signoff
 
@@ -26,6 +26,26 @@ corners:
 # needs matplotlib; reads the tran table of the last signoff run
 plots:
 	python3 doc/plots.py $(wildcard build/signoff/ishquadosc/spec/tran/tt_3v3_27/tran.dat)
+
+# own measurement of LU.b and the wide-metal spaces, beside the kit's DRC
+GDS ?= build/gds/osc_core.gds
+TOP ?= osc_core
+
+rules:
+	python3 layout/rules.py $(GDS) $(TOP)
+
+# each block's shortest bench at the crossings, outside CI; tran takes about 4 minutes a run.
+# make crossings CROSSING_BENCHES="stab bias" runs some of them
+CROSSING_BENCHES ?=
+
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings/logs
+	git describe --always --dirty > build/crossings/revision
+	python3 crossings/report.py --list $(CROSSING_BENCHES) > build/crossings/runs
+	xargs -P 2 -L 1 sh -c '$(SIGNOFF) sim crossings/crossings.toml "$$0" --corner "$$1" --out "build/crossings/$$0/$$1" \
+		> "build/crossings/logs/$$0.$$1.log" 2>&1; echo $$? > "build/crossings/logs/$$0.$$1.rc"' < build/crossings/runs
+	python3 crossings/report.py --out doc/crossings.md
 
 clean:
 	rm -rf build

@@ -1,0 +1,254 @@
+"""Writes doc/crossings.md from the runs of make crossings in build/crossings."""
+
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+CONFIG = Path("crossings/crossings.toml")
+LIMITS = Path("signoff/ishquadosc.limits.toml")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
+PROCESS = {"ss": "slow", "ff": "fast", "tt": "typical", "sf": "slow n, fast p", "fs": "fast n, slow p"}
+PASSIVES = {"bcs": "best-case", "wcs": "worst-case"}
+
+# block, bench, figures shown
+BENCHES = [
+    ("cccii", "cccii_window", ["window_mv", "y_lo_v", "y_hi_v", "follow_gain", "offset_mv"]),
+    ("cccii", "cccii_hd", ["hd2_pct", "hd3_pct", "hd2n_pct", "hd3n_pct", "iz_pk_ua"]),
+    ("osc_core", "core", ["f_mhz", "phase_deg", "v1_amp_mv", "v2_amp_mv", "f_code0_mhz", "f_code63_mhz",
+                          "core_ua", "ib1_ua"]),
+    ("buf, vcm_gen", "stab", ["buf_pm_deg", "vcm_pm_deg", "vcmi_loop_pm_deg", "zout_vcm_ohm", "zout_vcmi_ohm",
+                              "vcm_v"]),
+    ("bias", "bias", ["start_us", "ib2_ua", "ib3_ua", "ib1_preset_ua", "en_h_on_v", "dis_l_off_v"]),
+    ("zcd, peak_det, agc_ota", "loop", ["zcd_delay_rise_ns", "zcd_delay_fall_ns", "pk_err_mv", "pk_pref_mv",
+                                        "ib1_max_ua", "ib1_min_ua", "restart_count",
+                                        "restart_count_after_resume"]),
+    ("ishquadosc", "tran", ["startup_us", "thd_pct", "phase_deg", "f_mhz", "v1_amp_mv", "v2_amp_mv",
+                            "power_mw"]),
+]
+
+# limits of the plan that no locked row holds
+CONVEYOR_HD_PCT = 0.15
+VCM_IMPEDANCE_OHM = 100
+ZCD_DELAY_NS = 20
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def crossings():
+    """The corners that crossings.toml adds to the sign-off configuration."""
+    if not CONFIG.is_file():
+        raise ReportError(f"no {CONFIG}")
+    corners = tomllib.loads(CONFIG.read_text()).get("corner", [])
+    if not corners:
+        raise ReportError(f"{CONFIG} adds no corner")
+    return corners
+
+
+def rows():
+    if not LIMITS.is_file():
+        raise ReportError(f"no {LIMITS}")
+    return {row["name"]: row for row in tomllib.loads(LIMITS.read_text()).get("spec", [])}
+
+
+def describe(corner):
+    passives = PASSIVES[corner["res"]] if corner.get("res") == corner.get("cap") else "mixed"
+    return (f"{PROCESS[corner['process']]} MOS, vdd {corner['vdd']:g} V, vddl {corner['params']['vddl']:g} V, "
+            f"{corner['temp']:g} C, {passives} resistors and capacitors")
+
+
+def read_figures(folder):
+    figures = {}
+    for log in sorted(folder.rglob("*.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def read_rows(log):
+    verdicts = []
+    for line in log.read_text(errors="replace").splitlines():
+        match = ROW.match(line)
+        if match:
+            verdicts.append(match.groups())
+    return verdicts
+
+
+def low(figures, name, bound):
+    return name in figures and figures[name] < bound
+
+
+def high(figures, name, bound):
+    return name in figures and figures[name] > bound
+
+
+def block_checks(bench, figures, corner, limits, stab):
+    """Plain statements where a block stops working or leaves its budget."""
+    notes = []
+    if bench == "cccii_window" and "vcm_v" in stab and {"y_lo_v", "y_hi_v", "swing_mv"} <= figures.keys():
+        half = figures["swing_mv"] / 2000
+        if figures["y_lo_v"] > stab["vcm_v"] - half or figures["y_hi_v"] < stab["vcm_v"] + half:
+            notes.append(f"the Y window does not hold vcm ({stab['vcm_v']:.3f} V from stab) "
+                         f"+-{1000 * half:.0f} mV, so the conveyor clips")
+    if bench == "cccii_hd":
+        worst = max((figures.get(name, 0) for name in ("hd2_pct", "hd3_pct", "hd2n_pct", "hd3n_pct")))
+        if worst > CONVEYOR_HD_PCT:
+            notes.append(f"a Z current distortion of {worst:.3g}% is above the conveyor's "
+                         f"{CONVEYOR_HD_PCT}% budget")
+    if bench == "core":
+        if low(figures, "v2_amp_mv", limits["main_all"]["min"]):
+            notes.append(f"V2 is below {limits['main_all']['min']:g} mV: the core does not oscillate")
+        phase = limits["phase"]
+        if "phase_deg" in figures and not phase["min"] <= figures["phase_deg"] <= phase["max"]:
+            notes.append(f"the core's phase is outside {phase['min']:g}-{phase['max']:g} deg (row phase)")
+        if low(figures, "f_code0_mhz", limits["span_high"]["min"]):
+            notes.append(f"the core at code 0 stays under {limits['span_high']['min']:g} MHz (row span_high)")
+        if high(figures, "f_code63_mhz", limits["span_low"]["max"]):
+            notes.append(f"the core at code 63 stays above {limits['span_low']['max']:g} MHz (row span_low)")
+    if bench == "stab":
+        for name, net in (("zout_vcm_ohm", "vcm"), ("zout_vcmi_ohm", "vcmi")):
+            if high(figures, name, VCM_IMPEDANCE_OHM):
+                notes.append(f"{net} has {figures[name]:.0f} Ohm at 1 MHz, above {VCM_IMPEDANCE_OHM} Ohm")
+    if bench == "bias":
+        if low(figures, "en_h_on_v", 0.9 * corner["vdd"]):
+            notes.append("en_h stays below 90% of vdd after enable: the level shifter does not switch")
+        if low(figures, "dis_l_off_v", 0.9 * corner["params"]["vddl"]):
+            notes.append("dis_l stays below 90% of vddl while disabled")
+    if bench == "loop":
+        for name in ("zcd_delay_rise_ns", "zcd_delay_fall_ns"):
+            if high(figures, name, ZCD_DELAY_NS):
+                notes.append(f"the comparator delay {figures[name]:.1f} ns is above {ZCD_DELAY_NS} ns")
+        if low(figures, "restart_count", 1):
+            notes.append("no restart while the sine is stopped")
+        if high(figures, "restart_count_after_resume", 0):
+            notes.append("the start sequence repeats while the sine runs")
+    return notes
+
+
+def run_result(base, bench, corner, limits):
+    folder = base / bench / corner["name"]
+    log = base / "logs" / f"{bench}.{corner['name']}.log"
+    code = base / "logs" / f"{bench}.{corner['name']}.rc"
+    if not log.is_file():
+        return None
+    exit_code = int(code.read_text()) if code.is_file() else None
+    figures = read_figures(folder) if folder.is_dir() else {}
+    stab = read_figures(base / "stab" / corner["name"]) if (base / "stab" / corner["name"]).is_dir() else {}
+
+    notes = []
+    if exit_code != 0:
+        notes.append(f"signoff sim exited with {exit_code} (build/crossings/logs/{log.name})")
+    verdicts = read_rows(log)
+    for row, status, text in verdicts:
+        if not status.startswith("met"):
+            notes.append(f"row {row} {status}: {text.split(' at ')[0]}")
+    wanted = next(shown for _, name, shown in BENCHES if name == bench)
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        notes.append("no value for " + ", ".join(missing))
+    notes += block_checks(bench, figures, corner, limits, stab)
+    shown = ", ".join(f"{name} {figures[name]:.4g}" for name in wanted if name in figures)
+    if not notes:
+        met = [row for row, _, _ in verdicts]
+        notes.append("works" + (", " + " and ".join(met) + " met" if met else ""))
+    return shown or "none", "; ".join(notes), exit_code == 0 and bool(figures)
+
+
+def revision(base):
+    path = base / "revision"
+    if not path.is_file():
+        raise ReportError(f"no {path}: make crossings writes it before the runs")
+    return path.read_text().strip()
+
+
+def write(base):
+    corners = crossings()
+    limits = rows()
+    lines = [
+        "<!-- Generated by crossings/report.py from the runs of make crossings. -->",
+        "",
+        "# Crossings",
+        "",
+        "Each block's shortest bench is run once on the schematic at the crossings of the ranges, beside",
+        "the locked corners. The corners are added by crossings/crossings.toml to the sign-off",
+        "configuration, which CI never runs.",
+        "",
+        "| crossing | settings |",
+        "|---|---|",
+    ]
+    lines += [f"| {corner['name']} | {describe(corner)} |" for corner in corners]
+    lines += [
+        "",
+        "## Results",
+        "",
+        f"Every figure below is from the schematic, made by make crossings at revision {revision(base)}.",
+        "A statement names each row that signoff sim found missed, each figure that the run did not",
+        "give, and each sign that the block stops working: the core does not oscillate, or leaves the",
+        "phase or span rows; the conveyor's Y window does not hold vcm plus or minus half its swing;",
+        f"a conveyor's Z current distortion is above {CONVEYOR_HD_PCT}%; vcm or vcmi is above",
+        f"{VCM_IMPEDANCE_OHM} Ohm at 1 MHz; en_h or dis_l does not reach 90% of its rail; the comparator",
+        f"delay is above {ZCD_DELAY_NS} ns, or the start sequence does not repeat when the sine stops, or",
+        "repeats while it runs.",
+        "",
+        "| block | bench | crossing | figures | statement |",
+        "|---|---|---|---|---|",
+    ]
+    absent = []
+    failed = []
+    for block, bench, _ in BENCHES:
+        ran = False
+        for corner in corners:
+            result = run_result(base, bench, corner, limits)
+            if result is None:
+                continue
+            ran = True
+            shown, statement, complete = result
+            lines.append(f"| {block} | {bench} | {corner['name']} | {shown} | {statement} |")
+            if not complete:
+                failed.append(f"{bench} at {corner['name']}")
+        if not ran:
+            absent.append(bench)
+    if absent:
+        lines += ["", "Not run at this revision: " + ", ".join(absent) + "."]
+    return "\n".join(lines) + "\n", failed
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--list", nargs="*", metavar="BENCH",
+                        help="print a bench and a crossing a line, for the runs of these benches")
+    parser.add_argument("--runs", default="build/crossings", type=Path)
+    parser.add_argument("--out", type=Path)
+    options = parser.parse_args()
+    try:
+        if options.list is not None:
+            known = [name for _, name, _ in BENCHES]
+            for bench in options.list or known:
+                if bench not in known:
+                    raise ReportError(f"{bench} is not a crossings bench")
+                for corner in crossings():
+                    print(bench, corner["name"])
+            return 0
+        text, failed = write(options.runs)
+    except (ReportError, KeyError, ValueError) as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    if options.out:
+        options.out.write_text(text)
+    else:
+        sys.stdout.write(text)
+
+    # a run that gave no figures fails the target, after the table records it
+    for run in failed:
+        print(f"crossings: {run} gave no figures", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
