@@ -97,11 +97,29 @@ def circle(radius):
                        for i in range(CIRCLE_POINTS)])
 
 
+def dilated(region, radius):
+    """Every point within radius (database units) of the region."""
+    disk = circle(radius)
+    reach = region.dup()
+
+    # each edge swept sideways, and a disk on each vertex; far faster than a Minkowski sum on rings
+    for edge in region.edges().each():
+        length = math.hypot(edge.dx(), edge.dy())
+        nx, ny = -edge.dy() / length * radius, edge.dx() / length * radius
+        first, second = edge.p1, edge.p2
+        reach.insert(db.Polygon([db.Point(round(first.x + nx), round(first.y + ny)),
+                                 db.Point(round(second.x + nx), round(second.y + ny)),
+                                 db.Point(round(second.x - nx), round(second.y - ny)),
+                                 db.Point(round(first.x - nx), round(first.y - ny))]))
+        reach.insert(disk.moved(first.x, first.y))
+    return reach.merged()
+
+
 def beyond(area, ties, radius):
     """The part of area farther than radius (database units) from every tie."""
     if radius <= 0:
         return area - ties
-    return area - ties.minkowski_sum(circle(radius))
+    return area - dilated(ties, radius)
 
 
 def lu_b(design):
