@@ -29,7 +29,7 @@ BENCHES = [
                             "power_mw"]),
 ]
 
-# limits of the plan that no locked row holds
+# budgets that no locked row holds
 CONVEYOR_HD_PCT = 0.15
 VCM_IMPEDANCE_OHM = 100
 ZCD_DELAY_NS = 20

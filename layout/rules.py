@@ -126,7 +126,8 @@ def lu_b(design):
     # derivations of the kit's ihp-sg13g2.drc: pwell, nactiv, ptap, nact_fet
     extent = db.Region(design.cell.bbox())
     digisub = design.region(DIGISUB)
-    pwell = extent - design.region(PWELL_BLOCK) - design.region(NWELL) - (digisub - digisub.sized(-1))
+    gap = digisub - digisub.sized(-max(1, design.units(0.001)))
+    pwell = extent - design.region(PWELL_BLOCK) - design.region(NWELL) - gap
     activ = design.region(ACTIV)
     nplus = (activ - (design.region(PSD) + design.region(NSD_BLOCK))) & pwell
     ties = activ & design.region(PSD) & pwell
