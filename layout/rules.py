@@ -102,7 +102,7 @@ def dilated(region, radius):
     disk = circle(radius)
     reach = region.dup()
 
-    # each edge swept sideways, and a disk on each vertex; far faster than a Minkowski sum on rings
+    # each edge swept sideways and a disk on each vertex, far faster than a Minkowski sum on rings
     for edge in region.edges().each():
         length = math.hypot(edge.dx(), edge.dy())
         nx, ny = -edge.dy() / length * radius, edge.dx() / length * radius
@@ -169,9 +169,9 @@ def spacing(design, rule):
     if wide.is_empty():
         return Result(rule.rule, 0, None, f"none drawn, {text}")
 
+    # wide lines against each other, then against the rest of the layer. Checked against the
+    # whole layer, each wide line is shielded by its own copy and two wide lines pass at any space.
     limit = design.units(rule.space_um)
-    # wide lines against each other, then against the rest of the layer; checked against the
-    # whole layer, each wide line would be shielded by its own copy
     window = 2 * limit
     run = design.units(rule.run_um) + 1
     pairs = wide.space_check(window, False, db.Metrics.Projection, None, run, None)
