@@ -62,7 +62,4 @@ xmnn5b g5b dis_l vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u p
 xmip5 g5 g5b vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmin5 g5 g5b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
-* wire load
-cw top vss 20f
-
 .ends cap_array

@@ -7,7 +7,7 @@ xcc3 b x3 vcmi a ib3 vdd vss cccii
 
 * r, r1, r3: 10 kohm rppd, matched
 xr x2 vcmi vss rppd w=2u l=77u
-xr1 x1 vcmi vss rppd w=2u l=77u
+xr1 x1 vcmi vss rppd w=2u l=88.5u
 xr3 x3 vcmi vss rppd w=2u l=77u
 
 * c1 at b, c2 at a
@@ -34,12 +34,5 @@ xmca1 a en_hb ca vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmca2 ca detb atap vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmcb1 b en_hb cb vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmcb2 cb detb vcmi vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-
-* wire load
-cwa a vss 30f
-cwb b vss 30f
-cwx1 x1 vss 20f
-cwx2 x2 vss 20f
-cwx3 x3 vss 20f
 
 .ends osc_core

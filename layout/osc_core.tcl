@@ -1,46 +1,92 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/osc_core.tcl
 
-# conveyor devices as in cccii.spice: kind, total w, l, fingers, d g s b
+# devices as in the schematics: kind, total w, l, fingers, d g s b
 array set dev {
-    mib {n 2     2 1 ib ib vss vss}
-    mb1 {n 1     8 1 pb ib vss vss}
-    mb2 {p 5     2 1 pb pb vdd vdd}
-    mb3 {p 5     2 1 nb pb vdd vdd}
-    mb4 {n 1.25  2 1 nb nb vss vss}
-    m1  {n 3.2   1 2 g1 g1 y vss}
-    m3  {p 21.6  1 2 g3 g3 y y}
-    m2  {n 8     1 5 dp g1 x vss}
-    m4  {p 54    1 5 dn g3 x x}
-    m6  {p 20    2 4 g1 pb vdd vdd}
-    m8  {n 5     2 4 g3 nb vss vss}
-    m10 {p 8     1 4 dp dp vdd vdd}
-    m11 {p 7.92  1 4 zp dp vdd vdd}
-    m12 {p 1.955 1 1 cn dp vdd vdd}
-    m13 {n 1     2 1 cn cn vss vss}
-    m14 {n 3.88  2 4 zn cn vss vss}
-    m15 {n 4     2 4 dn dn vss vss}
-    m16 {n 3.86  2 4 zp dn vss vss}
-    m17 {n 0.925 2 1 cp dn vss vss}
-    m18 {p 2     1 1 cp cp vdd vdd}
-    m19 {p 7.92  1 4 zn cp vdd vdd}
+    mib  {n 2     2 1 ib ib vss vss}
+    mb1  {n 1     8 1 pb ib vss vss}
+    mb2  {p 5     2 1 pb pb vdd vdd}
+    mb3  {p 5     2 1 nb pb vdd vdd}
+    mb4  {n 1.25  2 1 nb nb vss vss}
+    m1   {n 3.2   1 2 g1 g1 y vss}
+    m3   {p 21.6  1 2 g3 g3 y y}
+    m2   {n 8     1 5 dp g1 x vss}
+    m4   {p 54    1 5 dn g3 x x}
+    m6   {p 20    2 4 g1 pb vdd vdd}
+    m8   {n 5     2 4 g3 nb vss vss}
+    m10  {p 8     1 4 dp dp vdd vdd}
+    m11  {p 7.92  1 4 zp dp vdd vdd}
+    m12  {p 1.955 1 1 cn dp vdd vdd}
+    m13  {n 1     2 1 cn cn vss vss}
+    m14  {n 3.88  2 4 zn cn vss vss}
+    m15  {n 4     2 4 dn dn vss vss}
+    m16  {n 3.86  2 4 zp dn vss vss}
+    m17  {n 0.925 2 1 cp dn vss vss}
+    m18  {p 2     1 1 cp cp vdd vdd}
+    m19  {p 7.92  1 4 zn cp vdd vdd}
+
+    mep  {p 1     0.5 1 en_hb en_h vdd vdd}
+    men  {n 0.5   0.5 1 en_hb en_h vss vss}
+    mdp  {p 0.5   100 1 det vss vdd vdd}
+    mdn  {n 4     1   1 det vddl vss vss}
+    mbp  {p 1     0.5 1 detb det vdd vdd}
+    mbn  {n 0.5   0.5 1 detb det vss vss}
+    mha  {n 2     0.5 1 a det vss vss}
+    mhb  {n 2     0.5 1 b det vss vss}
+    mca1 {n 2     0.5 1 a en_hb ca vss}
+    mca2 {n 2     0.5 1 ca detb atap vss}
+    mcb1 {n 2     0.5 1 b en_hb cb vss}
+    mcb2 {n 2     0.5 1 cb detb vcmi vss}
+
+    mnpa {lp 1    0.13 1 nb code vddl vddl}
+    mnpb {lp 1    0.13 1 gb dis_l nb vddl}
+    mnna {ln 0.5  0.13 1 gb code vss vss}
+    mnnb {ln 0.5  0.13 1 gb dis_l vss vss}
+    mip  {lp 1    0.13 1 g gb vddl vddl}
+    min  {ln 0.5  0.13 1 g gb vss vss}
+    ms0  {ln 0.3  0.13 1 bp g vss vss}
+    ms1  {ln 0.3  0.13 1 bp g vss vss}
+    ms2  {ln 0.5  0.13 1 bp g vss vss}
+    ms3  {ln 1    0.13 1 bp g vss vss}
+    ms4  {ln 2    0.13 1 bp g vss vss}
+    ms5  {ln 4    0.13 1 bp g vss vss}
 }
 
-# finger order of each conveyor row, bottom row first; | starts a new group
-set rows {
-    {n {mib | mb1 | m8 m8 mb4 m8 m8 | m14 m14 m13 m14 m14}}
-    {n {m15 m16 m15 m16 m17 m16 m15 m16 m15 | m2 m2 m1 m2 m1 m2 m2}}
-    {w {m4 m4 | m3 | m4 | m3 | m4 m4}}
-    {p {m10 m11 m10 m11 m12 m11 m10 m11 m10 | m19 m19 m18 m19 m19 | m6 m6 mb2 mb3 m6 m6}}
+# rppd: r and r3 from x2 and x3, r1 from x1, all to vcmi; segments interdigitated
+set res_w 2
+set res_l {x2 77 x1 88.5 x3 77}
+set res_order {x1 x2 x3 x1 x2 x3 x1 x2 x3 x1 x2 x3 x1 x2 x3 x1 x2 x3 x1 x2 x3 x1}
+
+# cap_cmim units of the arrays: c0, then bits 5 down to 0 of the code, then the fraction
+set cap_unit 9.315
+set cap_fraction 7.9
+set cap_counts {c0 47 bp5 32 bp4 16 bp3 8 bp2 4 bp1 2 bp0 1}
+set cap_columns 16
+set cap_rows 14
+set cap_pitch 11.2
+
+# finger order of each row, bottom row first; | starts a new group
+set cccii_rows {
+    {n {mib | mb1 | m8 m8 mb4 m8 m8 | m14 m14 m13 m14 m14} vss}
+    {n {m15 m16 m15 m16 m17 m16 m15 m16 m15 | m2 m2 m1 m2 m1 m2 m2} vss}
+    {w {m4 m4 | m3 | m4 | m3 | m4 m4} {}}
+    {p {m10 m11 m10 m11 m12 m11 m10 m11 m10 | m19 m19 m18 m19 m19 | m6 m6 mb2 mb3 m6 m6} vdd}
 }
-set ports {y x zp zn ib vdd vss}
-set spines {y x zp zn ib vdd vss g1 g3 dp dn pb nb cn cp}
+set misc_rows {
+    {n {men | mbn | mdn | mha | mhb | mca1 mca2 | mcb1 mcb2} vss}
+    {p {mep | mbp | mdp} vdd}
+}
+set bit_rows {
+    {ln {mnna mnnb | min} vss}
+    {lp {mnpa mnpb | mip} vddl}
+    {ln {ms} vss}
+}
 
 # routing grid
 set track 0.7
-set spine 1.0
 set finger_gap 0.5
 set group_gap 1.5
 set well_gap 3.8
+set bus 0.8
 
 proc g {v} {return [expr {round($v * 200.0) / 200.0}]}
 proc um {v} {return [format %.3fum [g $v]]}
@@ -60,14 +106,23 @@ proc wire {type x1 y1 x2 y2 {half 0.15}} {
     rect $type [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
 }
 
+# via stack from metal1 up to metal4 at one point
+proc stack {x y from to} {
+    set layers {metal1 metal2 metal3 metal4 metal5}
+    set vias {via1 via2 via3 via4}
+    for {set i $from} {$i < $to} {incr i} {
+        via [lindex $vias [expr {$i - 1}]] $x $y
+        if {$i > $from} {via [lindex $layers [expr {$i - 1}]] $x $y 0.2}
+    }
+}
+
 # one generated cell for each device size, placed by its origin
-proc device {type w l} {
+proc generated {type args} {
     global devcache
-    set key "$type $w $l"
+    set key "$type $args"
     if {![info exists devcache($key)]} {
         box 0 0 0 0
-        magic::gencell sg13g2::$type scratch w $w l $l nf 1 guard 0 topc 0 botc 1 \
-            viasrc 0 viadrn 0 viagate 0
+        magic::gencell sg13g2::$type scratch {*}$args
         set devcache($key) [instance list celldef scratch]
         select cell scratch
         delete
@@ -75,24 +130,24 @@ proc device {type w l} {
     return $devcache($key)
 }
 
-proc place {def x y {orient 0}} {
+proc place {def x y} {
     box [um $x] [um $y] [um $x] [um $y]
     getcell $def child 0 0
-    if {$orient != 0} {rotate $orient}
 }
 
 # a finger with its poly bottom at ybot; the generator centres the poly on the origin
 proc finger {name x ybot} {
     global dev
     lassign $dev($name) kind w l nf
-    set type [expr {$kind eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
+    set type [dict get {n sg13_hv_nmos p sg13_hv_pmos ln sg13_lv_nmos lp sg13_lv_pmos} $kind]
     set wf [g [expr {double($w) / $nf}]]
     set hp [expr {$wf / 2.0 + 0.275}]
-    place [device $type $wf $l] $x [expr {$ybot + $hp}]
-    return [list [expr {$l / 2.0 + 0.19}] [expr {$ybot + $wf + 0.37}]]
+    set def [generated $type w $wf l $l nf 1 guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
+    place $def $x [expr {$ybot + $hp}]
+    return [expr {$l / 2.0 + 0.19}]
 }
 
-# straight stubs from terminals to horizontal tracks, each on its own level
+# straight stubs from terminals to horizontal tracks, one level for each net
 proc tracks {terms levels y0 step spinex} {
     set nets {}
     foreach t $terms {
@@ -100,26 +155,26 @@ proc tracks {terms levels y0 step spinex} {
         if {[lsearch $nets $net] < 0} {lappend nets $net}
     }
     foreach net $nets {
-        set k [lsearch $levels $net]
-        set ty [expr {$y0 + $k * $step}]
-        set xs [list [dict get $spinex $net]]
+        set ty [expr {$y0 + [lsearch $levels $net] * $step}]
+        set xs {}
+        if {[dict exists $spinex $net]} {
+            lappend xs [dict get $spinex $net]
+            via via2 [dict get $spinex $net] $ty
+        }
         foreach t $terms {
             lassign $t n x y
             if {$n ne $net} continue
             lappend xs $x
-            set end [expr {$ty + ($ty > $y ? 0.1 : -0.1)}]
-            wire metal1 $x $y $x $end
+            wire metal1 $x $y $x [expr {$ty + ($ty > $y ? 0.1 : -0.1)}]
             via via1 $x $ty
         }
         wire metal2 [tcl::mathfunc::min {*}$xs] $ty [tcl::mathfunc::max {*}$xs] $ty
-        via via2 [dict get $spinex $net] $ty
     }
 }
 
-# tie strip along a row: p+ to the substrate or n+ in the row's well
+# tie strip along a row: p+ to the substrate, or n+ in the row's well
 proc tie {kind x1 x2 y spinex net} {
-    set diff [expr {$kind eq "n" ? "hvpsd" : "hvnsd"}]
-    set cont [expr {$kind eq "n" ? "hvpsc" : "hvnsc"}]
+    lassign [dict get {n {hvpsd hvpsc} p {hvnsd hvnsc} ln {psd psc} lp {nsd nsc}} $kind] diff cont
     rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     rect $cont [expr {$x1 + 0.07}] [expr {$y - 0.18}] [expr {$x2 - 0.07}] [expr {$y + 0.18}]
     rect metal1 [expr {$x1 + 0.02}] [expr {$y - 0.18}] [expr {$x2 - 0.02}] [expr {$y + 0.18}]
@@ -142,9 +197,11 @@ proc row_nets {names} {
     return [list $sd $gates]
 }
 
-proc cccii_cell {} {
-    global dev rows spines ports track spine finger_gap group_gap well_gap
-    load cccii -force
+# rows of fingers with their tracks; the nets in spines get metal3 spines at the left,
+# and ports run to the top or bottom edge
+proc block {cell rows spines ports {rename {}} {spine 1.0}} {
+    global dev track finger_gap group_gap well_gap
+    load $cell -force
     set spinex {}
     set i 0
     foreach net $spines {
@@ -157,7 +214,8 @@ proc cccii_cell {} {
     set xmax 0
 
     foreach r $rows {
-        lassign $r kind order
+        lassign $r kind order tienet
+        set order [string map $rename $order]
         set names [lsearch -all -inline -not $order |]
         lassign [row_nets $names] sd gates
         set ng [llength $gates]
@@ -172,13 +230,11 @@ proc cccii_cell {} {
         set ygate [expr {$ytie + 1.0 + ($ng - 1) * $track}]
         set ybot [expr {$ygate + 0.6}]
         set ytop [expr {$ybot + $tall + 0.55}]
-        set ysd [expr {$ytop + 0.6}]
-        if {$kind eq "p"} {set ysd [expr {$ysd + 0.3}]}
+        set ysd [expr {$ytop + 0.9}]
 
         set x $x0
         set terms {}
         set gterms {}
-        set prev ""
         set group {}
         set groups {}
         foreach name $order {
@@ -190,10 +246,10 @@ proc cccii_cell {} {
             }
             lassign $dev($name) k w l nf d gt s b
             set x [expr {$x + $l / 2.0 + 0.34}]
-            lassign [finger $name $x $ybot] off ysd_dev
+            set off [finger $name $x $ybot]
             lappend terms [list $d [expr {$x - $off}] [expr {$ybot + 0.65}]]
             lappend terms [list $s [expr {$x + $off}] [expr {$ybot + 0.65}]]
-            lappend gterms [list $gt $x [expr {$ybot + 0.15}]]
+            lappend gterms [list $gt $x [expr {$ybot + 0.08}]]
             lappend group [list $x $l $b]
             set x [expr {$x + $l / 2.0 + 0.34 + $finger_gap}]
         }
@@ -212,34 +268,398 @@ proc cccii_cell {} {
                 rect hvnsd $xt [expr {$ybot + 0.37}] [expr {$xt + 0.5}] [expr {$ytop - 0.18}]
                 rect hvnsc [expr {$xt + 0.07}] [expr {$ybot + 0.44}] [expr {$xt + 0.43}] [expr {$ytop - 0.25}]
                 rect metal1 [expr {$xt + 0.07}] [expr {$ybot + 0.39}] [expr {$xt + 0.43}] [expr {$ytop - 0.2}]
-                lappend terms [list $b [expr {$xt + 0.25}] [expr {$ybot + 0.5}]]
+                lappend terms [list $b [expr {$xt + 0.25}] [expr {$ybot + 0.65}]]
             }
             set xend [expr {$xend + 1.1}]
-        } elseif {$kind eq "p"} {
-            rect nwell [expr {$x0 - 0.62}] [expr {$ytie - 0.25 - 0.62}] [expr {$xend + 0.62}] [expr {$ytop + 0.44}]
-            tie p $x0 $xend $ytie $spinex vdd
         } else {
-            tie n $x0 $xend $ytie $spinex vss
+            if {$kind eq "p" || $kind eq "lp"} {
+                rect nwell [expr {$x0 - 0.62}] [expr {$ytie - 0.87}] [expr {$xend + 0.62}] [expr {$ytop + 0.44}]
+            }
+            tie $kind $x0 $xend $ytie $spinex $tienet
+            dict lappend spans $tienet $ytie
         }
 
         tracks $gterms $gates $ygate [expr {-$track}] $spinex
         tracks $terms $sd $ysd $track $spinex
         foreach net $sd {dict lappend spans $net [expr {$ysd + [lsearch $sd $net] * $track}]}
         foreach net $gates {dict lappend spans $net [expr {$ygate - [lsearch $gates $net] * $track}]}
-        foreach net [list vss vdd] {
-            if {($kind eq "n" && $net eq "vss") || ($kind eq "p" && $net eq "vdd")} {dict lappend spans $net $ytie}
-        }
         set y [expr {$ysd + ([llength $sd] - 1) * $track + 0.8}]
         set xmax [expr {max($xmax, $xend)}]
     }
 
-    # spines; the ports run up to the top edge
     set top [expr {$y + 0.5}]
     dict for {net ys} $spans {
+        if {![dict exists $spinex $net]} continue
         set x [dict get $spinex $net]
-        set y2 [tcl::mathfunc::max {*}$ys]
-        if {[lsearch $ports $net] >= 0} {set y2 $top}
-        wire metal3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] $x [expr {$y2 + 0.2}]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        if {[dict exists $ports $net]} {
+            if {[dict get $ports $net] eq "top"} {set y2 $top} else {set y1 0}
+        }
+        wire metal3 $x $y1 $x $y2
     }
-    return [list $spinex $top $xmax]
+    return [list $cell $spinex $top [expr {$xmax + 0.5}]]
 }
+
+# rppd segments in one row inside a substrate ring, linked by tracks above and below,
+# with a shorted dummy at each end
+proc resistors {} {
+    global res_w res_l res_order
+    load res -force
+    set pitch 3.0
+    set spines {x1 x2 x3 vcmi vss}
+    foreach net $spines i {0 1 2 3 4} {dict set spinex $net [expr {0.5 + $i}]}
+    set order [concat dummy $res_order dummy]
+    set x0 [expr {[llength $spines] + 3.0}]
+
+    # segment lengths
+    set lmax 0
+    dict for {net total} $res_l {
+        set n [llength [lsearch -all $order $net]]
+        dict set seg $net [g [expr {double($total) / $n}]]
+        set lmax [expr {max($lmax, [dict get $seg $net])}]
+    }
+    dict set seg dummy [dict get $seg x2]
+    set ytrack0 3.0
+    set ybody [expr {$ytrack0 + 7 * 0.7 + 1.0 + $lmax / 2.0 + 0.45}]
+    set ytop0 [expr {$ybody + $lmax / 2.0 + 0.45 + 1.0}]
+
+    # bodies and their ends
+    set i 0
+    foreach net $order {
+        set x [expr {$x0 + $i * $pitch}]
+        set l [dict get $seg $net]
+        place [generated rppd w $res_w l $l bar 0 guard 0 vias 0] $x $ybody
+        dict lappend ends $net [list $x [expr {$ybody + $l / 2.0 + 0.24}] [expr {$ybody - $l / 2.0 - 0.24}]]
+        incr i
+    }
+    set xend [expr {$x0 + ($i - 1) * $pitch}]
+
+    # series chains: the start at the bottom, links alternately above and below
+    foreach net {x1 x2 x3} level {0 1 2} {
+        set segs [dict get $ends $net]
+        set n [llength $segs]
+        set up [list [list $net [lindex $segs 0 0] [lindex $segs 0 2] bottom [expr {3 + $level}]]]
+        for {set k 0} {$k < $n - 1} {incr k} {
+            lassign [lindex $segs $k] xa ta ba
+            lassign [lindex $segs [expr {$k + 1}]] xb tb bb
+            if {$k % 2 == 0} {
+                lappend up [list link $xa $ta top $level $xb $tb]
+            } else {
+                lappend up [list link $xa $ba bottom $level $xb $bb]
+            }
+        }
+        lassign [lindex $segs end] xl tl bl
+        if {$n % 2 == 1} {
+            lappend up [list vcmi $xl $tl top 3]
+        } else {
+            lappend up [list vcmi $xl $bl bottom 6]
+        }
+        foreach u $up {
+            lassign $u kind xa ya side level xb yb
+            set ty [expr {$side eq "top" ? $ytop0 + $level * 0.7 : $ytrack0 + (6 - $level) * 0.7}]
+            wire metal1 $xa $ya $xa [expr {$ty + ($side eq "top" ? 0.1 : -0.1)}]
+            via via1 $xa $ty
+            if {$kind eq "link"} {
+                wire metal1 $xb $yb $xb [expr {$ty + ($side eq "top" ? 0.1 : -0.1)}]
+                via via1 $xb $ty
+                wire metal2 $xa $ty $xb $ty
+            } else {
+                wire metal2 [dict get $spinex $kind] $ty $xa $ty
+                via via2 [dict get $spinex $kind] $ty
+                dict lappend spans $kind $ty
+            }
+        }
+    }
+
+    # substrate ring to vss; the dummies end on it
+    set rx1 [expr {$x0 - 2.0}]
+    set rx2 [expr {$xend + 2.0}]
+    set ry1 [expr {$ytrack0 - 1.2}]
+    set ry2 [expr {$ytop0 + 3 * 0.7 + 1.2}]
+    foreach {a b c d} [list $rx1 $ry1 $rx2 [expr {$ry1 + 0.5}] $rx1 [expr {$ry2 - 0.5}] $rx2 $ry2 \
+                           $rx1 $ry1 [expr {$rx1 + 0.5}] $ry2 [expr {$rx2 - 0.5}] $ry1 $rx2 $ry2] {
+        rect psd $a $b $c $d
+        rect psc [expr {$a + 0.07}] [expr {$b + 0.07}] [expr {$c - 0.07}] [expr {$d - 0.07}]
+        rect metal1 [expr {$a + 0.02}] [expr {$b + 0.02}] [expr {$c - 0.02}] [expr {$d - 0.02}]
+    }
+    foreach d [dict get $ends dummy] side {-1 1} {
+        lassign $d x t b
+        set edge [expr {$side < 0 ? $rx1 + 0.25 : $rx2 - 0.25}]
+        wire metal1 $x $t $edge $t
+        wire metal1 $x $b $edge $b
+    }
+    set vy [expr {($ry1 + $ry2) / 2.0}]
+    wire metal1 [dict get $spinex vss] $vy $rx1 $vy
+    stack [dict get $spinex vss] $vy 1 3
+    dict lappend spans vss $vy
+
+    dict for {net ys} $spans {
+        set x [dict get $spinex $net]
+        wire metal3 $x 0 $x [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    }
+    return [list res $spinex [expr {$ry2 + 0.5}] [expr {$rx2 + 0.5}]]
+}
+
+# c1 and c2 interleaved by columns in one common-centroid array inside a ring of shorted
+# dummies; bottom plates go down metal4 lines to metal2 buses, top plates up topmetal2
+# strips to one bus for each array
+proc capacitors {} {
+    global cap_unit cap_fraction cap_counts cap_columns cap_rows cap_pitch bus
+    load caps -force
+    set unit [generated cap_cmim w $cap_unit l $cap_unit]
+    set part [generated cap_cmim w $cap_fraction l $cap_fraction]
+    set p $cap_pitch
+    set nc $cap_columns
+    set nr $cap_rows
+    set lines {vss bp0 bp1 bp2 bp3 bp4 bp5}
+    set buses {vss a.bp0 a.bp1 a.bp2 a.bp3 a.bp4 a.bp5 b.bp0 b.bp1 b.bp2 b.bp3 b.bp4 b.bp5}
+    set ya [expr {[llength $buses] * $bus + 2.0}]
+
+    # columns of c2 (top plate a) and c1 (b); each array keeps one spare place in row 0
+    for {set c 0} {$c < $nc} {incr c} {
+        dict set side $c [expr {($c % 4 == 0 || $c % 4 == 3) ? "a" : "b"}]
+    }
+    set spare [dict create a [list [expr {$nc / 2}] 0] b [list [expr {$nc / 2 - 2}] 0]]
+
+    # units in point-symmetric pairs, nearest the centre first
+    foreach arr {a b} {
+        set places {}
+        for {set c 0} {$c < $nc} {incr c} {
+            if {[dict get $side $c] ne $arr} continue
+            for {set r 0} {$r < $nr} {incr r} {
+                if {[list $c $r] eq [dict get $spare $arr]} continue
+                set d [expr {hypot($c - ($nc - 1) / 2.0, $r - ($nr - 1) / 2.0)}]
+                lappend places [list [format %08.3f $d] $c $r]
+            }
+        }
+        set queue {}
+        set seen {}
+        foreach q [lsort $places] {
+            lassign $q d c r
+            if {[dict exists $seen "$c $r"]} continue
+            set mate [list [expr {$nc - 1 - $c}] [expr {$nr - 1 - $r}]]
+            dict set seen "$c $r" 1
+            if {[lsearch -exact $places "[format %08.3f $d] $mate"] >= 0 && ![dict exists $seen $mate]} {
+                dict set seen $mate 1
+                lappend queue [list $c $r] $mate
+            } else {
+                lappend queue [list $c $r]
+            }
+        }
+        set k 0
+        foreach {net n} [concat [lrange $cap_counts 2 end] frac 1] {
+            for {set j 0} {$j < $n} {incr j} {dict set what [lindex $queue $k] [list $arr $net]; incr k}
+        }
+        foreach q [lrange $queue $k end] {dict set what $q [list $arr c0]}
+        dict set what [dict get $spare $arr] [list $arr spare]
+    }
+
+    # units and their bottom-plate vias
+    set lowest {}
+    for {set c -1} {$c <= $nc} {incr c} {
+        for {set r -1} {$r <= $nr} {incr r} {
+            set x [expr {($c + 1.5) * $p}]
+            set y [expr {$ya + ($r + 1.5) * $p}]
+            if {[dict exists $what [list $c $r]]} {
+                lassign [dict get $what [list $c $r]] arr net
+            } else {
+                set arr ring
+                set net ring
+            }
+            place [expr {$net eq "frac" ? $part : $unit}] $x $y
+            set line [expr {[lsearch $lines $net] < 0 ? 0 : [lsearch $lines $net]}]
+            set lx [expr {$x - 1.8 + 0.6 * $line}]
+            via via4 $lx $y
+            set key [expr {$line == 0 ? "vss" : "$arr.[lindex $lines $line]"}]
+            dict lappend drops "$c $key" $lx $y
+
+            # dummies tie their top plate to the bottom plate on the outer side
+            if {$arr eq "ring"} {
+                if {$r == -1 || $r == $nr} {
+                    set s [expr {$r == -1 ? -1 : 1}]
+                    rect metal5 [expr {$x - 0.85}] [expr {$y + $s * 5.0}] [expr {$x + 0.85}] [expr {$y + $s * 6.71}]
+                    rect metal6 [expr {$x - 0.85}] [expr {$y + $s * 3.96}] [expr {$x + 0.85}] [expr {$y + $s * 6.93}]
+                    via via5 $x [expr {$y + $s * 6.3}] 0.31
+                } else {
+                    set s [expr {$c == -1 ? -1 : 1}]
+                    rect metal5 [expr {$x + $s * 5.0}] [expr {$y - 0.85}] [expr {$x + $s * 6.71}] [expr {$y + 0.85}]
+                    rect metal6 [expr {$x + $s * 3.96}] [expr {$y - 0.85}] [expr {$x + $s * 6.93}] [expr {$y + 0.85}]
+                    via via5 [expr {$x + $s * 6.3}] $y 0.31
+                }
+            } elseif {$net eq "spare"} {
+                via via6 $x $y 0.95
+                via via6 $x [expr {$y - $p}] 0.95
+                wire metal7 $x [expr {$y - $p}] $x $y 1.5
+            } else {
+                via via6 $x $y 0.95
+                if {![dict exists $lowest $c] || [dict get $lowest $c] > $y} {dict set lowest $c $y}
+            }
+        }
+    }
+
+    # metal4 lines down to their buses
+    dict for {key pts} $drops {
+        lassign $key c net
+        set k [lsearch $buses $net]
+        set by [expr {1.0 + $k * $bus}]
+        set lx [lindex $pts 0]
+        set ys {}
+        foreach {px py} $pts {lappend ys $py}
+        wire metal4 $lx $by $lx [expr {[tcl::mathfunc::max {*}$ys]}]
+        stack $lx $by 2 4
+        dict lappend busx $net $lx
+    }
+
+    # top plates: c2 strips end on a topmetal1 bus, c1 strips pass over it to a topmetal2 bus
+    set ytop [expr {$ya + ($nr + 1.5) * $p}]
+    set yabus [expr {$ytop + 10.2}]
+    set ybbus [expr {$yabus + 5.0}]
+    set xs {}
+    for {set c 0} {$c < $nc} {incr c} {
+        set x [expr {($c + 1.5) * $p}]
+        if {[dict get $side $c] eq "a"} {
+            wire metal7 $x [dict get $lowest $c] $x $yabus 1.5
+            via via6 $x $yabus 0.95
+            lappend xs $x
+        } else {
+            wire metal7 $x [dict get $lowest $c] $x $ybbus 1.5
+        }
+    }
+    wire metal6 [expr {0.5 * $p}] $yabus [expr {($nc + 1.5) * $p}] $yabus 1.5
+    wire metal7 [expr {0.5 * $p}] $ybbus [expr {($nc + 1.5) * $p}] $ybbus 1.5
+
+    # bottom-plate buses
+    dict for {net xs} $busx {
+        set k [lsearch $buses $net]
+        set by [expr {1.0 + $k * $bus}]
+        set x1 [expr {$net eq "vss" ? 0 : 0.5 * $p}]
+        wire metal2 $x1 $by [expr {($nc + 1.5) * $p + 2.0}] $by
+    }
+    return [list caps $buses $yabus $ybbus [expr {($nc + 2) * $p}] [expr {$ybbus + 1.5}]]
+}
+
+# a port spine of a block run on metal3 to its bus, with the via on the bus
+proc drop {x y1 y2} {
+    wire metal3 $x $y1 $x $y2
+    via via3 $x $y2
+}
+
+proc label_port {net x y type} {
+    box [um [expr {$x - 0.15}]] [um [expr {$y - 0.15}]] [um [expr {$x + 0.15}]] [um [expr {$y + 0.15}]]
+    label $net c $type
+    port make
+}
+
+proc osc_core {} {
+    global cccii_rows misc_rows bit_rows cap_pitch bus
+
+    set cc [block cccii $cccii_rows {y x zp zn ib vdd vss g1 g3 dp dn pb nb cn cp} \
+        {y bottom x bottom zp bottom zn bottom ib bottom vdd bottom vss bottom}]
+    set misc [block misc $misc_rows {a b atap vcmi en_h vddl vdd vss en_hb det detb} \
+        {a top b top atap top vcmi top en_h top vddl top vdd top vss top}]
+    for {set k 0} {$k < 6} {incr k} {
+        set bit($k) [block bit$k $bit_rows {code dis_l vddl vss gb g bp} \
+            {code bottom dis_l bottom vddl bottom vss bottom bp top} [list ms ms$k] 0.7]
+    }
+    set res [resistors]
+    lassign [capacitors] caps capbuses yabus ybbus capw caph
+    load osc_core -force
+
+    # logic channel, the gate cells under the array, the array
+    set logic {code0 code1 code2 code3 code4 code5 dis_l vddl vss}
+    set ybit [expr {1.0 + [llength $logic] * $bus + 1.0}]
+    set hbit 0
+    for {set k 0} {$k < 6} {incr k} {set hbit [expr {max($hbit, [lindex $bit($k) 2])}]}
+    set ycaps [expr {$ybit + $hbit + 1.5}]
+    place $caps 0 $ycaps
+    set xright [expr {$capw + 2.0}]
+
+    foreach arr {a b} j0 {0 6} {
+        for {set k 0} {$k < 6} {incr k} {
+            lassign $bit($k) cell spx top
+            set c [expr {$j0 + $k + 2}]
+            set xb [expr {($c + 1.5) * $cap_pitch + 5.6 - [dict get $spx bp]}]
+            place $cell $xb $ybit
+            set ybus [expr {$ycaps + 1.0 + [lsearch $capbuses $arr.bp$k] * $bus}]
+            wire metal3 [expr {$xb + [dict get $spx bp]}] [expr {$ybit + $top}] [expr {$xb + [dict get $spx bp]}] $ybus
+            via via2 [expr {$xb + [dict get $spx bp]}] $ybus
+            foreach net {code dis_l vddl vss} {
+                set name [expr {$net eq "code" ? "code$k" : $net}]
+                drop [expr {$xb + [dict get $spx $net]}] $ybit [expr {1.0 + [lsearch $logic $name] * $bus}]
+            }
+        }
+    }
+
+    # main channel above the array
+    set main {a b vcmi atap x1 x2 x3 ib1 ib2 ib3 en_h vdd vss vddl}
+    set ymain [expr {$ycaps + $caph + 1.5}]
+    foreach net $main k [lsort -integer [lsearch -all $main *]] {dict set mainy $net [expr {$ymain + 0.5 + $k * $bus}]}
+    set yabove [expr {$ymain + [llength $main] * $bus + 1.0}]
+
+    # conveyors and the resistors above the channel, the clamps beside the array
+    lassign $cc cell spx top ccw
+    set x 0
+    foreach pins {
+        {y a x x1 zp a zn vcmi ib ib1 vdd vdd vss vss}
+        {y a x x2 zp b zn a ib ib2 vdd vdd vss vss}
+        {y b x x3 zp vcmi zn a ib ib3 vdd vdd vss vss}
+    } {
+        place $cell $x $yabove
+        dict for {port net} $pins {drop [expr {$x + [dict get $spx $port]}] $yabove [dict get $mainy $net]}
+        set x [expr {$x + $ccw + 2.0}]
+    }
+    lassign $misc cell spx top mw
+    set xmisc [expr {$capw + 4.0}]
+    set ymisc [expr {$ymain - 1.0 - $top}]
+    place $cell $xmisc $ymisc
+    foreach net {a b atap vcmi en_h vddl vdd vss} {
+        drop [expr {$xmisc + [dict get $spx $net]}] [expr {$ymisc + $top}] [dict get $mainy $net]
+    }
+    set xright [expr {max($xright, $xmisc + $mw)}]
+    lassign $res cell spx top rw
+    set xres [expr {max($x, $xmisc + 12.0)}]
+    place $cell $xres $yabove
+    foreach net {x1 x2 x3 vcmi vss} {drop [expr {$xres + [dict get $spx $net]}] $yabove [dict get $mainy $net]}
+    set xright [expr {max($xright, $xres + $rw)}]
+
+    # top plates up into the channel: a on topmetal1, b on topmetal2
+    set xa [expr {$cap_pitch}]
+    wire metal6 $xa [expr {$ycaps + $yabus}] $xa [dict get $mainy a] 1.0
+    via via5 $xa [dict get $mainy a] 0.31
+    via metal5 $xa [dict get $mainy a] 0.4
+    via via4 $xa [dict get $mainy a]
+    set xb [expr {$capw - $cap_pitch}]
+    wire metal7 $xb [expr {$ycaps + $ybbus}] $xb [dict get $mainy b] 1.5
+    via via6 $xb [dict get $mainy b] 0.95
+    via metal6 $xb [dict get $mainy b] 1.0
+    via via5 $xb [dict get $mainy b] 0.31
+    via metal5 $xb [dict get $mainy b] 0.4
+    via via4 $xb [dict get $mainy b]
+
+    # buses, the supply links at the left edge, port labels
+    foreach net $logic k [lsort -integer [lsearch -all $logic *]] {
+        wire metal4 -6.0 [expr {1.0 + $k * $bus}] [expr {$xright - 2.0}] [expr {1.0 + $k * $bus}]
+        label_port $net -5.8 [expr {1.0 + $k * $bus}] metal4
+    }
+    dict for {net y} $mainy {
+        wire metal4 -6.0 $y $xright $y
+        if {[lsearch {x1 x2 x3 vddl} $net] < 0} {label_port $net -5.8 $y metal4}
+    }
+    foreach net {vss vddl} x {-3.0 -4.0} {
+        set y1 [expr {1.0 + [lsearch $logic $net] * $bus}]
+        wire metal3 $x $y1 $x [dict get $mainy $net]
+        via via3 $x $y1
+        via via3 $x [dict get $mainy $net]
+    }
+    set yv [expr {$ycaps + 1.0}]
+    wire metal2 -3.0 $yv 0.5 $yv
+    via via2 -3.0 $yv
+}
+
+osc_core
+select top cell
+set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/gds/osc_core.gds"}]
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt
