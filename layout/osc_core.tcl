@@ -456,7 +456,6 @@ proc capacitors {} {
     }
 
     # units and their bottom-plate vias
-    set lowest {}
     for {set c -1} {$c <= $nc} {incr c} {
         for {set r -1} {$r <= $nr} {incr r} {
             set x [expr {($c + 1.5) * $p}]
@@ -469,7 +468,7 @@ proc capacitors {} {
             }
             place [expr {$net eq "frac" ? $part : $unit}] $x $y
             set line [expr {[lsearch $lines $net] < 0 ? 0 : [lsearch $lines $net]}]
-            set lx [expr {$x - 1.8 + 0.6 * $line}]
+            set lx [expr {$x - 3.6 + 1.2 * $line}]
             via via4 $lx $y
             set key [expr {$line == 0 ? "vss" : "$arr.[lindex $lines $line]"}]
             dict lappend drops "$c $key" $lx $y
@@ -492,8 +491,7 @@ proc capacitors {} {
                 via via6 $x [expr {$y - $p}] 0.95
                 wire metal7 $x [expr {$y - $p}] $x $y 1.5
             } else {
-                via via6 $x $y 0.95
-                if {![dict exists $lowest $c] || [dict get $lowest $c] > $y} {dict set lowest $c $y}
+                dict lappend column $c $y
             }
         }
     }
@@ -511,19 +509,21 @@ proc capacitors {} {
         dict lappend busx $net $lx
     }
 
-    # top plates: c2 strips end on a topmetal1 bus, c1 strips pass over it to a topmetal2 bus
+    # top plates: topmetal1 bridges down each column; from its top unit a topmetal2 strip
+    # over the dummy, ending on a topmetal1 bus for c2 and passing over it to a topmetal2 bus for c1
     set ytop [expr {$ya + ($nr + 1.5) * $p}]
     set yabus [expr {$ytop + 10.2}]
     set ybbus [expr {$yabus + 5.0}]
-    set xs {}
     for {set c 0} {$c < $nc} {incr c} {
         set x [expr {($c + 1.5) * $p}]
+        set ys [lsort -real [dict get $column $c]]
+        wire metal6 $x [lindex $ys 0] $x [lindex $ys end] 1.0
+        via via6 $x [lindex $ys end] 0.95
         if {[dict get $side $c] eq "a"} {
-            wire metal7 $x [dict get $lowest $c] $x $yabus 1.5
+            wire metal7 $x [lindex $ys end] $x $yabus 1.5
             via via6 $x $yabus 0.95
-            lappend xs $x
         } else {
-            wire metal7 $x [dict get $lowest $c] $x $ybbus 1.5
+            wire metal7 $x [lindex $ys end] $x $ybbus 1.5
         }
     }
     wire metal6 [expr {0.5 * $p}] $yabus [expr {($nc + 1.5) * $p}] $yabus 1.5
@@ -573,7 +573,6 @@ proc osc_core {} {
     for {set k 0} {$k < 6} {incr k} {set hbit [expr {max($hbit, [lindex $bit($k) 2])}]}
     set ycaps [expr {$ybit + $hbit + 1.5}]
     place $caps 0 $ycaps
-    set xright [expr {$capw + 2.0}]
 
     foreach arr {a b} j0 {0 6} {
         for {set k 0} {$k < 6} {incr k} {
@@ -592,7 +591,7 @@ proc osc_core {} {
     }
 
     # main channel above the array
-    set main {a b vcmi atap x1 x2 x3 ib1 ib2 ib3 en_h vdd vss vddl}
+    set main {a vcmi b x1 x2 x3 atap ib1 ib2 ib3 en_h vdd vss vddl}
     set ymain [expr {$ycaps + $caph + 1.5}]
     foreach net $main k [lsort -integer [lsearch -all $main *]] {dict set mainy $net [expr {$ymain + 0.5 + $k * $bus}]}
     set yabove [expr {$ymain + [llength $main] * $bus + 1.0}]
@@ -606,22 +605,27 @@ proc osc_core {} {
         {y b x x3 zp vcmi zn a ib ib3 vdd vdd vss vss}
     } {
         place $cell $x $yabove
-        dict for {port net} $pins {drop [expr {$x + [dict get $spx $port]}] $yabove [dict get $mainy $net]}
+        dict for {port net} $pins {
+            drop [expr {$x + [dict get $spx $port]}] $yabove [dict get $mainy $net]
+            dict lappend mainx $net [expr {$x + [dict get $spx $port]}]
+        }
         set x [expr {$x + $ccw + 2.0}]
     }
-    lassign $misc cell spx top mw
+    lassign $misc cell spx top
     set xmisc [expr {$capw + 4.0}]
     set ymisc [expr {$ymain - 1.0 - $top}]
     place $cell $xmisc $ymisc
     foreach net {a b atap vcmi en_h vddl vdd vss} {
         drop [expr {$xmisc + [dict get $spx $net]}] [expr {$ymisc + $top}] [dict get $mainy $net]
+        dict lappend mainx $net [expr {$xmisc + [dict get $spx $net]}]
     }
-    set xright [expr {max($xright, $xmisc + $mw)}]
-    lassign $res cell spx top rw
+    lassign $res cell spx top
     set xres [expr {max($x, $xmisc + 12.0)}]
     place $cell $xres $yabove
-    foreach net {x1 x2 x3 vcmi vss} {drop [expr {$xres + [dict get $spx $net]}] $yabove [dict get $mainy $net]}
-    set xright [expr {max($xright, $xres + $rw)}]
+    foreach net {x1 x2 x3 vcmi vss} {
+        drop [expr {$xres + [dict get $spx $net]}] $yabove [dict get $mainy $net]
+        dict lappend mainx $net [expr {$xres + [dict get $spx $net]}]
+    }
 
     # top plates up into the channel: a on topmetal1, b on topmetal2
     set xa [expr {$cap_pitch}]
@@ -629,6 +633,7 @@ proc osc_core {} {
     via via5 $xa [dict get $mainy a] 0.31
     via metal5 $xa [dict get $mainy a] 0.4
     via via4 $xa [dict get $mainy a]
+    dict lappend mainx a $xa
     set xb [expr {$capw - $cap_pitch}]
     wire metal7 $xb [expr {$ycaps + $ybbus}] $xb [dict get $mainy b] 1.5
     via via6 $xb [dict get $mainy b] 0.95
@@ -636,15 +641,19 @@ proc osc_core {} {
     via via5 $xb [dict get $mainy b] 0.31
     via metal5 $xb [dict get $mainy b] 0.4
     via via4 $xb [dict get $mainy b]
+    dict lappend mainx b $xb
 
     # buses, the supply links at the left edge, port labels
     foreach net $logic k [lsort -integer [lsearch -all $logic *]] {
-        wire metal4 -6.0 [expr {1.0 + $k * $bus}] [expr {$xright - 2.0}] [expr {1.0 + $k * $bus}]
+        wire metal4 -6.0 [expr {1.0 + $k * $bus}] [expr {$capw - 2.0 * $cap_pitch}] [expr {1.0 + $k * $bus}]
         label_port $net -5.8 [expr {1.0 + $k * $bus}] metal4
     }
+    dict lappend mainx vss -3.0
+    dict lappend mainx vddl -4.0
     dict for {net y} $mainy {
-        wire metal4 -6.0 $y $xright $y
-        if {[lsearch {x1 x2 x3 vddl} $net] < 0} {label_port $net -5.8 $y metal4}
+        set x1 [expr {[tcl::mathfunc::min {*}[dict get $mainx $net]] - 0.3}]
+        wire metal4 $x1 $y [expr {[tcl::mathfunc::max {*}[dict get $mainx $net]] + 0.3}] $y
+        if {[lsearch {x1 x2 x3 vddl} $net] < 0} {label_port $net $x1 $y metal4}
     }
     foreach net {vss vddl} x {-3.0 -4.0} {
         set y1 [expr {1.0 + [lsearch $logic $net] * $bus}]
@@ -659,7 +668,6 @@ proc osc_core {} {
 
 osc_core
 select top cell
-set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/gds/osc_core.gds"}]
-file mkdir [file dirname $out]
-gds write $out
+file mkdir build/gds
+gds write build/gds/osc_core.gds
 quit -noprompt
