@@ -106,7 +106,7 @@ proc wire {type x1 y1 x2 y2 {half 0.15}} {
     rect $type [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
 }
 
-# via stack from metal1 up to metal4 at one point
+# vias stacked at one point from one metal level to another
 proc stack {x y from to} {
     set layers {metal1 metal2 metal3 metal4 metal5}
     set vias {via1 via2 via3 via4}
@@ -339,24 +339,24 @@ proc resistors {} {
     foreach net {x1 x2 x3} level {0 1 2} {
         set segs [dict get $ends $net]
         set n [llength $segs]
-        set up [list [list $net [lindex $segs 0 0] [lindex $segs 0 2] bottom [expr {3 + $level}]]]
+        set runs [list [list $net [lindex $segs 0 0] [lindex $segs 0 2] bottom [expr {3 + $level}]]]
         for {set k 0} {$k < $n - 1} {incr k} {
             lassign [lindex $segs $k] xa ta ba
             lassign [lindex $segs [expr {$k + 1}]] xb tb bb
             if {$k % 2 == 0} {
-                lappend up [list link $xa $ta top $level $xb $tb]
+                lappend runs [list link $xa $ta top $level $xb $tb]
             } else {
-                lappend up [list link $xa $ba bottom $level $xb $bb]
+                lappend runs [list link $xa $ba bottom $level $xb $bb]
             }
         }
         lassign [lindex $segs end] xl tl bl
         if {$n % 2 == 1} {
-            lappend up [list vcmi $xl $tl top 3]
+            lappend runs [list vcmi $xl $tl top 3]
         } else {
-            lappend up [list vcmi $xl $bl bottom 6]
+            lappend runs [list vcmi $xl $bl bottom 6]
         }
-        foreach u $up {
-            lassign $u kind xa ya side level xb yb
+        foreach run $runs {
+            lassign $run kind xa ya side level xb yb
             set ty [expr {$side eq "top" ? $ytop0 + $level * 0.7 : $ytrack0 + (6 - $level) * 0.7}]
             wire metal1 $xa $ya $xa [expr {$ty + ($side eq "top" ? 0.1 : -0.1)}]
             via via1 $xa $ty
@@ -402,8 +402,8 @@ proc resistors {} {
 }
 
 # c1 and c2 interleaved by columns in one common-centroid array inside a ring of shorted
-# dummies; bottom plates go down metal4 lines to metal2 buses, top plates up topmetal2
-# strips to one bus for each array
+# dummies; bottom plates go down metal4 lines to metal2 buses, top plates up each column
+# to one bus for each array
 proc capacitors {} {
     global cap_unit cap_fraction cap_counts cap_columns cap_rows cap_pitch bus
     load caps -force
