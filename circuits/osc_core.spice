@@ -35,11 +35,4 @@ xmca2 ca detb atap vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmcb1 b en_hb cb vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmcb2 cb detb vcmi vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
-* wire load
-cwa a vss 30f
-cwb b vss 30f
-cwx1 x1 vss 20f
-cwx2 x2 vss 20f
-cwx3 x3 vss 20f
-
 .ends osc_core
