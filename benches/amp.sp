@@ -14,7 +14,7 @@ vvddl supl 0 pwl(0 0 0.3u {vddl})
 set wr_singlescale
 set wr_vecnames
 save v(v1) v(v2) v(vcm) v(enable)
-tran 2n 62u 0 5n uic
+tran 2n 55u 0 5n uic
 wrdata amp.dat v(v1) v(v2) v(vcm) v(enable)
 .endc
 .end

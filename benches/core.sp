@@ -12,9 +12,9 @@ ib3 vib ib3 6u
 
 * proportional amplitude loop in place of the peak detector and agc_ota. a and b
 * are in quadrature with equal amplitude, so their vector length is the amplitude
-* without ripple. 40 ua/v holds it within 20 mv of 200 mv at every corner; ib1 is
-* clamped to 0.5x-2x and rests at 5.2 ua while en_h is low.
-bib1 vib ib1 i = v(en_h) < 1 ? 5.2u : max(2.6u, min(10.4u, 5.2u + 40u*(0.2 - sqrt((v(a)-v(vcmi))*(v(a)-v(vcmi)) + (v(b)-v(vcmi))*(v(b)-v(vcmi))))))
+* without ripple. 100 ua/v holds it within 30 mv of 200 mv at every corner and
+* code; ib1 is clamped to 2-14 ua and rests at 7 ua while en_h is low.
+bib1 vib ib1 i = v(en_h) < 1 ? 7u : max(2u, min(14u, 7u + 100u*(0.2 - sqrt((v(a)-v(vcmi))*(v(a)-v(vcmi)) + (v(b)-v(vcmi))*(v(b)-v(vcmi))))))
 
 * ideal common mode and clamp tap
 vvcmi vcmi 0 {vcm}
@@ -100,14 +100,14 @@ echo "ib1_ua = $&ib1_ua"
 set vlevel = $&vcmi_v
 alterparam code=0
 reset
-tran 5n 16u 0 5n
+tran 5n 20u 0 5n
 meas tran tc1 when v(a)=$vlevel rise=1 from=10u
 meas tran tc4 when v(a)=$vlevel rise=4 from=10u
 let f_code0_mhz = 3e-6/(tc4 - tc1)
 echo "f_code0_mhz = $&f_code0_mhz"
 alterparam code=63
 reset
-tran 5n 16u 0 5n
+tran 5n 20u 0 5n
 meas tran tc1 when v(a)=$vlevel rise=1 from=10u
 meas tran tc4 when v(a)=$vlevel rise=4 from=10u
 let f_code63_mhz = 3e-6/(tc4 - tc1)

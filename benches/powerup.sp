@@ -1,8 +1,8 @@
 * ishquadosc vdd before vddl with en low, then enable, then code 32 to 31 while running
 .include ../circuits/ishquadosc.spice
 
-.param code = 32 next = 31 tcode = 45u
-.param ten = 25u
+.param code = 32 next = 31 tcode = 40u
+.param ten = 22u
 .param aref0 = 0.2 aref1 = 0.2 tref = 1
 vvdd sup 0 pwl(0 0 5u {vdd})
 vvddl supl 0 pwl(0 0 10u 0 12u {vddl})
@@ -14,7 +14,7 @@ set wr_vecnames
 save v(v1) v(v2) v(vcm) v(enable) v(sup) v(supl) v(cs5) v(xdut.a) v(xdut.b)
 + v(xdut.xosc.xc1.bp0) v(xdut.xosc.xc1.bp1) v(xdut.xosc.xc1.bp2) v(xdut.xosc.xc1.bp3) v(xdut.xosc.xc1.bp4) v(xdut.xosc.xc1.bp5)
 + v(xdut.xosc.xc2.bp0) v(xdut.xosc.xc2.bp1) v(xdut.xosc.xc2.bp2) v(xdut.xosc.xc2.bp3) v(xdut.xosc.xc2.bp4) v(xdut.xosc.xc2.bp5)
-tran 2n 55u 0 5n uic
+tran 2n 60u 0 5n uic
 wrdata powerup.dat v(v1) v(v2) v(vcm) v(enable) v(sup) v(supl) v(cs5) v(xdut.a) v(xdut.b)
 + v(xdut.xosc.xc1.bp0) v(xdut.xosc.xc1.bp1) v(xdut.xosc.xc1.bp2) v(xdut.xosc.xc1.bp3) v(xdut.xosc.xc1.bp4) v(xdut.xosc.xc1.bp5)
 + v(xdut.xosc.xc2.bp0) v(xdut.xosc.xc2.bp1) v(xdut.xosc.xc2.bp2) v(xdut.xosc.xc2.bp3) v(xdut.xosc.xc2.bp4) v(xdut.xosc.xc2.bp5)

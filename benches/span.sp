@@ -1,4 +1,4 @@
-* ishquadosc untrimmed frequency at codes 0 and 63
+* ishquadosc untrimmed frequency and amplitude at codes 0 and 63
 .include ../circuits/ishquadosc.spice
 
 .param code = 0 next = 0 tcode = 1
@@ -13,13 +13,17 @@ vvddl supl 0 pwl(0 0 0.3u {vddl})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(v1) v(v2) v(vcm)
-tran 2n 40u 0 5n uic
-wrdata span_code0.dat v(v1) v(v2) v(vcm)
+save v(v1) v(v2) v(vcm) v(enable)
++ v(xdut.xosc.xc1.bp0) v(xdut.xosc.xc1.bp1) v(xdut.xosc.xc1.bp2) v(xdut.xosc.xc1.bp3) v(xdut.xosc.xc1.bp4) v(xdut.xosc.xc1.bp5)
++ v(xdut.xosc.xc2.bp0) v(xdut.xosc.xc2.bp1) v(xdut.xosc.xc2.bp2) v(xdut.xosc.xc2.bp3) v(xdut.xosc.xc2.bp4) v(xdut.xosc.xc2.bp5)
+tran 2n 55u 0 5n uic
+wrdata span_code0.dat v(v1) v(v2) v(vcm) v(enable)
++ v(xdut.xosc.xc1.bp0) v(xdut.xosc.xc1.bp1) v(xdut.xosc.xc1.bp2) v(xdut.xosc.xc1.bp3) v(xdut.xosc.xc1.bp4) v(xdut.xosc.xc1.bp5)
++ v(xdut.xosc.xc2.bp0) v(xdut.xosc.xc2.bp1) v(xdut.xosc.xc2.bp2) v(xdut.xosc.xc2.bp3) v(xdut.xosc.xc2.bp4) v(xdut.xosc.xc2.bp5)
 alterparam code = 63
 reset
 save v(v1) v(v2) v(vcm)
-tran 2n 40u 0 5n uic
+tran 2n 55u 0 5n uic
 wrdata span_code63.dat v(v1) v(v2) v(vcm)
 .endc
 .end

@@ -14,7 +14,7 @@ vvddl supl 0 pwl(0 0 0.3u {vddl})
 set wr_singlescale
 set wr_vecnames
 save v(v1) v(v2) v(vcm) v(enable) v(sup) v(supl) i(vvdd) i(vvddl) v(xdut.pk)
-tran 2n 90u 0 5n uic
+tran 2n 60u 0 5n uic
 wrdata tran.dat v(v1) v(v2) v(vcm) v(enable) v(sup) v(supl) i(vvdd) i(vvddl) v(xdut.pk)
 .endc
 .end

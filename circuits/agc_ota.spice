@@ -9,24 +9,24 @@ xmbp pt pt vdd vdd sg13_hv_pmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * Three equal pmos pairs sum (pk - pref) + (pcm - pn) + (pcm - pref), that is
 * (pk - pn) - 2 (pref - pcm), twice the amplitude error. At balance the second
 * and third pairs sit at +200 and -200 mv, so their curvatures cancel. rhigh
-* legs of 790 kohm set 1 us a pair and keep +-350 mv linear, wider than the
-* whole start-up error, so the integrator is never slew-limited.
+* legs of 390 kohm set 2 us a pair and keep +-200 mv linear, about the whole
+* start-up error, so the integrator is hardly ever slew-limited.
 xmt1 s1 pt vdd vdd sg13_hv_pmos w=0.5u l=10u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ 0.37 ua
 xmt2 s2 pt vdd vdd sg13_hv_pmos w=0.5u l=10u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmt3 s3 pt vdd vdd sg13_hv_pmos w=0.5u l=10u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
-xr1a s1 e1a vss rhigh w=0.5u l=290u
-xr1b s1 e1b vss rhigh w=0.5u l=290u
+xr1a s1 e1a vss rhigh w=0.5u l=143u
+xr1b s1 e1b vss rhigh w=0.5u l=143u
 xm1a a pk e1a e1a sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 32 um2: 0.8 mv sigma
 xm1b b pref e1b e1b sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
-xr2a s2 e2a vss rhigh w=0.5u l=290u
-xr2b s2 e2b vss rhigh w=0.5u l=290u
+xr2a s2 e2a vss rhigh w=0.5u l=143u
+xr2b s2 e2b vss rhigh w=0.5u l=143u
 xm2a a pcm e2a e2a sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xm2b b pn e2b e2b sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
-xr3a s3 e3a vss rhigh w=0.5u l=290u
-xr3b s3 e3b vss rhigh w=0.5u l=290u
+xr3a s3 e3a vss rhigh w=0.5u l=143u
+xr3b s3 e3b vss rhigh w=0.5u l=143u
 xm3a a pcm e3a e3a sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xm3b b pref e3b e3b sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
@@ -41,17 +41,19 @@ xmnb b b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmnbo o b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * proportional-integral network
-* ib1 follows o at 5 ua/v, so rz = 3 mohm gives 25 ua of ib1 per volt of
-* amplitude error; c_int of 6.7 pf sets the zero near 8 khz
-xrz1 o z1 vss rhigh w=0.5u l=220u
-xrz2 z1 z2 vss rhigh w=0.5u l=220u
-xrz3 z2 z3 vss rhigh w=0.5u l=220u
-xrz4 z3 z4 vss rhigh w=0.5u l=220u
-xrz5 z4 ci vss rhigh w=0.5u l=220u
-* c_int returned to vr, so the preset switches only empty it
-xci1 ci vr cap_cmim w=38.7u l=38.7u
-xci2 ci vr cap_cmim w=38.7u l=38.7u
-xci3 ci vr cap_cmim w=38.7u l=38.7u
+* ib1 follows o at 8 ua/v, so rz = 2 mohm gives 27 ua of ib1 per volt of
+* amplitude error; c_int of 9 pf sets the zero near 9 khz
+xrz1 o z1 vss rhigh w=0.5u l=184u
+xrz2 z1 z2 vss rhigh w=0.5u l=184u
+xrz3 z2 z3 vss rhigh w=0.5u l=184u
+xrz4 z3 ci vss rhigh w=0.5u l=184u
+* c_int returned to vss: on vr its current ran through the divider's 650 kohm
+* and moved the v-to-i's reference with it. The preset charges it through the
+* divider in about 6 us, well inside the time en is held low.
+xci1 ci vss cap_cmim w=38.7u l=38.7u
+xci2 ci vss cap_cmim w=38.7u l=38.7u
+xci3 ci vss cap_cmim w=38.7u l=38.7u
+xci4 ci vss cap_cmim w=38.7u l=38.7u
 
 * preset while en_h is low
 xmpo1 o en_hb vr vss sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -72,10 +74,11 @@ xrd9 d8 d9 vss rhigh w=0.5u l=100u
 xrd10 d9 vss vss rhigh w=0.5u l=100u
 
 * v-to-i pair
-* 6 ua tail; 180 kohm legs keep +-1.2 v of o linear and set 5 ua/v of ib1
+* 6 ua tail; 100 kohm legs keep +-0.7 v of o linear, inside the ota's output
+* swing at 3.0 v, and set 8 ua/v of ib1
 xmvt vt ib vss vss sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xrva vt va vss rhigh w=0.5u l=66u
-xrvb vt vb vss rhigh w=0.5u l=66u
+xrva vt va vss rhigh w=0.5u l=37u
+xrvb vt vb vss rhigh w=0.5u l=37u
 xmva pm o va vss sg13_hv_nmos w=8u l=2u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xmvb pbd vr vb vss sg13_hv_nmos w=8u l=2u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 * dummy diode, same drain voltage as the active side

@@ -1,8 +1,8 @@
 .subckt cap_array top code0 code1 code2 code3 code4 code5 dis_l vddl vss
 
-* fixed part, trimmed so that c(32) with the off-bit and wire parasitics is 10.52 pf:
-* with the buffer inputs on a and b that sets 1 mhz at tt
-xc0 top vss cap_cmim w=9.315u l=9.315u m=47
+* fixed part, trimmed on the extracted core so that code 32 runs at 1 mhz at tt
+* with the buffer inputs on a and b
+xc0 top vss cap_cmim w=9.315u l=9.315u m=41
 xc0t top vss cap_cmim w=7.9u l=7.9u $ fraction of a unit
 
 * binary bits, 0.1316 pf unit

@@ -5,7 +5,9 @@ xcc1 a x1 a vcmi ib1 vdd vss cccii
 xcc2 a x2 b a ib2 vdd vss cccii
 xcc3 b x3 vcmi a ib3 vdd vss cccii
 
-* r, r1, r3: 10 kohm rppd, matched
+* r and r3 10 kohm, r1 11 kohm: rppd, one interdigitated array
+* r1 is 10% longer than r, so that ib1 balances above ib2 and the damping keeps
+* its authority at code 0 with ib1 at its lower clamp
 xr x2 vcmi vss rppd w=2u l=77u
 xr1 x1 vcmi vss rppd w=2u l=84.7u
 xr3 x3 vcmi vss rppd w=2u l=77u

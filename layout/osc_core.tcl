@@ -59,7 +59,7 @@ set res_order {x1 x2 x3 x1 x2 x3 x1 x2 x3 x1 x2 x3 x1 x2 x3 x1 x2 x3 x1 x2 x3 x1
 # cap_cmim units of the arrays: c0, then bits 5 down to 0 of the code, then the fraction
 set cap_unit 9.315
 set cap_fraction 7.9
-set cap_counts {c0 47 bp5 32 bp4 16 bp3 8 bp2 4 bp1 2 bp0 1}
+set cap_counts {c0 41 bp5 32 bp4 16 bp3 8 bp2 4 bp1 2 bp0 1}
 set cap_columns 16
 set cap_rows 14
 set cap_pitch 11.2
@@ -416,11 +416,22 @@ proc capacitors {} {
     set buses {vss a.bp0 a.bp1 a.bp2 a.bp3 a.bp4 a.bp5 b.bp0 b.bp1 b.bp2 b.bp3 b.bp4 b.bp5}
     set ya [expr {[llength $buses] * $bus + 2.0}]
 
-    # columns of c2 (top plate a) and c1 (b); each array keeps one spare place in row 0
+    # columns of c2 (top plate a) and c1 (b); the places that c0 and the bits leave
+    # are shorted spares in row 0, the same columns of each array's side
     for {set c 0} {$c < $nc} {incr c} {
         dict set side $c [expr {($c % 4 == 0 || $c % 4 == 3) ? "a" : "b"}]
     }
-    set spare [dict create a [list [expr {$nc / 2}] 0] b [list [expr {$nc / 2 - 2}] 0]]
+    set used 1
+    foreach {net n} $cap_counts {incr used $n}
+    set nspare [expr {$nc * $nr / 2 - $used}]
+    set spare [dict create a {} b {}]
+    foreach c [list [expr {$nc / 2}] [expr {$nc / 2 - 2}] [expr {$nc / 2 + 3}] [expr {$nc / 2 - 5}] \
+                   [expr {$nc / 2 + 4}] [expr {$nc / 2 - 6}] [expr {$nc / 2 + 7}] [expr {$nc / 2 - 1}] \
+                   [expr {$nc / 2 - 3}] [expr {$nc / 2 + 2}] [expr {$nc / 2 - 4}] [expr {$nc / 2 + 1}] \
+                   [expr {$nc / 2 - 7}] [expr {$nc / 2 + 6}] [expr {$nc / 2 - 8}] [expr {$nc / 2 + 5}]] {
+        set arr [dict get $side $c]
+        if {[llength [dict get $spare $arr]] < $nspare} {dict lappend spare $arr [list $c 0]}
+    }
 
     # units in point-symmetric pairs, nearest the centre first
     foreach arr {a b} {
@@ -428,7 +439,7 @@ proc capacitors {} {
         for {set c 0} {$c < $nc} {incr c} {
             if {[dict get $side $c] ne $arr} continue
             for {set r 0} {$r < $nr} {incr r} {
-                if {[list $c $r] eq [dict get $spare $arr]} continue
+                if {[lsearch -exact [dict get $spare $arr] [list $c $r]] >= 0} continue
                 set d [expr {hypot($c - ($nc - 1) / 2.0, $r - ($nr - 1) / 2.0)}]
                 lappend places [list [format %08.3f $d] $c $r]
             }
@@ -452,7 +463,7 @@ proc capacitors {} {
             for {set j 0} {$j < $n} {incr j} {dict set what [lindex $queue $k] [list $arr $net]; incr k}
         }
         foreach q [lrange $queue $k end] {dict set what $q [list $arr c0]}
-        dict set what [dict get $spare $arr] [list $arr spare]
+        foreach q [dict get $spare $arr] {dict set what $q [list $arr spare]}
     }
 
     # units and their bottom-plate vias

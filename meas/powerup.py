@@ -2,7 +2,8 @@
 
 import numpy as np
 
-from .ip import edge_time
+from . import envelope
+from .ip import edge_time, outputs
 from .sine import rising_crossings
 from .wave import MeasureError, column, load, report, run_file, uniform
 
@@ -36,6 +37,15 @@ def centre_step(time, node, at, cycles=2):
     return float(np.mean(node[second]) - np.mean(node[first]))
 
 
+def recovery(table, change, band=0.05):
+    """Time after a code change until every cycle of v1 lies within band of the
+    final amplitude."""
+    grid, v1, _ = outputs(table)
+    centre = float(np.mean(v1[grid > grid[-1] - 5e-6]))
+    ends, sizes = envelope.cycles(grid, v1, centre, start=change)
+    return envelope.settle_time(ends, sizes, change, band=band)
+
+
 if __name__ == "__main__":
     table = load(run_file("powerup.dat"))
     time = column(table, "time")
@@ -50,4 +60,5 @@ if __name__ == "__main__":
         "bp_max_running_v": highest(time, plates, enable, time[-1]),
         "a_step_mv": 1e3 * centre_step(time, column(table, "v(xdut.a)"), change),
         "a_max_before_vddl_v": float(np.max(column(table, "v(xdut.a)")[time <= logic_up])),
+        "code_recovery_us": 1e6 * recovery(table, change),
     })
