@@ -6,13 +6,15 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: test meas sim tran corners signoff plots rules crossings clean layout lvs pex layout-plot
 
-test: meas signoff
+test: meas rules signoff
 
 meas:
 	python3 -m pytest -q tests
 
-signoff:
+# the drawn core first: the whole circuit's rows run on its extraction
+signoff: layout
 	@echo "signoff/pending:"; cat signoff/pending
+	$(SIGNOFF) run signoff/osc_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 tran:
@@ -51,19 +53,20 @@ layout-plot: layout
 GDS ?= build/gds/osc_core.gds
 TOP ?= osc_core
 
-rules:
+rules: layout
 	python3 layout/rules.py $(GDS) $(TOP)
 
-# each block's shortest bench at the crossings, outside CI; tran takes about 4 minutes a run.
-# make crossings CROSSING_BENCHES="stab bias" runs some of them
+# each block's shortest bench at the crossings, outside CI; tran takes about 6 minutes a run.
+# make crossings CROSSING_BENCHES="stab bias" runs some of them, JOBS=4 four at a time
 CROSSING_BENCHES ?=
+JOBS ?= 2
 
-crossings:
+crossings: layout
 	rm -rf build/crossings
 	mkdir -p build/crossings/logs
 	git describe --always --dirty > build/crossings/revision
 	python3 crossings/report.py --list $(CROSSING_BENCHES) > build/crossings/runs
-	xargs -P 2 -L 1 sh -c '$(SIGNOFF) sim crossings/crossings.toml "$$0" --corner "$$1" --out "build/crossings/$$0/$$1" \
+	xargs -P $(JOBS) -L 1 sh -c '$(SIGNOFF) sim crossings/crossings.toml "$$0" --corner "$$1" --samples 0 --out "build/crossings/$$0/$$1" \
 		> "build/crossings/logs/$$0.$$1.log" 2>&1; echo $$? > "build/crossings/logs/$$0.$$1.rc"' < build/crossings/runs
 	python3 crossings/report.py --out doc/crossings.md
 

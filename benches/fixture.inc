@@ -1,5 +1,8 @@
 rvdd sup vdd 1
 rvddl supl vddl 1
+* decoupling at the pins, as on the board
+cvdd vdd 0 100p
+cvddl vddl 0 20p
 
 * bench bias current with its leakage
 iibias sup ibias 10u

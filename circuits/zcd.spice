@@ -115,14 +115,16 @@ xmdi2 di1 ib vss vss sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * schmitt trigger
 xms1n sn t vss vss sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xms2n f0 t sn vss sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xms3n vdd f0 sn vss sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xms3n vdd f0d sn vss sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xms1p sp t vdd vdd sg13_hv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xms2p f0 t sp vdd sg13_hv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xms3p vss f0 sp vdd sg13_hv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* 54 ff on f0 stretches the regenerative edge to a few ns. Without it the
-* simulator's time step collapsed on this edge at the end of a timer pulse,
-* which lasts about 1.5 us, so the added delay does not matter.
-xcf0 f0 vss cap_cmim w=6u l=6u
+xms3p vss f0d sp vdd sg13_hv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* The feedback pair sees f0 through 100 kohm and 54 ff, so the regenerative
+* edge takes about 5 ns. Fed straight from f0, the edge on the slow ramp of t
+* collapsed the simulator's time step, also with 54 ff on f0. The pulse lasts
+* about 1.5 us, so the added delay does not matter.
+xrf0 f0 f0d vss rppd w=0.5u l=192u
+xcf0 f0d vss cap_cmim w=6u l=6u
 xmfn fire f0 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmfp fire f0 vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 

@@ -25,6 +25,7 @@ BENCHES = [
     ("zcd, peak_det, agc_ota", "loop", ["zcd_delay_rise_ns", "zcd_delay_fall_ns", "pk_err_mv", "pk_pref_mv",
                                         "ib1_max_ua", "ib1_min_ua", "restart_count",
                                         "restart_count_after_resume"]),
+    ("peak_det, agc_ota", "agc_offset", ["offset_mv", "pd_gap_ns"]),
     ("ishquadosc", "tran", ["startup_us", "thd_pct", "phase_deg", "f_mhz", "v1_amp_mv", "v2_amp_mv",
                             "power_mw"]),
 ]
@@ -33,6 +34,7 @@ BENCHES = [
 CONVEYOR_HD_PCT = 0.15
 VCM_IMPEDANCE_OHM = 100
 ZCD_DELAY_NS = 20
+OTA_OFFSET_MV = 5
 
 
 class ReportError(RuntimeError):
@@ -129,6 +131,12 @@ def block_checks(bench, figures, corner, limits, stab):
             notes.append("en_h stays below 90% of vdd after enable: the level shifter does not switch")
         if low(figures, "dis_l_off_v", 0.9 * corner["params"]["vddl"]):
             notes.append("dis_l stays below 90% of vddl while disabled")
+    if bench == "agc_offset":
+        if "offset_mv" in figures and abs(figures["offset_mv"]) > OTA_OFFSET_MV:
+            notes.append(f"the loop settles {figures['offset_mv']:.1f} mV from 200 mV, beyond the "
+                         f"{OTA_OFFSET_MV} mV budget")
+        if "pd_gap_ns" in figures and figures["pd_gap_ns"] <= 0:
+            notes.append("a master and its slave conduct together")
     if bench == "loop":
         for name in ("zcd_delay_rise_ns", "zcd_delay_fall_ns"):
             if high(figures, name, ZCD_DELAY_NS):
@@ -187,7 +195,7 @@ def write(base):
         "",
         "# Crossings",
         "",
-        "Each block's shortest bench runs once, on the schematic, at the crossings of the supply,",
+        "Each block's shortest bench runs once at the crossings of the supply,",
         "temperature and passive ranges that the locked corners leave out. crossings/crossings.toml adds",
         "these corners to the sign-off configuration, and CI never runs them.",
         "",
@@ -199,7 +207,8 @@ def write(base):
         "",
         "## Results",
         "",
-        f"Every figure below is from the schematic, made by make crossings at revision {revision(base)}.",
+        f"Every figure below was made by make crossings at revision {revision(base)}: core and tran on the "
+        "extracted osc_core (make layout), every other block on its schematic.",
         "The statement of a run names each row that signoff sim found missed, each figure that the run",
         "did not give, and each of these signs that a block stops working or leaves its budget:",
         "",

@@ -7,7 +7,7 @@ from .ip import edge_time, outputs
 from .sine import rising_crossings
 from .wave import MeasureError, column, load, report, run_file, uniform
 
-PLATES = [f"v(xdut.xosc.xc{array}.bp{bit})" for array in (1, 2) for bit in range(6)]
+PLATES = [f"v(xdut.xosc.xc{array}_bp{bit})" for array in (1, 2) for bit in range(6)]
 
 def highest(time, plates, t0, t1):
     """Highest bottom-plate voltage of any bit within [t0, t1]."""

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas import envelope, ip, powerup, sine
+from meas import envelope, ip, offset, powerup, restart, sine
 from meas.wave import MeasureError, load
 from tests.cases import signals
 
@@ -127,3 +127,101 @@ def test_sine_that_stops_fails():
     with pytest.raises(MeasureError):
         sine.analyse(time, 0.2 * alive + 0.001 * np.sin(2 * np.pi * 3.1e6 * time))
     assert sine.analyse(time, 0.2 * np.sin(2 * np.pi * 1e6 * time))["amplitude"] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_settled_amplitude_needs_a_steady_envelope(tmp_path):
+    steady = load(signals.write(tmp_path / "a.dat", signals.table(tau=2e-6)))
+    assert ip.settled(steady)[3]["amplitude"] == pytest.approx(0.2, rel=2e-3)
+    # 30 us time constant: the last ten cycles still grow by 3%
+    moving = load(signals.write(tmp_path / "b.dat", signals.table(tau=30e-6)))
+    with pytest.raises(MeasureError):
+        ip.settled(moving)
+
+
+def test_check_steady_band():
+    ends = np.arange(1, 21) * 1e-6
+    flat = np.full(20, 0.2)
+    assert envelope.check_steady(ends, flat, 5e-6, 20e-6) == pytest.approx(0.2)
+    for drift in (0.006, -0.006):
+        sizes = flat + drift * np.arange(20) / 19
+        with pytest.raises(MeasureError):
+            envelope.check_steady(ends, sizes, 0, 20e-6)
+    assert envelope.check_steady(ends, flat + 0.002 * np.arange(20) / 19, 0, 20e-6) == pytest.approx(0.201, abs=1e-3)
+
+
+def test_overshoot_needs_a_steady_envelope_before_the_step():
+    ends = np.arange(1, 61) * 1e-6
+    sizes = np.full(60, 0.200)
+    sizes[30:] = 0.220
+    sizes[20:30] = np.linspace(0.18, 0.2, 10)
+    with pytest.raises(MeasureError):
+        envelope.overshoot_pct(ends, sizes, 30.5e-6)
+
+
+def restart_table(dead=True, pulse=True):
+    columns = signals.table(stop=60e-6)
+    t = columns["time"]
+    if dead:
+        # the sine stops between 10 and 30 us
+        gap = (t > 10e-6) & (t < 30e-6)
+        for name in ("v(v1)", "v(v2)"):
+            columns[name] = np.where(gap, signals.VCM, columns[name])
+    run = np.where(t > 2e-6, 3.3, 0.0)
+    if pulse:
+        run = np.where((t > 14e-6) & (t < 15.5e-6), 0.0, run)
+    columns["v(xdut.run_h)"] = run
+    columns["v(arefs)"] = signals.VCM + np.where(t > 30e-6, 0.2, 0.0)
+    return columns
+
+
+def test_restart_figures(tmp_path):
+    result = restart.figures(load(signals.write(tmp_path / "r.dat", restart_table())))
+    assert result["restart_pulses_before_aref"] == 1
+    assert result["restart_dead_mv"] < 1
+    assert result["restart_v2_amp_mv"] == pytest.approx(200, rel=5e-3)
+    live = restart.figures(load(signals.write(tmp_path / "l.dat", restart_table(dead=False, pulse=False))))
+    assert live["restart_pulses_before_aref"] == 0
+    assert live["restart_dead_mv"] > 100
+
+
+def test_restart_needs_the_aref_step(tmp_path):
+    columns = restart_table()
+    columns["v(arefs)"] = np.full_like(columns["time"], signals.VCM)
+    with pytest.raises(MeasureError):
+        restart.figures(load(signals.write(tmp_path / "r.dat", columns)))
+
+
+def test_phase_gap():
+    time = np.arange(0, 4e-6, 1e-9)
+    phase = (time % 1e-6) / 1e-6
+    first = phase < 0.49
+    second = (phase > 0.5) & (phase < 0.995)
+    # 10 ns after the first phase, 5 ns after the second
+    assert offset.smallest_gap(time, first, second) == pytest.approx(5e-9, abs=1.5e-9)
+    assert offset.smallest_gap(time, second, first) == pytest.approx(5e-9, abs=1.5e-9)
+    assert offset.smallest_gap(time, first, second | (phase < 0.01)) == 0.0
+    with pytest.raises(MeasureError):
+        offset.smallest_gap(time, first, np.zeros_like(first))
+
+
+def offset_table(amplitude, tail=0.0):
+    time = np.arange(0, 50e-6, 1e-9)
+    phase = (time % 1e-6) / 1e-6
+    low = np.where(phase < 0.49, 3.3, 0.0)
+    high = np.where((phase > 0.5) & (phase < 0.99), 3.3, 0.0)
+    return {
+        "time": time,
+        "v(amp)": amplitude + tail * (time - 50e-6) / 10e-6,
+        "v(vdd)": np.full_like(time, 3.3),
+        "v(xpk.ga_n)": low,
+        "v(xpk.ga_p)": 3.3 - low,
+        "v(xpk.gb_n)": high,
+        "v(xpk.gb_p)": 3.3 - high,
+    }
+
+
+def test_offset_figures():
+    assert offset.figures(offset_table(0.203))["offset_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert offset.figures(offset_table(0.195))["offset_mv"] == pytest.approx(-5.0, abs=1e-6)
+    with pytest.raises(MeasureError):
+        offset.figures(offset_table(0.2, tail=0.002))

@@ -237,9 +237,8 @@ moving at the end of the run: sample 4 at tt_3v3_27 undershot to 128 mV
 and was recovering at about 0.5 mV per us, and sample 2 was still falling
 from an overshoot. Its centre also sat 20 mV above vcm, which the loop
 turns into amplitude error because it regulates v1's value at v2's
-crossing. Not fixed yet: the amplitude loop must settle faster without
-more overshoot, and the conveyors' offsets under mismatch must be measured
-and budgeted. The row stands in signoff/pending.
+crossing. Fixed by the second loop design below: the loop regulates half
+of v1's peak-to-peak, and settles in about 20 us at every corner.
 
 ### Start-up at ff_3v6_85 over the row
 
@@ -248,9 +247,9 @@ sits further above the core's balance at ff, the envelope overshoots to
 twice its final size (startup_overshoot_pct 108), and the integrator,
 limited to about 0.09 uA into 10 pF, needs tens of microseconds to bring it
 back, with an undershoot on the way.
-Not fixed yet: the OTA needs more output current at the same small-signal
-gain (source degeneration of its pair), or a preset that follows the
-corner. The row stands in signoff/pending.
+Fixed by the second loop design below: degenerated input pairs whose
+linear range covers the start-up error, so the integrator is not
+slew-limited.
 
 ### A dead sine read as a live one
 
@@ -269,6 +268,160 @@ In span, the amplitude loop still loses hold at code 0: v2 reaches 628 mV
 at tt_3v3_27, 293 mV at ss_3v0_m20 and 975 mV at ff_3v6_85 within the
 28 us after enable, and the large swing pulls the frequency down (fmax
 1.44 MHz at tt_3v3_27 against 1.65 MHz from the core bench). The span rows
-are met even so. Not fixed yet: above 1.3 MHz the mirrors' excess phase
-needs a lower ib1 than the 0.25x clamp, or a correction of that phase in
-the conveyor.
+are met even so. Fixed by R1 10% longer than R (below): ib1 then balances
+near 5 uA at code 0 and ff_3v6_85, well above the new lower clamp of 1 uA.
+
+## Amplitude loop, second design
+
+The loop was rebuilt to regulate half of v1's peak-to-peak against
+aref - vcm (peak_det samples v1 at both crossings of v2, agc_ota sums three
+pairs), with R1 10% longer than R. Runs named development copies were made
+on copies of the circuits with `signoff sim` at one corner, the schematic
+of the core unless said otherwise.
+
+### R1 15% longer: no room for 200 mV at ss_3v0_m20
+
+With R1 15% longer than R, ib1 had to reach 16 uA at ss_3v0_m20 and code
+32 for 200 mV, and more gave less: 203 mV at 16 uA, 199 mV at 18 uA,
+181 mV at 21 uA. At that bias the conveyor's input diodes take the Y
+window that the swing needs at 3.0 V and -20 C, so the core compresses
+before the loop can hold 200 mV, and a mismatch sample would never reach
+the row. Fix: R1 10% longer than R. ib1 then balances at 5 to 10 uA over
+codes 0 to 63 and the three corners, and with ib1 at 3 uA the sine dies at
+code 0 at ff_3v6_85, so the damping keeps its authority. Run: development
+decks of the core with a fixed ib1 and with an ideal proportional loop, at
+the three corners and codes 0, 32 and 63.
+
+### Held samples carried off by the ota's gate
+
+With the slave capacitors left out (the ota's gates alone, for a faster
+update), pk drooped by 160 mV within half a cycle. The held node's
+capacitance was mostly the input pair's gate-to-source capacitance, and
+that source settles through its degeneration leg, so it drew the gate
+along. Fix: 0.1 pF slaves, and 0.3 pF masters so that a slave still takes
+two thirds of a step each cycle. Run: agc_offset at tt_3v3_27.
+
+### Comparator edge fell back at ff_3v6_85
+
+At ff_3v6_85 the agc_offset bench settled 79 mV high: pn sat 138 mV above
+v1's trough. samp rose, fell back for 2 ns about 20 ns later and rose
+again, so the pn sampler's phase ended at the wrong edge. The hysteresis
+switches, driven by samp itself, kicked da and db while the comparator's
+slow output was still near the inverter's threshold. A Schmitt trigger as
+the first stage removed the glitch but collapsed the simulator's time step
+at its regenerative edge, also with 24 fF on it. Fix: the hysteresis is
+steered by the delayed copies sd and sdb, about 30 ns after the edge.
+The offset became +1.2 mV at ff_3v6_85 and -1.0 mV at tt_3v3_27. Run:
+agc_offset at both corners.
+
+### Integrator returned to the reference divider
+
+At ss_3v0_m20 the loop held ib1 near 8.5 uA while the envelope crept up by
+1 mV/us, 40 us after enable. C_int returned to vr, whose divider has
+650 kOhm at its tap, so the integrator's current moved the V-to-I's own
+reference with it. Fix: C_int is returned to vss, and the divider carries
+2.4 uA, so the preset charges C_int in a few us. Run: development copies
+of tran at ss_3v0_m20, with the conveyors' bias currents probed.
+
+### V-to-I gain halved at -20 C
+
+After that fix ib1 still stopped at 8.5 uA at ss_3v0_m20: the V-to-I gave
+4.6 uA/V instead of 8 uA/V, because its rhigh legs grow by tens of percent
+at -20 C and worst-case resistors, where the core is also slowest. Fix:
+rppd legs in the V-to-I and in the input pairs (about 7 uA/V at every
+corner). Run: a development DC sweep of agc_ota's V-to-I at the three
+corners.
+
+### Start from the full error
+
+With every sampler tracking while run_h is low, pk and pn both start at
+v1 and pref at aref, so the ota saw the full -400 mV of error when the core
+was released: ib1 went to its upper clamp for 1.5 us and the envelope
+overshot to 310 mV at tt_3v3_27. Holding pref at vcm while run_h is low
+removed the kick, but once pref was slowed (below) it started the loop
+from a reference of zero. Fix: the ota stays in its preset until arm_h
+rises, about two cycles after release (a chain of phase latches in
+peak_det). Runs: development copies of tran at tt_3v3_27 and ss_3v0_m20.
+
+### Sine nearly stopped after release
+
+With the slow pref, the envelope at tt_3v3_27 and ss_3v0_m20 rose to about
+260 mV after release and then fell to 40-70 mV before regrowing for 25 us.
+vcm sags from 1.49 V to 1.22 V while the core is clamped and returns within
+0.3 us of release (tt_3v3_27), and pref, which had followed aref down,
+lagged it on the way back, so the loop was given an amplitude of 30 mV to
+hold. Fix: until arm_h rises pref is tied to aref directly. The sag itself
+is left for later: the clamped node a passes the conveyors' output
+currents into the replica divider's tap atap. Run: development copy of tran
+at tt_3v3_27 with pk, pn, pref, pcm and vcm saved.
+
+### Overshoot after a reference step against settling at ss_3v0_m20
+
+The core's envelope reacts to ib1 several times faster at ff_3v6_85 than at
+ss_3v0_m20, and a PI loop on such a plant overshoots a reference step by
+more the closer its zero sits to the crossover. Three settings of the
+integrator were tried first (agc and tran benches, development copies):
+- rz 2 MOhm rppd, c_int 4.5 pF: every corner settled in tran (12.9 / 18.7
+  / 11.5 us at tt / ss / ff, schematic core), but at ff_3v6_85 the envelope
+  rang after the agc step (about 100% overshoot) and after a restart.
+- rz 1 MOhm rppd, c_int 13.5 pF: 21% at tt_3v3_27, but tran and agc at
+  ss_3v0_m20 had not settled by the end of their records.
+- rz 1.5 MOhm rhigh, c_int 9 pF, the resistor's temperature coefficient
+  lowering the gain at 85 C: tran settled at ss_3v0_m20 in 18.7 us, but the
+  agc step overshot 50% at tt_3v3_27.
+Fix: a 3 pF slave for pref, so that a change of aref reaches the loop
+through an 11 us lag and the loop's zero no longer shows in its response to
+the reference (agc at ff_3v6_85: 1.2% with c_int 9 pF). The zero could
+then return near a third of the crossover (rz 2 MOhm rhigh, c_int 4.5 pF)
+for the settling after start-up.
+
+### Envelope limit cycle at ff_3v6_85
+
+The first version of the new loop (proportional gain about 40 uA of ib1 for
+each volt of amplitude error) ran a limit cycle of about 6 us at
+ff_3v6_85. It came with the comparator glitch above, which corrupted pn
+every other cycle, so both were mended at once: the glitch fix, and a
+proportional gain of about 27 uA/V with the zero near 9 kHz, after which
+the ff run settled in 19 us. The final setting is given under the
+overshoot entry above. Run: development copies of tran at the three corners.
+
+### Bench loop that rang
+
+The first agc_offset bench closed the loop through a proportional stand-in
+for the core (100 mV of amplitude for each uA of ib1), which with the
+sampling delay rang for the whole run. The core's envelope integrates its
+damping, so the bench now integrates too (7 mV/us for each uA, about the
+core's rate at tt_3v3_27). Run: agc_offset at tt_3v3_27 and ss_3v0_m20.
+
+## Drawn core
+
+### Gate straps too close to the diffusion contacts
+
+Magic's DRC found 168 M1.b errors in the lv gate cells: the gate straps
+ran 0.07 um above the gate contact and came within 0.14 um of the drain
+and source metal. They now end at the top of the contact.
+
+### Bottom-plate bus too short
+
+A bottom-plate bus covered only its own line's via, so one switch's
+connection landed beside it (M2.d, V2.c1 and an open on xc2's bp0 in
+LVS). Every bottom-plate bus now runs the whole width of the array.
+
+### Resistors not seen by LVS
+
+Magic writes rppd without its EXTBlock marker, so the match found no
+resistors. layout/extblock.py adds the marker 0.18 um around each
+resistor's poly after Magic has written the GDS.
+
+### Extracted core 7.8% slow
+
+With C0 trimmed on 20 fF of estimated wire load, the extracted core ran at
+0.929 MHz at code 32 and tt_3v3_27 (core bench). Most of the extra
+capacitance is topmetal1 edge capacitance from the top-plate links to the
+units' bottom plates, and coupling between the bottom-plate lines of bits 4
+and 5. Top plates linked on topmetal1 rather than topmetal2 strips,
+bottom-plate lines spread to a 1.2 um pitch and shorter channel buses
+brought a and b from 512 and 423 fF to 458 and 347 fF, and C0 was then
+trimmed from 47 to 41 units, the seven places left in each array's bottom
+row becoming shorted spares. The extracted core gives 0.997 MHz at code 32
+and tt_3v3_27 (signoff run of signoff/osc_core.toml).
