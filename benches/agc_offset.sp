@@ -12,15 +12,16 @@ iagc 0 aib pwl(0 0 1u 0 1.001u 6u)
 
 * quadrature sources whose amplitude follows ib1
 * The bench closes the loop in place of the core, whose envelope integrates the
-* damping: the amplitude moves at 3.5 mV/us for each uA of ib1 away from 7 uA,
-* half the core's rate at tt, so that the bench's own loop is well damped at
-* every corner. The ota's integrator then sets the amplitude at
+* damping: the amplitude moves at 20 mV/us for each uA of ib1 away from 7 uA,
+* near the core's rate at ff_3v6_85, so that the loop's zero lies well below
+* its crossover and the bench settles at every corner. The ota's integrator
+* then sets the amplitude at
 * which its input error is zero, 200 mV plus the loop's own offset. The sine
 * starts at 200 mV at 6 us, after the start latch has fired, so that the
 * loop settles from its preset alone.
 vsense ib1 ib1d 0
 xdio ib1d ib1d 0 0 sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-bgrow 0 amp i = time < 6u ? 0 : 3.5e-3*(i(vsense) - 7u)*(v(amp) < 0.4 ? 1 : 0)*(v(amp) > 0.02 ? 1 : 0)
+bgrow 0 amp i = time < 6u ? 0 : 2e-2*(i(vsense) - 7u)*(v(amp) < 0.4 ? 1 : 0)*(v(amp) > 0.02 ? 1 : 0)
 camp amp 0 1p ic=0.2
 b1 v1s 0 v = {vcm} + (time < 6u ? 0 : v(amp))*cos(2*pi*1e6*time)
 b2 v2s 0 v = {vcm} + (time < 6u ? 0 : v(amp))*sin(2*pi*1e6*time)
@@ -45,7 +46,7 @@ cclk clk_osc 0 5f
 set wr_singlescale
 set wr_vecnames
 save v(amp) v(vdd) v(xpk.ga_n) v(xpk.ga_p) v(xpk.gb_n) v(xpk.gb_p)
-tran 1n 65u 0 1n uic
+tran 2n 65u 0 2n uic
 wrdata agc_offset.dat v(amp) v(vdd) v(xpk.ga_n) v(xpk.ga_p) v(xpk.gb_n) v(xpk.gb_p)
 .endc
 .end

@@ -14,7 +14,7 @@ set wr_vecnames
 save v(v1) v(v2) v(vcm) v(enable) v(sup) v(supl) v(cs5) v(xdut.a) v(xdut.b)
 + v(xdut.xosc.xc1_bp0) v(xdut.xosc.xc1_bp1) v(xdut.xosc.xc1_bp2) v(xdut.xosc.xc1_bp3) v(xdut.xosc.xc1_bp4) v(xdut.xosc.xc1_bp5)
 + v(xdut.xosc.xc2_bp0) v(xdut.xosc.xc2_bp1) v(xdut.xosc.xc2_bp2) v(xdut.xosc.xc2_bp3) v(xdut.xosc.xc2_bp4) v(xdut.xosc.xc2_bp5)
-tran 2n 60u 0 5n uic
+tran 2n 70u 0 5n uic
 wrdata powerup.dat v(v1) v(v2) v(vcm) v(enable) v(sup) v(supl) v(cs5) v(xdut.a) v(xdut.b)
 + v(xdut.xosc.xc1_bp0) v(xdut.xosc.xc1_bp1) v(xdut.xosc.xc1_bp2) v(xdut.xosc.xc1_bp3) v(xdut.xosc.xc1_bp4) v(xdut.xosc.xc1_bp5)
 + v(xdut.xosc.xc2_bp0) v(xdut.xosc.xc2_bp1) v(xdut.xosc.xc2_bp2) v(xdut.xosc.xc2_bp3) v(xdut.xosc.xc2_bp4) v(xdut.xosc.xc2_bp5)
