@@ -2,7 +2,7 @@
 
 # Crossings
 
-Each block's shortest bench runs once, on the schematic, at the crossings of the supply,
+Each block's shortest bench runs once at the crossings of the supply,
 temperature and passive ranges that the locked corners leave out. crossings/crossings.toml adds
 these corners to the sign-off configuration, and CI never runs them.
 
@@ -16,7 +16,7 @@ these corners to the sign-off configuration, and CI never runs them.
 
 ## Results
 
-Every figure below is from the schematic, made by make crossings at revision e98251b.
+Every figure below was made by make crossings at revision fcad0bd: core and tran on the extracted osc_core (make layout), every other block on its schematic.
 The statement of a run names each row that signoff sim found missed, each figure that the run
 did not give, and each of these signs that a block stops working or leaves its budget:
 
@@ -39,25 +39,30 @@ did not give, and each of these signs that a block stops working or leaves its b
 | cccii | cccii_hd | ss_3v0_m20_bcs | hd2_pct 0.1466, hd3_pct 0.07179, hd2n_pct 0.1341, hd3n_pct 0.0585, iz_pk_ua 14.74 | works |
 | cccii | cccii_hd | ff_3v6_85_wcs | hd2_pct 0.05758, hd3_pct 0.08182, hd2n_pct 0.06958, hd3n_pct 0.06448, iz_pk_ua 12.37 | works |
 | cccii | cccii_hd | sf_3v6_m20_vddl1v08 | hd2_pct 0.04216, hd3_pct 0.08185, hd2n_pct 0.07566, hd3n_pct 0.05777, iz_pk_ua 13.18 | works |
-| osc_core | core | ss_3v6_m20 | f_mhz 0.8816, phase_deg 90.19, v1_amp_mv 198.4, v2_amp_mv 199.7, f_code0_mhz 1.455, core_ua 91.81, ib1_ua 5.227 | signoff sim exited with 1: the measure tc4 found nothing, and other figures rest on it; no value for f_code63_mhz |
-| osc_core | core | ff_3v0_85 | f_mhz 1.136, phase_deg 90.77, v1_amp_mv 218.3, v2_amp_mv 221.8, f_code0_mhz 1.864, f_code63_mhz 0.8238, core_ua 97.99, ib1_ua 4.39 | works |
-| osc_core | core | ss_3v0_m20_bcs | f_mhz 1.204, phase_deg 90.44, v1_amp_mv 212.6, v2_amp_mv 215.1, f_code0_mhz 1.972, f_code63_mhz 0.8725, core_ua 90, ib1_ua 4.644 | works |
-| osc_core | core | ff_3v6_85_wcs | f_mhz 0.8324, phase_deg 90.41, v1_amp_mv 206.7, v2_amp_mv 208.9, f_code0_mhz 1.374, f_code63_mhz 0.6023, core_ua 98.61, ib1_ua 4.891 | works |
-| osc_core | core | sf_3v6_m20_vddl1v08 | f_mhz 0.8919, phase_deg 90.18, v1_amp_mv 196.4, v2_amp_mv 197.5, f_code0_mhz 1.472, core_ua 92.05, ib1_ua 5.329 | signoff sim exited with 1: the measure tc4 found nothing, and other figures rest on it; no value for f_code63_mhz |
+| osc_core | core | ss_3v6_m20 | f_mhz 0.8849, phase_deg 90.13, v1_amp_mv 192.1, v2_amp_mv 193.6, f_code0_mhz 1.476, f_code63_mhz 0.6495, core_ua 99.88, ib1_ua 7.706 | works |
+| osc_core | core | ff_3v0_85 | f_mhz 1.125, phase_deg 90.95, v1_amp_mv 216.9, v2_amp_mv 221.3, f_code0_mhz 1.845, f_code63_mhz 0.8341, core_ua 98.37, ib1_ua 5.077 | works |
+| osc_core | core | ss_3v0_m20_bcs | f_mhz 1.19, phase_deg 90.42, v1_amp_mv 210.7, v2_amp_mv 213.9, f_code0_mhz 1.951, f_code63_mhz 0.8816, core_ua 92.84, ib1_ua 5.759 | works |
+| osc_core | core | ff_3v6_85_wcs | f_mhz 0.8372, phase_deg 90.47, v1_amp_mv 203.9, v2_amp_mv 206.5, f_code0_mhz 1.397, f_code63_mhz 0.6147, core_ua 104.8, ib1_ua 6.477 | works |
+| osc_core | core | sf_3v6_m20_vddl1v08 | f_mhz 0.8954, phase_deg 90.13, v1_amp_mv 188.4, v2_amp_mv 189.7, f_code0_mhz 1.494, f_code63_mhz 0.6571, core_ua 102.5, ib1_ua 8.102 | works |
 | buf, vcm_gen | stab | ss_3v6_m20 | buf_pm_deg 84.84, vcm_pm_deg 88.58, vcmi_loop_pm_deg 90.91, zout_vcm_ohm 58.01, zout_vcmi_ohm 49.22, vcm_v 1.656 | works, buf_stability and vcm_stability met |
 | buf, vcm_gen | stab | ff_3v0_85 | buf_pm_deg 70.61, vcm_pm_deg 75.44, vcmi_loop_pm_deg 87.59, zout_vcm_ohm 62.12, zout_vcmi_ohm 51.47, vcm_v 1.324 | works, buf_stability and vcm_stability met |
 | buf, vcm_gen | stab | ss_3v0_m20_bcs | buf_pm_deg 73.01, vcm_pm_deg 78.08, vcmi_loop_pm_deg 88.27, zout_vcm_ohm 48.19, zout_vcmi_ohm 41.28, vcm_v 1.34 | works, buf_stability and vcm_stability met |
 | buf, vcm_gen | stab | ff_3v6_85_wcs | buf_pm_deg 81.98, vcm_pm_deg 87.13, vcmi_loop_pm_deg 90.01, zout_vcm_ohm 75.02, zout_vcmi_ohm 61.69, vcm_v 1.643 | works, buf_stability and vcm_stability met |
 | buf, vcm_gen | stab | sf_3v6_m20_vddl1v08 | buf_pm_deg 84.89, vcm_pm_deg 88.45, vcmi_loop_pm_deg 91.06, zout_vcm_ohm 56.59, zout_vcmi_ohm 48.51, vcm_v 1.693 | works, buf_stability and vcm_stability met |
-| bias | bias | ss_3v6_m20 | start_us 1.308, ib2_ua 6.226, ib3_ua 6.226, ib1_preset_ua 5.201, en_h_on_v 3.6, dis_l_off_v 1.32 | works, bias_startup met |
-| bias | bias | ff_3v0_85 | start_us 0.8943, ib2_ua 6.17, ib3_ua 6.17, ib1_preset_ua 5.259, en_h_on_v 3, dis_l_off_v 1.08 | works, bias_startup met |
-| bias | bias | ss_3v0_m20_bcs | start_us 1.16, ib2_ua 6.129, ib3_ua 6.129, ib1_preset_ua 5.088, en_h_on_v 3, dis_l_off_v 1.08 | works, bias_startup met |
-| bias | bias | ff_3v6_85_wcs | start_us 1.015, ib2_ua 6.253, ib3_ua 6.253, ib1_preset_ua 5.359, en_h_on_v 3.6, dis_l_off_v 1.32 | works, bias_startup met |
-| bias | bias | sf_3v6_m20_vddl1v08 | start_us 1.276, ib2_ua 6.246, ib3_ua 6.246, ib1_preset_ua 5.23, en_h_on_v 3.6, dis_l_off_v 1.08 | works, bias_startup met |
-| zcd, peak_det, agc_ota | loop | ss_3v6_m20 | zcd_delay_rise_ns 16.67, zcd_delay_fall_ns 14.97, pk_err_mv -5.761, pk_pref_mv -0.814, ib1_max_ua 7.593, ib1_min_ua 3.209, restart_count 2, restart_count_after_resume 0 | works |
-| zcd, peak_det, agc_ota | loop | ff_3v0_85 | zcd_delay_rise_ns 18.24, zcd_delay_fall_ns 16.67, pk_err_mv -3.121, pk_pref_mv -1.271, ib1_max_ua 6.628, ib1_min_ua 4.274, restart_count 5, restart_count_after_resume 0 | works |
-| zcd, peak_det, agc_ota | loop | ss_3v0_m20_bcs | zcd_delay_rise_ns 15.84, zcd_delay_fall_ns 14.79, pk_err_mv -3.328, pk_pref_mv -1.121, ib1_max_ua 7.095, ib1_min_ua 3.724, restart_count 4, restart_count_after_resume 0 | works |
-| zcd, peak_det, agc_ota | loop | ff_3v6_85_wcs | zcd_delay_rise_ns 19.13, zcd_delay_fall_ns 16.94, pk_err_mv -6.181, pk_pref_mv -1.251, ib1_max_ua 6.937, ib1_min_ua 3.944, restart_count 2, restart_count_after_resume 0 | works |
-| zcd, peak_det, agc_ota | loop | sf_3v6_m20_vddl1v08 | zcd_delay_rise_ns 16.91, zcd_delay_fall_ns 14.79, pk_err_mv -5.687, pk_pref_mv -0.839, ib1_max_ua 7.677, ib1_min_ua 3.181, restart_count 2, restart_count_after_resume 0 | works |
+| bias | bias | ss_3v6_m20 | start_us 4.732, ib2_ua 6.226, ib3_ua 6.226, ib1_preset_ua 6.044, en_h_on_v 3.6, dis_l_off_v 1.32 | works, bias_startup met |
+| bias | bias | ff_3v0_85 | start_us 4.352, ib2_ua 6.17, ib3_ua 6.17, ib1_preset_ua 6.893, en_h_on_v 3, dis_l_off_v 1.08 | works, bias_startup met |
+| bias | bias | ss_3v0_m20_bcs | start_us 4.657, ib2_ua 6.129, ib3_ua 6.129, ib1_preset_ua 6.494, en_h_on_v 3, dis_l_off_v 1.08 | works, bias_startup met |
+| bias | bias | ff_3v6_85_wcs | start_us 4.473, ib2_ua 6.253, ib3_ua 6.253, ib1_preset_ua 6.862, en_h_on_v 3.6, dis_l_off_v 1.32 | works, bias_startup met |
+| bias | bias | sf_3v6_m20_vddl1v08 | start_us 4.638, ib2_ua 6.246, ib3_ua 6.246, ib1_preset_ua 6.127, en_h_on_v 3.6, dis_l_off_v 1.08 | works, bias_startup met |
+| zcd, peak_det, agc_ota | loop | ss_3v6_m20 | zcd_delay_rise_ns 16.64, zcd_delay_fall_ns 14.95, pk_err_mv -5.847, pk_pref_mv -6.278, ib1_max_ua 12.37, ib1_min_ua 2.884, restart_count 2, restart_count_after_resume 0 | works |
+| zcd, peak_det, agc_ota | loop | ff_3v0_85 | zcd_delay_rise_ns 18.22, zcd_delay_fall_ns 16.65, pk_err_mv -2.546, pk_pref_mv -2.766, ib1_max_ua 12.36, ib1_min_ua 3.111, restart_count 5, restart_count_after_resume 0 | works |
+| zcd, peak_det, agc_ota | loop | ss_3v0_m20_bcs | zcd_delay_rise_ns 15.82, zcd_delay_fall_ns 14.77, pk_err_mv -2.383, pk_pref_mv -2.491, ib1_max_ua 12.21, ib1_min_ua 2.865, restart_count 4, restart_count_after_resume 0 | works |
+| zcd, peak_det, agc_ota | loop | ff_3v6_85_wcs | zcd_delay_rise_ns 19.1, zcd_delay_fall_ns 16.92, pk_err_mv -6.052, pk_pref_mv -6.608, ib1_max_ua 12.49, ib1_min_ua 3.133, restart_count 2, restart_count_after_resume 0 | works |
+| zcd, peak_det, agc_ota | loop | sf_3v6_m20_vddl1v08 | zcd_delay_rise_ns 16.88, zcd_delay_fall_ns 14.77, pk_err_mv -5.599, pk_pref_mv -6.167, ib1_max_ua 12.41, ib1_min_ua 2.9, restart_count 2, restart_count_after_resume 0 | works |
+| peak_det, agc_ota | agc_offset | ss_3v6_m20 | offset_mv 3.983, pd_gap_ns 1.206 | works, sampling_gap met |
+| peak_det, agc_ota | agc_offset | ff_3v0_85 | offset_mv 2.605, pd_gap_ns 1.921 | works, sampling_gap met |
+| peak_det, agc_ota | agc_offset | ss_3v0_m20_bcs | offset_mv 2.478, pd_gap_ns 1.538 | works, sampling_gap met |
+| peak_det, agc_ota | agc_offset | ff_3v6_85_wcs | offset_mv 4.188, pd_gap_ns 1.569 | works, sampling_gap met |
+| peak_det, agc_ota | agc_offset | sf_3v6_m20_vddl1v08 | offset_mv 3.907, pd_gap_ns 1.178 | works, sampling_gap met |
 
 Not run at this revision: tran.
