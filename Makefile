@@ -34,8 +34,11 @@ plots:
 # drawn core: magic writes the gds, then the rppd marker that it leaves out is added
 layout: build/gds/osc_core.gds
 
+# magic's log is long: it goes to build/gds/magic.log, and its end is shown if magic fails
 build/gds/osc_core.gds: layout/osc_core.tcl layout/extblock.py
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl > build/gds/magic.log 2>&1 \
+		|| { tail -n 30 build/gds/magic.log; exit 1; }
 	python3 layout/extblock.py $@
 
 # match against the schematic; writes build/extracted/osc_core.spice
