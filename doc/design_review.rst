@@ -1,11 +1,12 @@
 Design review
 =============
 
-The table holds each finding of the design review and each later case: the
-failing case, its severity, the fix, and the run that covers it
-with that run's figure. Unless a run is named otherwise, figures come from
-the schematic in the sign-off run of signoff/ishquadosc.toml recorded in
-the README, at tt_3v3_27 / ss_3v0_m20 / ff_3v6_85.
+The table holds each finding of the design reviews and each later case: the
+failing case, its severity, the fix, and the run that covers it with that
+run's figure. Unless a run is named otherwise, figures come from the
+sign-off run recorded in the README (revision a56c58f), at tt_3v3_27 /
+ss_3v0_m20 / ff_3v6_85, with osc_core extracted from its layout and the
+other blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -20,47 +21,47 @@ the README, at tt_3v3_27 / ss_3v0_m20 / ff_3v6_85.
      - A single track-and-hold feeding a continuous integrator settles at
        twice the amplitude, and its 1 MHz ripple reaches ib1.
      - high
-     - Master-slave sample-and-hold of v1 and of aref in peak_det, sampled
-       at v2's rising crossing, so pk steps once a cycle.
-     - amp: amp_mv 125-243 / 85-209 (1 of 8 gave no value) / 155-221 (2 of 8 gave no value) mV over eight mismatch samples a corner, unmet and in signoff/pending. tran:
-       pk_ripple_mv 4.56 / 3.33 / 6.03 mV.
+     - Master-slave sample-and-hold in peak_det, on non-overlapping
+       phases, so each held value steps once a cycle.
+     - amp: amp_mv 198-208 / 194-206 (4 of 8 gave no value) / 198-207 (1 of 8 gave no value) mV over eight mismatch samples a corner. tran:
+       pk_ripple_mv 12.9 / 8.86 / 16.7 mV.
    * - DR2
      - The conveyor stack has no room for the Y swing at ss_3v0_m20.
      - high
      - R1 and R3 in series with X1 and X3; vcm centred on a replica of the
        stack; the conveyor's input stack on diodes, so each translinear
        pair is of one device type.
-     - cccii_window (`make sim`, each corner): window_mv 950 / 610 / 1295
-       mV against a swing_mv of 400 mV. tran at ss_3v0_m20: thd_pct 0.379,
-       v2_amp_mv 201; amp_mv at ss_3v0_m20 as for DR1.
+     - cccii_window (`make sim`, each corner, an earlier revision with the
+       same conveyor): window_mv 950 / 610 / 1295 mV against a swing_mv of
+       400 mV; at the crossings in doc/crossings.md. tran at ss_3v0_m20:
+       thd_pct 0.289; amp as for DR1.
    * - DR3
      - Node A filters harmonics only weakly, so each conveyor's own
        distortion reaches v1.
      - medium
      - Each conveyor's X-to-Z HD2 and HD3 budgeted at 0.15%; M4 sized
        against M2's body effect.
-     - cccii_hd (`make sim`, each corner): hd2_pct 0.076 / 0.106 / 0.079,
-       hd3_pct 0.100 / 0.036 / 0.130.
-       tran: thd_pct 0.379 / 0.379 / 0.444.
+     - cccii_hd (`make sim`, each corner, an earlier revision with the same
+       conveyor): hd2_pct 0.076 / 0.106 / 0.079, hd3_pct 0.100 / 0.036 /
+       0.130; at the crossings in doc/crossings.md. tran: thd_pct 0.209 / 0.289 / 0.226.
    * - DR4
      - The vcm pin carries both load currents and aref rides on it.
      - medium
      - vcm and vcmi buffers of at most 100 Ohm at 1 MHz.
-     - stab: zout_vcm_ohm 59.2 / 59.2 / 60.6, zout_vcmi_ohm
-       49.8 / 50.0 / 50.3.
+     - stab: zout_vcm_ohm 59.2 / 59.2 / 60.6, zout_vcmi_ohm 49.8 / 50.0 / 50.3.
    * - DR5
      - A 1 pF hold capacitor kicks the v1 pin every cycle.
      - medium
-     - Master capacitor of 0.2 pF.
-     - tran: v1_residual_mv 4.09 / 4.32 / 7.82 mV, thd_pct as for DR3.
+     - Master capacitors of 0.3 pF on v1, which the buffer settles within
+       a few ns (0.2 pF before the second review).
+     - tran: v1_residual_mv 6.52 / 6.69 / 5.48 mV, thd_pct as for DR3.
    * - DR6
      - A high ib1 preset rails the core at start-up and the loop rings.
      - high
-     - ib1 preset at 0.85x and clamped to 0.25x-1.75x, node A released
-       from a tap near vcmi, and a start latch in zcd that holds the core
-       clamped until vcm, vcmi and the bias have settled.
-     - tran: startup_us 31.5 / 20.0 / 63.7 (ff_3v6_85 unmet, in signoff/pending), startup_overshoot_pct
-       56.9 / 63.6 / 108.
+     - ib1 preset at 7.5 uA within a 3-12 uA range, node A released from a
+       tap near vcmi, a start latch in zcd, and the loop held in its preset
+       until about two cycles after release (arm_h).
+     - tran: startup_us 21.7 / 14.1 / 21.8, startup_overshoot_pct 61 / 28 / 94.
    * - DR7
      - Bottom plates of off bits float to the core's level at power-up and
        step node A when a bit is later switched.
@@ -68,9 +69,8 @@ the README, at tt_3v3_27 / ss_3v0_m20 / ff_3v6_85.
      - Every switch held on while en is low, A and B clamped, the divider
        left on, and the buffer outputs floating without bias so that vcm
        holds.
-     - powerup: bp_max_powerup_v 0.216 / 0.167 / 0.289 V,
-       bp_max_running_v 0.375 / 0.305 / 0.757 V, a_step_mv
-       -1.8 / -1.37 / -1.31 mV.
+     - powerup: bp_max_powerup_v 0.212 / 0.162 / 0.284 V, bp_max_running_v 0.364 / 0.338 / 0.536 V,
+       a_step_mv -2.28 / -2.86 / -1.38 mV.
    * - DR8
      - The trim logic waits for oscillator edges without bound.
      - high
@@ -82,15 +82,11 @@ the README, at tt_3v3_27 / ss_3v0_m20 / ff_3v6_85.
        sees aref when it rises later, so the loop stays locked.
      - high
      - A missing-edge timer in zcd pulls run_h low for about 1.5 us when no
-       sampling edge has come for about 3 us. That clamps the core and
-       presets ib1 again, and the restarted sine brings the sampling edges
-       and so a fresh pref.
-     - restart (aref at vcm until 48 us after enable): restart_pulses
-       0 / 1 / 0, restart_v2_amp_mv 292 / 215 / 305.
-       Only at ss_3v0_m20 did the sine die before aref rose. Without the
-       timer (a development copy at tt_3v3_27 with the core and the OTA on
-       en_h) the sine died about 35 us after enable and stayed dead after aref
-       rose.
+       sampling edge has come for about 3 us: the core is clamped, the loop
+       preset, and the restarted sine brings back the sampling edges.
+     - restart (aref 50 mV below vcm until 28 us after enable):
+       restart_pulses_before_aref no value / no value / 1, restart_dead_mv no value / no value / 5.58 mV, then
+       restart_v2_amp_mv no value / no value / 208 mV.
    * - Supply order
      - vdd up before vddl with en low: the code switches are off, and the
        floating lv drains follow node A to mid supply.
@@ -98,5 +94,59 @@ the README, at tt_3v3_27 / ss_3v0_m20 / ff_3v6_85.
      - A detector in osc_core holds A and B at vss while vddl is absent,
        and the bias block holds en_h low.
      - powerup (vdd at 5 us, vddl at 10-12 us): bp_max_before_vddl_v
-       0.216 / 0.167 / 0.289 V. Without the hold (a development
-       copy at tt_3v3_27): 1.45 V.
+       0.212 / 0.162 / 0.284 V. Without the hold (a development copy at tt_3v3_27 of an
+       earlier revision): 1.45 V.
+   * - RV1
+     - Centre offsets of v1 against vcm become amplitude error one for one.
+     - high
+     - peak_det samples v1 at both crossings of v2 (pk, pn) and aref and
+       vcm at the peak (pref, pcm); agc_ota's three pairs sum
+       (pk - pn) - 2 (pref - pcm).
+     - centre (tt_3v3_27, 1.36 uA into node b from the bench):
+       centre_shift_mv no value, amp_shift_mv no value.
+   * - RV2
+     - The ota's 16:1 mirrors gave about 12 mV sigma of offset.
+     - high
+     - 1:1 mirrors of 100-160 um2 in strong inversion after degenerated
+       input pairs of 32 um2.
+     - agc_offset (eight mismatch samples at tt_3v3_27): offset_mv
+       -1.8 to 6.7 mV, sigma 2.75 mV.
+   * - RV3
+     - With R1 = R the damping loses its authority at large swing and code 0.
+     - high
+     - R1 10% longer than R; ib1 balances at 5-10 uA, inside 3-12 uA. 15%
+       longer left no room for 200 mV at ss_3v0_m20 (doc/failures.md).
+     - span: v1_amp_code0_mv 203 / 205 / 805 mV, v1_amp_code63_mv 201 / 199 / 202 mV,
+       bp_max_code0_v 0.498 / 0.472 / 1.87 V. powerup: bp_max_running_v as for DR7
+       (code 32 to 31 switches bit 5).
+   * - RV4
+     - The loop is slow, and its gain varies about 4x over the corners.
+     - high
+     - Degenerated input pairs whose linear range covers the start-up
+       error, an integrator on rhigh (gain down at 85 C, up at -20 C), the
+       loop armed after release, and a slow pref so that a reference step
+       does not show the loop's zero.
+     - tran: startup_us 21.7 / 14.1 / 21.8. agc: overshoot_pct 1.21 / 2.27 / 0.974.
+   * - RV5
+     - Benches judge unsettled envelopes; restart's case happened at one
+       corner only.
+     - medium
+     - amp, span, centre, restart and the agc bench before its step fail
+       when the envelope moves by more than 2% over the cycles they use;
+       restart starts with aref below vcm and prints its case.
+     - The benches themselves (meas/ip.py, meas/envelope.py with tests);
+       restart as for Restart. CI time in the README.
+   * - RV6
+     - Master and slave non-overlap rested on thresholds; vcmi's current
+       missing from the phase budget; RB and Req figures; a bit 5 switch
+       steps node A.
+     - low
+     - A two-phase non-overlapping clock in peak_det. vcmi carries
+       I_X2 + 2 I_X3, about 30 uA peak, through stab's zout_vcmi_ohm of
+       49.8 / 50.0 / 50.3 Ohm: about 1.5 mV against 200 mV, 0.4 deg, which the phase
+       budget of 3.3 deg takes to 3.7 deg. cccii.spice states RB = 4.7
+       kOhm and Req = R + RB2 = 14.7 kOhm.
+     - agc_offset at ff_3v6_85: pd_gap_ns 1.57 ns. tran: phase_deg
+       90.7 / 90.4 / 91.0. powerup: code_recovery_us 19.3 / 16.6 / 10.5 us after code 32 to
+       31, the wait that trim must allow.
+

@@ -38,7 +38,7 @@ def main(path, out="doc/tran_tt.png"):
     zoom.legend(loc="upper right")
     zoom.grid(alpha=0.3)
 
-    figure.suptitle("ishquadosc, code 32, tt_3v3_27 (schematic)")
+    figure.suptitle("ishquadosc, code 32, tt_3v3_27 (osc_core extracted, other blocks schematic)")
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

@@ -8,64 +8,80 @@ mode vcm. The oscillator is built from three bias-controlled translinear
 second-generation current conveyors (CCCII), rppd resistors and two
 cap_cmim arrays, on sg13_hv MOS from one 3.0-3.6 V supply, with a
 1.08-1.32 V logic domain for the 6-bit frequency code and the comparator
-clock, over -20 to 85 C. A sampled peak detector and an integrating OTA set
-the bias current of the damping conveyor against a bench amplitude
-reference, which holds the amplitude and so the linearity.
+clock, over -20 to 85 C. A sampled peak-to-peak detector and an
+integrating OTA set the bias current of the damping conveyor so that half
+of v1's peak-to-peak equals aref - vcm, which holds the amplitude and so
+the linearity.
 
 ```
- ibias   en                                              aref
-   |      |                                                |
- +-v------v-+ ib2 ib3 ibuf ivcm izcd iagc   +--------------v--+   +-----------+
- |   bias   |------------------------------>| peak_det        |-->| agc_ota   |--+ ib1
- +----------+                               | S/H of v1, aref |   | PI, V-to-I|  |
-                                            +------^----------+   +-----------+  |
- code[5:0] +------------- osc_core -----------+    | samp                        |
- --------->| cccii2: A -> B (integrator)      |<---|-----------------------------+
-           | cccii3: B -> A                   |    |
-           | cccii1: A -> A (damping, ib1)    | +--+--+
-           | C2 array at A, C1 array at B     | | zcd |--> clk_osc
-           +-----A---------------B------------+ +--^--+
-                 |               |                 |
-               [buf]           [buf]---------------+
-                 |               |
-                 v1              v2        vcm_gen: vcm (pin), vcmi (core)
+ ibias   en                                          aref  vcm
+   |      |                                            |    |
+ +-v------v-+ ib2 ib3 ibuf ivcm izcd iagc   +----------v----v--+   +------------+
+ |   bias   |------------------------------>| peak_det         |-->| agc_ota    |--+ ib1
+ +----------+                               | v1 at peak and   |   | 3-pair DDA |  |
+                                            | trough, aref, vcm|   | PI, V-to-I |  |
+ code[5:0] +------------- osc_core -----+   +-----^------------+   +------------+  |
+ --------->| cccii2: A -> B (integrator)|<--------|-------------------------------+
+           | cccii3: B -> A             |         | samp, run_h
+           | cccii1: A -> A (damping)   |      +--+--+
+           | C2 array at A, C1 at B     |      | zcd |--> clk_osc
+           +-----A--------------B-------+      +--^--+
+                 |              |                 |
+               [buf]          [buf]---------------+
+                 |              |
+                 v1             v2        vcm_gen: vcm (pin), vcmi (core)
 ```
+
+The amplitude loop samples v1 where v2 crosses vcm: at v2's rising
+crossing (v1's peak, pk) and at its falling crossing (v1's trough, pn),
+each through a master and a slave on non-overlapping phases. aref and vcm
+are sampled at the peak (pref, pcm). agc_ota sums three equal degenerated
+pairs into (pk - pn) - 2 (pref - pcm), twice the amplitude error, so the
+centre of v1 does not enter. pref's slave is 3 pF, so a change of aref
+reaches the loop through an 11 us lag. R1 is 10% longer than R, which sets
+ib1's balance at 5 to 10 uA over codes and corners, inside the V-to-I's
+range of 3 to 12 uA.
 
 Results
 -------
 
-Every figure below is from the schematic (transistors with junction areas
-and estimated wire loads), made by the `signoff run signoff/ishquadosc.toml`
-of revision fd181d4 (CI on a clean clone with an empty HOME, 2026-12-25),
-with the measurement scripts of this revision re-applied to its tables.
-Amplitude gives the range over the eight fixed-seed mismatch samples at
-each corner. No
-layout exists yet, so the rows that the specification judges on the
-extracted core (thd, phase, span_high, span_low) are judged here on the
-schematic. Rows that are unmet or not built stand in signoff/pending with
-their reasons. That run ended SIGNOFF FAIL only because the startup and
-amplitude rows were not yet in signoff/pending; they are now, with the
-figures below.
+Every figure below is from the `signoff run` of revision a56c58f (the CI
+run on a clean clone with an empty HOME, 2026-12-25). osc_core is drawn, so
+every whole-circuit bench ran on its extracted netlist (Magic,
+capacitance only) with the other blocks on their schematics, which carry
+junction areas and estimated wire loads. Amplitude gives the range over the
+eight fixed-seed mismatch samples at each corner. Rows that are unmet or
+not built stand in signoff/pending with their reasons.
 
 | row | limit | tt_3v3_27 | ss_3v0_m20 | ff_3v6_85 | bench |
 |---|---|---|---|---|---|
-| startup | at most 60 us | 31.5 | 20.0 | 63.7 | tran |
-| thd | at most 1% | 0.379 | 0.379 | 0.444 | tran |
-| thd_stretch | at most 0.5% (stretch) | 0.379 | 0.379 | 0.444 | tran |
-| amplitude | 170-230 mV, 8 mismatch samples | 125-243 | 85-209 (1 of 8 gave no value) | 155-221 (2 of 8 gave no value) | amp |
-| phase | 86-94 deg | 90.5 | 90.2 | 90.7 | tran |
-| span_high | at least 1.1 MHz | 1.437 | 1.390 | 1.367 | span |
-| span_low | at most 0.9 MHz | 0.725 | 0.623 | 0.844 | span |
-| power | at most 3.5 mW (tt only) | 2.64 | - | - | tran |
-| main_tt | 0.97-1.03 MHz (tt only) | 1.001 | - | - | tran |
-| main_all | at least 100 mV | 202 | 201 | 217 | tran |
+| startup | at most 60 us | 21.7 | 14.1 | 21.8 | tran |
+| thd | at most 1% | 0.209 | 0.289 | 0.226 | tran |
+| thd_stretch | at most 0.5% (stretch) | 0.209 | 0.289 | 0.226 | tran |
+| amplitude | 170-230 mV, 8 mismatch samples | 198-208 | 194-206 (4 of 8 gave no value) | 198-207 (1 of 8 gave no value) | amp |
+| phase | 86-94 deg | 90.7 | 90.4 | 91.0 | tran |
+| span_high | at least 1.1 MHz | 1.64 | 1.43 | 1.4 | span |
+| span_low | at most 0.9 MHz | 0.735 | 0.634 | 0.852 | span |
+| power | at most 3.5 mW (tt only) | 2.68 | - | - | tran |
+| main_tt | 0.97-1.03 MHz (tt only) | 0.996 | - | - | tran |
+| main_all | at least 100 mV | 208 | 208 | 208 | tran |
 | buf_stability | at least 50 deg | 78.1 | 84.5 | 70.8 | stab |
 | vcm_stability | at least 50 deg | 83.2 | 88.4 | 75.7 | stab |
-| agc_stability | at most 25% | 20.2 | 6.58 | 24.0 | agc |
-| bias_startup | at most 10 us | 1.12 | 1.33 | 0.879 | bias |
-| restart_after_aref (own) | at least 100 mV | 292 | 215 | 305 | restart |
-| plates_powerup (own) | at most 1.32 V | 0.216 | 0.167 | 0.289 | powerup |
-| plates_running (own) | at most 1.32 V | 0.375 | 0.305 | 0.757 | powerup |
+| agc_stability | at most 25% | 1.21 | 2.27 | 0.974 | agc |
+| bias_startup | at most 10 us | 4.51 | 4.95 | 4.27 | bias |
+| restart_after_aref (own) | at least 100 mV | no value | no value | 208 | restart |
+| restart_timer_fired (own) | at least 1 | no value | no value | 1 | restart |
+| restart_sine_stopped (own) | at most 20 mV | no value | no value | 5.58 | restart |
+| plates_powerup (own) | at most 1.32 V | 0.212 | 0.162 | 0.284 | powerup |
+| plates_running (own) | at most 1.32 V | 0.364 | 0.338 | 0.536 | powerup |
+| plates_code0 (own) | at most 1.32 V | 0.498 | 0.472 | 1.87 | span |
+| amplitude_code0 (own) | 170-230 mV | 203 | 205 | 805 | span |
+| amplitude_code63 (own) | 170-230 mV | 201 | 199 | 202 | span |
+| centre_moved (own, tt only) | at least 15 mV | no value | - | - | centre |
+| centre_rejected (own, tt only) | at most 2 mV | no value | - | - | centre |
+| agc_offset_sigma (own, tt only) | sigma at most 4 mV over 8 samples | 2.75 | - | - | agc_offset |
+| sampling_gap (own, ff only) | at least 1 ns | - | - | 1.57 | agc_offset |
+| core_f (own, signoff/osc_core.toml) | 0.8-1.2 MHz | 0.997 | 0.867 | 1.146 | core |
 | trim | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
 | model_agree | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
 | logic_bench | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
@@ -73,13 +89,8 @@ figures below.
 | flow_slack | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
 | flow_violations | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
 
-Other figures of the same run at tt_3v3_27 / ss_3v0_m20 / ff_3v6_85: f at
-code 32 1.001 / 0.862 / 1.162 MHz, v1 residual against its fitted harmonics 4.1 / 4.3 / 7.8 mV, pk
-change within a cycle 4.6 / 3.3 / 6.0 mV, start-up overshoot of the envelope 57 / 64 / 108 %.
-At code 0 the amplitude loop does not yet hold the amplitude (v2 628 mV at
-tt_3v3_27 in span), so fmax is lower than the core alone would give.
-The block benches core, cccii_window, cccii_hd and loop are not tied to a
-row, so the sign-off run does not run them; `make sim BENCH=...` does.
+Other figures of the same run at tt_3v3_27 / ss_3v0_m20 / ff_3v6_85:
+f at code 32 0.996 / 0.862 / 1.148 MHz (tran), v1 residual against its fitted harmonics 6.5 / 6.7 / 5.5 mV, pk change within a cycle 12.9 / 8.9 / 16.7 mV, start-up overshoot of the envelope 61 / 28 / 94 %, amplitude recovery after a switch from code 32 to 31 19.3 / 16.6 / 10.5 us (powerup). The amplitude loop's own offset over the mismatch samples at tt_3v3_27 (agc_offset) is given under RV2 in doc/design_review.rst. The block benches core, cccii_window, cccii_hd and loop are not tied to a row of signoff/ishquadosc.toml, so its sign-off run does not run them; `make sim BENCH=...` and `make crossings` do.
 
 Pins
 ----
@@ -100,7 +111,11 @@ Inside the top, the comparator (zcd) also drives run_h and run_hb, which
 follow en_h while sampling edges arrive. When no edge has come for about
 3 us, they fall for a short pulse, which repeats the start sequence: the
 core is clamped, ib1 returns to its preset and the samplers are refreshed.
-The amplitude loop therefore restarts when aref comes up after en.
+The amplitude loop leaves its preset about two cycles after the core is
+released (arm_h from peak_det). With aref held below vcm the loop stops
+the sine, and the timer restarts it once aref has risen; with aref at vcm
+the sampler's own offset may leave a sine of a few tens of mV running,
+which the loop then grows when aref rises.
 
 Use
 ---
@@ -108,47 +123,70 @@ Use
 The supplies ramp with en low, in either order. en must then stay low for
 about 10 us so that the powered-down divider brings the clamped core nodes
 to vcm; the benches raise en 12 us after the supplies. After en rises, the
-core stays clamped for about 4 us while vcm, vcmi and the bias settle, and
-v1 carries a glitch of up to 0.5 V for less than 0.5 us while the output
-buffers start. A code change while running moves the centre of node A by a few mV.
+core stays clamped for about 4 us while the bias settles, and v1 carries a
+glitch of up to 0.5 V for less than 0.5 us while the output buffers start.
+vcm sags by up to 0.3 V during that clamp and returns when the core is
+released (see doc/failures.md). A code change while running moves the
+centre of node A by a few mV, and the amplitude recovers within the time
+printed as code_recovery_us by the powerup bench.
 
 ![v1 from enable and the settled quadrature pair at tt_3v3_27](doc/tran_tt.png)
 
 The plot is written by `make plots` (doc/plots.py, which needs matplotlib)
 from the tran table of the sign-off run named under Results.
 
+Layout
+------
+
+osc_core is drawn by layout/osc_core.tcl (Magic, from the kit's device
+generators): the three conveyors as one interdigitated cell placed three
+times, R, R1 and R3 as one rppd row with dummies, and C1 and C2 as one
+common-centroid array of 16 x 14 cap_cmim units in alternating column pairs
+with a ring of shorted dummies; the seven places of each array that C0 and
+the bits leave are shorted spares in the bottom row. The lv switches and
+their gates sit below the array. The core is 331 x 309 um.
+signoff/osc_core.toml holds it to zero DRC errors, an LVS match and its own
+frequency row, and plants one layout fault. layout/rules.py measures LU.b
+and the spaces beside wide metal on the GDS, beside the kit's DRC.
+
+![osc_core as drawn](doc/osc_core_layout.png)
+
 Make targets
 ------------
 
 | target | runs |
 |---|---|
-| `make test` | the measurement tests, then `signoff run` on the whole configuration (the CI command) |
+| `make test` | the measurement and rule-script tests, the drawn core's rules, then `signoff run` on both configurations (the CI command) |
 | `make tran CORNER=ss_3v0_m20` | the whole circuit from enable to a settled sine at one corner |
 | `make sim BENCH=stab CORNER=ff_3v6_85` | any bench at one corner |
 | `make corners` | every bench at every corner, with the fixed-seed mismatch samples |
+| `make layout lvs pex` | the core's GDS in build/gds, the match and extraction (build/extracted), and tran at one corner on the extracted core |
+| `make rules` | layout/rules.py on the drawn core |
+| `make layout-plot` | doc/osc_core_layout.png |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, writing doc/crossings.md (outside CI) |
 | `make plots` | doc/tran_tt.png from the last sign-off run (needs matplotlib) |
 | `make clean` | removes build/ |
 
-The layout, model and trim targets (`make layout lvs pex`, `make model`,
-`make trim`) do not exist yet.
+The model and trim targets (`make model`, `make trim`) do not exist yet.
 
 Sign-off
 --------
 
 The project needs `signoff`, the sign-off tool installed on the design
 machines; it is not part of this repository. `signoff run
+signoff/osc_core.toml` judges the drawn core alone, and `signoff run
 signoff/ishquadosc.toml` runs every bench at every corner and holds each
-figure to the specification's locked limits. Its last line is the verdict,
-and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed stands in signoff/pending, which CI prints.
+figure to the specification's locked limits. The last line of each is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in signoff/pending, which CI prints.
 
 CI (.ci/run) installs make, ngspice and the Python packages of
-requirements.txt where they are missing and runs `make test`. That run
-took 68 minutes on 8 cores (66 of them in `signoff run`), above the 30
-minutes aimed at; the 24 mismatch runs of amp take half of it.
+requirements.txt where they are missing, checks that magic and signoff are
+installed, and runs `make test`. That run took about 60 minutes on 8 cores, nearly all of it in `signoff run signoff/ishquadosc.toml`, twice the 30 minutes aimed at: the whole-circuit runs on the extracted core take about 6 minutes of CPU each, and there are about 50 of them.
 
 Documents
 ---------
 
 - doc/design_review.rst: the review findings and the runs that show them.
 - doc/failures.md: design failures met so far, with cause and fix.
+- doc/crossings.md: each block's shortest bench at the crossings of the ranges.

@@ -393,6 +393,57 @@ sampling delay rang for the whole run. The core's envelope integrates its
 damping, so the bench now integrates too (7 mV/us for each uA, about the
 core's rate at tt_3v3_27). Run: agc_offset at tt_3v3_27 and ss_3v0_m20.
 
+### Time step too small at the timer's edge, again
+
+The restart bench at tt_3v3_27 stopped with 'Timestep too small' at node vdd
+36 us into the run, while the sine was stopped and the timer's input t
+ramped slowly into the Schmitt trigger; 54 fF on its output f0 no longer
+sufficed. Fix: the Schmitt trigger's feedback pair sees f0 through
+100 kOhm and 54 fF, so its regenerative edge takes about 5 ns. Run: a
+development copy of restart at tt_3v3_27 with the timer's nodes saved,
+which then passed the same point.
+
+### Time step too small in span at tt_3v3_27
+
+The code 0 run of span at tt_3v3_27 stopped the same way at 15.9 us, near
+the first timer pulse after enable. With 100 pF at the bench's vdd pin and
+20 pF at its vddl pin (decoupling, as on the board) the same run passed.
+The cause was not isolated further. Run: span at tt_3v3_27, before and
+after.
+
+### Amplitude samples at ss_3v0_m20 still settling at 55 us
+
+In the sign-off run recorded in the README, four of the eight amp samples at
+ss_3v0_m20 and one at ff_3v6_85 gave no value: their envelope still moved
+by 2.0 to 3.2% over the last ten cycles of the 55 us record, against the 2%
+that the bench allows. The other samples at every corner lay between 194 and 208 mV. The
+loop's gain is lowest at ss_3v0_m20, where the envelope reacts slowest to
+ib1, and the last few mV of the start-up settle with the integrator's slow
+tail. Not fixed yet: a longer record costs CI time that is already above
+its aim, and a gain that follows the corner or the code would shorten the
+tail. The row stands in signoff/pending.
+
+### Amplitude not held at code 0 at ff_3v6_85
+
+In the sign-off run recorded in the README, span at ff_3v6_85 and code 0
+ended with v1 at 805 mV and a bottom plate at 1.87 V; at tt_3v3_27 and
+ss_3v0_m20 code 0 held 203 and 205 mV. Code 0 puts the smallest
+capacitance on the core at its fastest corner, where the envelope reacts
+to ib1 most strongly, so the loop's crossover there lies furthest above
+its zero and closest to the sampling delay. Not fixed yet: a loop gain that
+follows the code, or a lower gain with a longer record elsewhere. The rows
+amplitude_code0 and plates_code0 stand in signoff/pending.
+
+### Restart bench after aref rises
+
+In the same run the restart bench met its rows at ff_3v6_85 (one timer
+pulse, 5.6 mV left before aref rose, 208 mV after). At tt_3v3_27 the
+envelope still moved by 4.3% at the end of the 75 us record after aref rose
+from 50 mV below vcm, and at ss_3v0_m20 the run stopped with 'Timestep too
+small'. Not fixed yet: the record after aref rises is too short for the
+loop's slow tail, and the time-step collapse was not located. The three
+restart rows stand in signoff/pending.
+
 ## Drawn core
 
 ### Gate straps too close to the diffusion contacts
