@@ -182,7 +182,7 @@ everything that failed stands in signoff/pending, which CI prints.
 
 CI (.ci/run) installs make, ngspice and the Python packages of
 requirements.txt where they are missing, checks that magic and signoff are
-installed, and runs `make test`. That run took about 60 minutes on 8 cores, nearly all of it in `signoff run signoff/ishquadosc.toml`, twice the 30 minutes aimed at: the whole-circuit runs on the extracted core take about 6 minutes of CPU each, and there are about 50 of them.
+installed, and runs `make test`. That run took 55 minutes on 8 cores (3320 s for .ci/run), nearly all of it in `signoff run signoff/ishquadosc.toml`, twice the 30 minutes aimed at: the whole-circuit runs on the extracted core take about 6 minutes of CPU each, and there are about 50 of them.
 
 Documents
 ---------
