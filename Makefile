@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: test meas sim tran corners signoff plots rules crossings clean layout lvs pex layout-plot
+.PHONY: test meas sim tran corners signoff plots rules crossings clean layout lvs pex layout-plot logic flow
 
 test: meas rules signoff
 
@@ -26,6 +26,14 @@ sim:
 
 corners:
 	$(SIGNOFF) run $(CONFIG) --only spec -v
+
+# trim logic around the model in Icarus; MODEL=path takes another model file
+logic:
+	python3 benches/logic.py
+
+# stock OpenROAD flow on the trim logic, in build/flow (about 4 minutes on 2 cores)
+flow:
+	flow/run.sh
 
 # needs matplotlib; reads the tran table of the last signoff run
 plots:

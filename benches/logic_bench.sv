@@ -93,15 +93,10 @@ module logic_bench;
   endtask
 
   task automatic wait_done(output bit finished);
-    finished = 1'b0;
-    fork
-      begin
-        wait (done === 1'b1);
-        finished = 1'b1;
-      end
-      #(LIMIT_NS);
-    join_any
-    disable fork;
+    realtime limit;
+    limit = $realtime + LIMIT_NS;
+    while (done !== 1'b1 && $realtime < limit) @(posedge clk);
+    finished = (done === 1'b1);
   endtask
 
   // near ties: the count's 0.04% and the count-against-frequency metric

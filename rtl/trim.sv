@@ -47,12 +47,25 @@ module trim #(
   state_t state;
   phase_t phase;
 
+  // reset asserted at once, released on clk
+  logic reset_meta, reset_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reset_meta <= 1'b0;
+      reset_n <= 1'b0;
+    end else begin
+      reset_meta <= 1'b1;
+      reset_n <= reset_meta;
+    end
+  end
+
   // osc synchroniser and rising-edge detect
   logic osc_meta, osc_sync, osc_last;
   logic osc_edge;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       osc_meta <= 1'b0;
       osc_sync <= 1'b0;
       osc_last <= 1'b0;
@@ -69,8 +82,8 @@ module trim #(
   logic start_last;
   logic start_rise;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) start_last <= 1'b0;
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) start_last <= 1'b0;
     else start_last <= start;
   end
 
@@ -137,8 +150,8 @@ module trim #(
   end
 
   // search sequence
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       state <= IDLE;
       phase <= SEARCH;
       code <= CODE_CENTRE;
