@@ -4,7 +4,7 @@ module trim #(
   // The 40 us wait after a code change is twice the slowest amplitude
   // recovery measured on transistors after a bit 5 switch (code 32 to 31,
   // 19.3 us at tt_3v3_27, powerup bench). The first code waits 60 us, the
-  // start-up time of the whole IP.
+  // start-up limit of the IP, because start may come together with en.
   parameter int unsigned WAIT_START = 600,
   parameter int unsigned WAIT_CODE = 400,
   parameter int unsigned PERIODS = 256,
@@ -39,7 +39,7 @@ module trim #(
 
   typedef enum logic [1:0] {
     SEARCH,
-    CENTRE,
+    RESULT,
     BELOW,
     ABOVE
   } phase_t;
@@ -137,8 +137,8 @@ module trim #(
     if (phase == SEARCH && !best_valid) begin
       next_valid = 1'b1;
       next_code = result;
-      next_phase = CENTRE;
-    end else if ((phase == SEARCH || phase == CENTRE) && result != 6'd0) begin
+      next_phase = RESULT;
+    end else if ((phase == SEARCH || phase == RESULT) && result != 6'd0) begin
       next_valid = 1'b1;
       next_code = result - 6'd1;
       next_phase = BELOW;
