@@ -6,7 +6,7 @@ module logic_bench;
   localparam real PERIODS = 256.0;
   localparam logic [5:0] CODE_CENTRE = 6'd32;
 
-  // a search takes at most 9 counts of 256 periods of 64 clk cycles, with their waits
+  // a search takes at most 8 counts of 256 periods of 64 clk cycles, with their waits
   localparam real LIMIT_NS = 20.0e6;
   localparam real RESET_AT_NS = 1.5e6;
 

@@ -84,10 +84,10 @@ not built stand in signoff/pending with their reasons.
 | core_f (own, signoff/osc_core.toml) | 0.8-1.2 MHz | 0.997 | 0.867 | 1.146 | core |
 | trim | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
 | model_agree | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
-| logic_bench | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
-| logic_reset | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
-| flow_slack | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
-| flow_violations | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
+| logic_bench | see signoff/ishquadosc.limits.toml | see Trim logic | - | - | logic |
+| logic_reset | see signoff/ishquadosc.limits.toml | see Trim logic | - | - | logic |
+| flow_slack | see signoff/ishquadosc.limits.toml | see Trim logic | - | - | flow |
+| flow_violations | see signoff/ishquadosc.limits.toml | see Trim logic | - | - | flow |
 
 Other figures of the same run at tt_3v3_27 / ss_3v0_m20 / ff_3v6_85:
 f at code 32 0.996 / 0.862 / 1.148 MHz (tran), v1 residual against its fitted harmonics 6.5 / 6.7 / 5.5 mV, pk change within a cycle 12.9 / 8.9 / 16.7 mV, start-up overshoot of the envelope 61 / 28 / 94 %, amplitude recovery after a switch from code 32 to 31 19.3 / 16.6 / 10.5 us (powerup). The amplitude loop's own offset over the mismatch samples at tt_3v3_27 (agc_offset) is given under RV2 in doc/design_review.rst. The block benches core, cccii_window, cccii_hd and loop are not tied to a row of signoff/ishquadosc.toml, so its sign-off run does not run them; `make sim BENCH=...` and `make crossings` do.
@@ -151,6 +151,112 @@ and the spaces beside wide metal on the GDS, beside the kit's DRC.
 
 ![osc_core as drawn](doc/osc_core_layout.png)
 
+Trim logic
+----------
+
+rtl/trim.sv sets the capacitor code in the vddl domain from the bench
+clock. It counts clk cycles over 256 rising edges of osc (clk_osc), which
+is 2560 cycles at 1 MHz with a resolution of 0.04%, so a higher count
+means a lower frequency and calls for less code. osc is asynchronous and
+passes a two-flop synchroniser before its edge is detected. rst_n clears
+every register at once and is released on clk through two flops of its
+own.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | bench clock, 10 MHz |
+| rst_n | in | asynchronous reset, active low |
+| start | in | a rising edge, synchronous to clk, begins a search from idle or after done |
+| osc | in | clk_osc from the comparator |
+| target[15:0] | in | clk cycles over 256 osc periods at the aimed frequency (2560 for 1 MHz) |
+| code[5:0] | out | capacitor code, 32 in reset and during the first count |
+| done | out | asserted at the end of a search, cleared by start or reset |
+| err | out | asserted with done when the search failed or the target lies out of reach |
+
+After start the logic waits 60 us, the start-up limit of the IP, then
+searches from bit 5 down to bit 0: a bit stays set when the count is at
+most target. It then counts the neighbours of the result (and the result
+itself where the search never counted it), and keeps whichever of the
+three counts lies nearest to target, because a plain binary search can
+leave the frequency a whole step (about 1.7%) from the target. Every code
+change is followed by a 40 us wait, about twice the amplitude recovery
+after a switch from code 32 to 31 on transistors (19.3 us at tt_3v3_27,
+powerup bench). A search takes 7 or 8 counts, about 2.5 ms at 1 MHz.
+
+Every wait and every count is bounded in clk cycles, and no counter
+wraps. An osc period is accepted between 4 and 64 clk cycles (2.5 MHz down
+to 156 kHz). The bench's curves run from 0.48 MHz (ss scaled by -25%, code
+63) to 2.05 MHz (tt scaled by +25%, code 0).
+
+| condition | done | err | code |
+|---|---|---|---|
+| search completed | 1 | 0 | the nearest of the result and its neighbours |
+| count at code 0 above target (target above the highest frequency) | 1 | 1 | 0 |
+| count at code 63 below target (target below the lowest frequency) | 1 | 1 | 63 |
+| no osc edge for 64 clk cycles, while waiting for the first edge or counting | 1 | 1 | 32 |
+| two osc edges less than 4 clk cycles apart (chatter) | 1 | 1 | 32 |
+| rst_n low, at any time | 0 | 0 | 32 |
+
+### Bench
+
+`make logic` runs benches/logic.py, which compiles rtl/trim.sv with
+Icarus (iverilog -g2012) around the real-number model
+(model/ishquadosc_model.sv) and runs benches/logic_bench.sv once for each
+case of tests/cases/logic.txt. The model's curve in each case passes
+through the extracted core's span figures at codes 0 and 63 (1/f linear
+in code), as measured at each corner by the signoff run of a56c58f, and is
+also scaled by -25% and +25% in frequency. The bench itself computes the
+nearest code among all 64 from the same curve and checks done, err and
+the code. A neighbour of the nearest code is accepted only where its
+frequency error exceeds the nearest's by at most 0.1% of the target. The
+bench also checks that the outputs hold for 20 us after done. The cases of
+failure are en low (no osc edge), a 40 ns glitch 150 ns after every osc
+edge (chatter), targets of 1400 and 4000 cycles beyond both ends of the tt
+curve, and a reset 1.5 ms into a search, checked at once and followed by a
+fresh start. benches/logic_reset.sv then resets the logic
+between two clock edges, with osc and target unknown, and counts the output
+bits that are X or Z (by ===) in reset, at release and four cycles later.
+The command prints `failures` (failed checks over all cases) and
+`x_outputs`, and exits non-zero when Icarus fails or a case prints no
+result.
+
+The ff curve scaled by +25% runs at 1.065 MHz at code 63, so 1 MHz lies
+beyond the code's reach there. Its case expects done, err and code 63,
+which is also the nearest code, as for any target out of reach. Every
+other corner case ends with err low on the nearest code.
+
+### Flow
+
+`make flow` runs flow/run.sh: the stock OpenROAD flow scripts
+(make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk) on
+platform ihp-sg13g2 in build/flow, through synthesis (Yosys with
+read_slang), place, clock tree, route and the kit's KLayout DRC. The flow
+repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners of the kit, with a 5% early and late derate, a 0.1 ns hold margin,
+clock tree clusters of 8 for Liberty's fanout limit, and 10 MHz on clk.
+osc is the only input left untimed, because the synchroniser takes it.
+flow/report.py reads the worst setup and hold slack over both corners from
+the flow's final metrics, and the routing and DRC violations from its
+reports. The kit deck's global density and coverage rules (Activ, GatPoly,
+Metal1 to TopMetal2) apply to the whole chip after its fill, so the 15
+items that they give on the unfilled block are printed and not counted.
+
+| figure | value |
+|---|---|
+| slack_ns (worst of setup and hold, slow and fast) | 0.115 (hold, fast); setup 73.3 at slow |
+| violations (routing and DRC) | 0 |
+| cells after synthesis | 1392 (114 flip-flops), 18117 um2 |
+| hold buffers added | 102 |
+| die | 262.5 um square, 37% of the core filled by cells |
+| run time | 243 s on 2 cores, of which detailed routing 156 s |
+
+These figures come from flow/run.sh at revision 08254fb. The four logic
+rows passed in a sign-off run limited to them and to the planted fault
+tests/faults/trim_neighbours.patch, which the logic bench caught with 7
+failed checks. That run used a stand-in of the model with the same
+interface, kept outside the repository, because model/ishquadosc_model.sv
+had not yet landed; the bench has not yet run on the model itself.
+
 Make targets
 ------------
 
@@ -163,6 +269,8 @@ Make targets
 | `make layout lvs pex` | the core's GDS in build/gds, the match and extraction (build/extracted), and tran at one corner on the extracted core |
 | `make rules` | layout/rules.py on the drawn core |
 | `make layout-plot` | doc/osc_core_layout.png |
+| `make logic` | the trim logic's bench and reset test in Icarus (`MODEL=path` takes another model file) |
+| `make flow` | the stock OpenROAD flow on the trim logic, with its slack and violations |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, writing doc/crossings.md (outside CI) |
 | `make plots` | doc/tran_tt.png from the last sign-off run (needs matplotlib) |
 | `make clean` | removes build/ |
@@ -180,9 +288,10 @@ figure to the specification's locked limits. The last line of each is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending, which CI prints.
 
-CI (.ci/run) installs make, ngspice and the Python packages of
-requirements.txt where they are missing, checks that magic and signoff are
-installed, and runs `make test`. That run took 55 minutes on 8 cores (3320 s for .ci/run), nearly all of it in `signoff run signoff/ishquadosc.toml`, twice the 30 minutes aimed at: the whole-circuit runs on the extracted core take about 6 minutes of CPU each, and there are about 50 of them.
+CI (.ci/run) installs make, ngspice, Icarus Verilog and the Python packages
+of requirements.txt where they are missing, checks that magic, yosys,
+openroad, klayout and signoff are installed and that FLOW_HOME names the
+OpenROAD flow scripts, and runs `make test`. That run took 55 minutes on 8 cores (3320 s for .ci/run), nearly all of it in `signoff run signoff/ishquadosc.toml`, twice the 30 minutes aimed at: the whole-circuit runs on the extracted core take about 6 minutes of CPU each, and there are about 50 of them.
 
 Documents
 ---------

@@ -476,3 +476,33 @@ brought a and b from 512 and 423 fF to 458 and 347 fF, and C0 was then
 trimmed from 47 to 41 units, the seven places left in each array's bottom
 row becoming shorted spares. The extracted core gives 0.997 MHz at code 32
 and tt_3v3_27 (signoff run of signoff/osc_core.toml).
+
+## Trim logic
+
+### Hold repair out of buffers
+
+The first flow run stopped in clock tree synthesis with RSZ-0060 (maximum
+buffer count) after 286 hold buffers, with 174 endpoints still short by up
+to 0.4 ns at the fast corner. The SDC's clock uncertainty of 0.5 ns applied
+to hold as well as setup, so together with the 0.1 ns hold margin every
+register-to-register path of the counters needed 0.6 ns of delay. The
+uncertainty now applies to setup only. The flow then inserts about 100 hold
+buffers and ends with 0.12 ns of hold slack at the fast corner. Run:
+flow/run.sh.
+
+### Detailed routing held by one spacing error
+
+Detailed routing took 27 iterations (3 min 22 s) because one Metal3
+spacing error between the clk pin and VDD stayed from the fourth
+iteration on. The placer had put clk on the left edge beside the via
+stack that joins the rows' Metal1 to the core ring. Pins now go on the
+top and bottom edges only (PLACE_PINS_ARGS), and routing is clean after
+four iterations. Run: flow/run.sh.
+
+### Bench aborted by Debian's Icarus 12
+
+The bench's wait for done first used fork, join_any and disable fork. The
+Icarus 13 on the design machines ran it, but the Icarus 12 of the Debian
+package that CI installs where Icarus is missing stopped with an assertion
+in of_JOIN_DETACH. The wait is now a loop on clk with a time limit, which
+both versions run. Run: benches/logic.py with each version's iverilog.
