@@ -250,12 +250,15 @@ items that they give on the unfilled block are printed and not counted.
 | die | 262.5 um square, 37% of the core filled by cells |
 | run time | 243 s on 2 cores, of which detailed routing 156 s |
 
-These figures come from flow/run.sh at revision 08254fb. The four logic
-rows passed in a sign-off run limited to them and to the planted fault
-tests/faults/trim_neighbours.patch, which the logic bench caught with 7
-failed checks. That run used a stand-in of the model with the same
+These figures come from flow/run.sh at revision 08254fb. At revision
+a5586ea the four logic rows passed in a sign-off run limited to them and to
+the planted fault tests/faults/trim_neighbours.patch, which the logic bench
+caught with 7 failed checks (the six cases on the tt and ss curves and the
+reset case). That run used a stand-in of the model with the same
 interface, kept outside the repository, because model/ishquadosc_model.sv
-had not yet landed; the bench has not yet run on the model itself.
+had not yet landed here. `make logic` on the model of revision 4d4030e gave
+the same codes, failures 0 and x_outputs 0 in 24 s, and 7 failures with
+the planted fault.
 
 Make targets
 ------------
