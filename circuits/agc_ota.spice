@@ -44,9 +44,9 @@ xmna3 a a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmnac1 c a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmnac2 c a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmnac3 c a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmpc1 c c vdd vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmpc2 c c vdd vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmpc3 c c vdd vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xmcd1 c c vdd vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xmcd2 c c vdd vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xmcd3 c c vdd vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
 xmnb1 b b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmnb2 b b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmnb3 b b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
