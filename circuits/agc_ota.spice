@@ -56,16 +56,16 @@ xmpo o c vdd vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
 xmnbo o b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * code4 leg, switched at the sources
-xmpo4 o c ps4 vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmnbo4 o b ns4 vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmlp4 o c ps4 vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xmln4 o b ns4 vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xsp4 ps4 x4 vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsn4 ns4 y4 vss vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * code5 legs
-xmpo5a o c ps5 vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmpo5b o c ps5 vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmnbo5a o b ns5 vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmnbo5b o b ns5 vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmlp5a o c ps5 vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xmlp5b o c ps5 vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xmln5a o b ns5 vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmln5b o b ns5 vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xsp5 ps5 x5 vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsn5 ns5 y5 vss vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
