@@ -34,22 +34,26 @@ xm3b b pref e3b e3b sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * output mirrors, o takes i(a) - i(b), scaled by code4 and code5
 * The envelope's response to ib1 grows as the capacitance falls and as ib1's
 * balance falls, both at low codes: about 5 times from code 63 to code 0. The
-* mirrors give o a third of i(a) - i(b) for each leg switched in, one leg at
-* codes 0-15, two at 16-31, three at 32-47 and four at 48-63, so the loop's
+* mirrors give o a quarter of i(a) - i(b) for each leg switched in, one leg
+* at codes 0-15, two at 16-31, three at 32-47 and four at 48-63, so the loop's
 * crossover stays within about 2:1 over the codes. Each mirror runs at 0.55 ua
-* on three units of 120-160 um2, vov near 0.2 v.
+* on four units of 120-160 um2, vov near 0.15 v.
 xmna1 a a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmna2 a a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmna3 a a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmna4 a a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmnac1 c a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmnac2 c a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmnac3 c a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmnac4 c a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmcd1 c c vdd vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
 xmcd2 c c vdd vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
 xmcd3 c c vdd vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xmcd4 c c vdd vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
 xmnb1 b b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmnb2 b b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmnb3 b b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmnb4 b b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * leg always in
 xmpo o c vdd vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
