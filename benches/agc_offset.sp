@@ -37,8 +37,7 @@ raref arefs aref 1k
 * blocks
 xzcd v2 vcm clk_osc samp sampb run_h run_hb zib en_h vdd vddl 0 zcd
 xpk v1 aref vcm samp run_h pk pn pref pcm arm_h arm_hb vdd 0 peak_det
-* code 32: three legs
-xagc pk pn pref pcm ib1 aib arm_h arm_hb 0 vddl vdd vddl 0 agc_ota
+xagc pk pn pref pcm ib1 aib arm_h arm_hb vdd 0 agc_ota
 crun run_h 0 50f
 crunb run_hb 0 50f
 cclk clk_osc 0 5f

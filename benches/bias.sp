@@ -32,7 +32,7 @@ va7 iagc r7 0
 * amplitude loop output stage, held at its preset: every input on one level
 vpk pk 0 1.7
 vagcs vdd vdda 0
-xagc pk pk pk pk ib1 r7 en_h en_hb 0 0 vdda vddl 0 agc_ota
+xagc pk pk pk pk ib1 r7 en_h en_hb vdda 0 agc_ota
 va8 ib1 r8 0
 xr8 r8 r8 0 0 sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 

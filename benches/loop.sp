@@ -36,8 +36,7 @@ raref arefs aref 1k
 * blocks
 xzcd v2 vcm clk_osc samp sampb run_h run_hb zib en_h vddz vddl 0 zcd
 xpk v1 aref vcm samp run_h pk pn pref pcm arm_h arm_hb vddp 0 peak_det
-* code 32: three legs
-xagc pk pn pref pcm ib1 aib arm_h arm_hb 0 vddl vdda vddl 0 agc_ota
+xagc pk pn pref pcm ib1 aib arm_h arm_hb vdda 0 agc_ota
 
 * loads
 * oscillator core clamps on run_h and run_hb

@@ -1,4 +1,4 @@
-.subckt agc_ota pk pn pref pcm ib1 ib en_h en_hb code4 code5 vdd vddl vss
+.subckt agc_ota pk pn pref pcm ib1 ib en_h en_hb vdd vss
 
 * bias
 xmb ib ib vss vss sg13_hv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ receiver diode, 6 ua
@@ -31,64 +31,15 @@ xr3b s3 e3b vss rppd w=0.5u l=750u
 xm3a a pcm e3a e3a sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xm3b b pref e3b e3b sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
-* output mirrors, o takes i(a) - i(b), scaled by code4 and code5
-* The envelope's response to ib1 grows as the capacitance falls and as ib1's
-* balance falls, both at low codes: about 5 times from code 63 to code 0. The
-* mirrors give o a quarter of i(a) - i(b) for each leg switched in, one leg
-* at codes 0-15, two at 16-31, three at 32-47 and four at 48-63, so the loop's
-* crossover stays within about 2:1 over the codes. Each mirror runs at 0.55 ua
-* on four units of 120-160 um2, vov near 0.15 v.
-xmna1 a a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmna2 a a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmna3 a a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmna4 a a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmnac1 c a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmnac2 c a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmnac3 c a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmnac4 c a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmcd1 c c vdd vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmcd2 c c vdd vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmcd3 c c vdd vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmcd4 c c vdd vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmnb1 b b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmnb2 b b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmnb3 b b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmnb4 b b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-
-* leg always in
+* output mirrors, o takes i(a) - i(b)
+* Each mirror runs at 0.55 ua with vov near 0.3 v on 100-160 um2, about 0.5%
+* of current sigma, which is 1.4 mv of amplitude at the 1 us of the pairs.
+xmna a a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmnac c a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmpc c c vdd vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
 xmpo o c vdd vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xmnb b b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmnbo o b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-
-* code4 leg, switched at the sources
-xmlp4 o c ps4 vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmln4 o b ns4 vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xsp4 ps4 x4 vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xsn4 ns4 y4 vss vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-
-* code5 legs
-xmlp5a o c ps5 vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmlp5b o c ps5 vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmln5a o b ns5 vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmln5b o b ns5 vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xsp5 ps5 x5 vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xsn5 ns5 y5 vss vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-
-* code bits to vdd
-* The pull-downs see only 1.08 v on their gates, so the cross-coupled pair is
-* long and weak. Without vddl both bits read low: one leg, the lowest gain.
-xmi4n c4b code4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xmi4p c4b code4 vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xml4a x4 code4 vss vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xml4b y4 c4b vss vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xml4c x4 y4 vdd vdd sg13_hv_pmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xml4d y4 x4 vdd vdd sg13_hv_pmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-
-xmi5n c5b code5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xmi5p c5b code5 vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xml5a x5 code5 vss vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xml5b y5 c5b vss vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xml5c x5 y5 vdd vdd sg13_hv_pmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xml5d y5 x5 vdd vdd sg13_hv_pmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * proportional-integral network
 * ib1 follows o at 5 ua/v, so rz = 2 mohm gives 21 ua of ib1 per volt of
@@ -137,7 +88,7 @@ xmvd pbd pbd vdd vdd sg13_hv_pmos w=8u l=2u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
 * fixed part, 0.75 ua: ib1 spans 1.5 to 12 ua, 6.75 ua at the preset. On the
 * extracted core ib1 balances near 3.5 ua at code 0 and ff_3v6_85, so a 3 ua
-* floor left the sine running away there.
+* floor let the sine run away there.
 xmfx pm ib vss vss sg13_hv_nmos w=2u l=16u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * output mirror, 1:2

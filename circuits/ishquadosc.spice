@@ -16,7 +16,7 @@ xbuf2 b v2 ibuf2 vdd vss buf
 * amplitude loop
 xzcd v2 vcm clk_osc samp sampb run_h run_hb izcd en_h vdd vddl vss zcd
 xpk v1 aref vcm samp run_h pk pn pref pcm arm_h arm_hb vdd vss peak_det
-xagc pk pn pref pcm ib1 iagc arm_h arm_hb code4 code5 vdd vddl vss agc_ota
+xagc pk pn pref pcm ib1 iagc arm_h arm_hb vdd vss agc_ota
 
 * wire loads
 cw_v1 v1 vss 30f $ wire load, buffer to pin
