@@ -427,11 +427,35 @@ tail. The row stands in signoff/pending.
 
 In the sign-off run recorded in the README, span at ff_3v6_85 and code 0
 ended with v1 at 805 mV and a bottom plate at 1.87 V; at tt_3v3_27 and
-ss_3v0_m20 code 0 held 203 and 205 mV. Code 0 puts the smallest
-capacitance on the core at its fastest corner, where the envelope reacts
-to ib1 most strongly, so the loop's crossover there lies furthest above
-its zero and closest to the sampling delay. Not fixed yet: a loop gain that
-follows the code, or a lower gain with a longer record elsewhere. The rows
+ss_3v0_m20 code 0 held 203 and 205 mV. Three attempts were made, each with
+a development copy of span at ff_3v6_85 and code 0 (70 us, pk, pn, o, ci
+and ib1 saved), and the row is still unmet.
+
+1. ib1 at its floor. The copy showed o at 0.07 V and ib1 at the V-to-I's
+   3 uA floor from 22 us on, with the sine at 898 mV. The extracted core
+   with an ideal proportional loop (a development copy of the core bench,
+   clamp 0.3-14 uA) balances at 3.5 uA at code 0 and ff_3v6_85, 4.2 uA at
+   tt_3v3_27 and 5.2 uA at ss_3v0_m20, and at 6.0-8.9 uA at code 63. Fix
+   kept: the fixed part of ib1 halved (floor 1.5 uA) and the V-to-I tail
+   raised to 5.25 uA (ceiling 12 uA, preset 6.75 uA). The sine then stayed
+   near 200 mV on average but its envelope ran a limit cycle between about
+   190 and 250 mV with a period of about 6 us.
+2. Loop gain following the code. The output mirrors of agc_ota were split
+   into quarter legs switched by code4 and code5 through level shifters
+   (one leg at codes 0-15 up to four at 48-63). At code 0 the loop then had
+   a third of its gain, and the envelope swung between 10 and 870 mV with
+   a period of about 35 us: ib1 started from the preset far above its
+   balance and the weaker integrator, slew-limited by the same fraction,
+   could not pull it down before the sine had grown. At code 32 (three
+   quarter legs) tt_3v3_27 settled in 40 us and ss_3v0_m20 in 37 us, but
+   ff_3v6_85 rang until 52 us. The legs were removed again.
+3. Intermediate gains at code 0 (copies with the leg count forced): a half
+   gave a limit cycle of about 175 to 270 mV, three quarters one of 130 to
+   500 mV. No gain held the envelope steady at code 0 and ff_3v6_85, so
+   what limits there is not the loop's gain alone; the preset far above
+   the balance and the envelope's strong reaction near 3 uA are left.
+
+Best figure: the limit cycle of attempt 1, about 190 to 250 mV. The rows
 amplitude_code0 and plates_code0 stand in signoff/pending.
 
 ### Restart bench after aref rises
