@@ -468,6 +468,28 @@ small'. Not fixed yet: the record after aref rises is too short for the
 loop's slow tail, and the time-step collapse was not located. The three
 restart rows stand in signoff/pending.
 
+## Run time
+
+### Sign-off run above its 30 minutes
+
+The sign-off run recorded in the README took 55 minutes on 8 cores. One
+run of tran at tt_3v3_27 (60 us, enable at 12 us) took 445 s of CPU for
+28230 time points. A development copy with ngspice's resource report gave
+4617 equations, 3.6 Newton iterations a point, 23% of the points rejected
+and 79% of the time in device evaluation (the PSP transistors). While the
+sine runs, each 1 us cycle takes about 550 points: 200 at the 5 ns step
+limit and about 185 within 50 ns of each crossing of v2, where the
+comparator, the sample phases and the peak detector's switches change
+state one after another. The powered-down preamble before enable holds
+about 9% of the points. Attempts at the time per run, each a development
+copy of tran at tt_3v3_27:
+1. A 10 ns step limit: 'Timestep too small' at node vdd at 21.9 us, at
+   the comparator's output edge.
+2. trtol raised from 7 to 15 and to 30: the same stop at 17.4 and 18.4 us,
+   during the first comparator edges after release.
+The step limit and tolerances therefore stay as they are, and the time
+goes down only with shorter records, which the loop's settling sets.
+
 ## Drawn core
 
 ### Gate straps too close to the diffusion contacts
