@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: test meas sim tran corners signoff plots rules crossings clean layout lvs pex layout-plot
+.PHONY: test meas sim tran model trim corners signoff plots model-plot rules crossings clean layout lvs pex layout-plot
 
 test: meas rules signoff
 
@@ -20,6 +20,13 @@ signoff: layout
 tran:
 	$(SIGNOFF) sim $(CONFIG) tran --corner $(CORNER)
 
+# model fitted at one corner against the transistors, and the trim search on it
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+trim: layout
+	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER)
+
 # one bench at one corner: make sim BENCH=stab CORNER=ff_3v6_85
 sim:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -30,6 +37,12 @@ corners:
 # needs matplotlib; reads the tran table of the last signoff run
 plots:
 	python3 doc/plots.py $(wildcard build/signoff/ishquadosc/spec/tran/tt_3v3_27/tran.dat)
+
+# needs matplotlib; reads the model bench's runs of the last signoff run, or MODEL_RUN=<folder>
+MODEL_RUN ?= build/signoff/ishquadosc/spec/model/tt_3v3_27
+
+model-plot:
+	python3 doc/model_plots.py $(MODEL_RUN)
 
 # drawn core: magic writes the gds, then the rppd marker that it leaves out is added
 layout: build/gds/osc_core.gds

@@ -12,13 +12,14 @@ from meas.model import edge_frequency, edge_times, model_parameters, period_line
 from meas.wave import MeasureError, load, report
 
 # enable and record of each whole-circuit run, s
-# Codes 0 and 63 need only a settled frequency: the frequency in the last two
-# 5 us windows must agree to 0.1%, and their records are the shortest that did
-# so at every corner with room for the slowest settling seen (doc/model.md).
-# Code 32 runs as long as the tran bench, because its start-up time and
-# settled amplitude are fitted too.
+# Codes 0 and 63 need only a settled frequency, the last two 5 us windows
+# agreeing to 0.1%. In 70 us span runs this held from 54 us on at code 0 (at
+# ff_3v6_85, where the amplitude is not held and the frequency drifts) and
+# from 38 us on at code 63, so each record keeps 6-7 us of margin. Code 32
+# runs as long as the tran bench, whose start-up and amplitude settle in it
+# at every corner.
 ENABLE_S = 12e-6
-RECORD_CODE0_S = 45e-6
+RECORD_CODE0_S = 60e-6
 RECORD_CODE63_S = 45e-6
 RECORD_CODE32_S = 60e-6
 
