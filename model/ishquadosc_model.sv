@@ -24,7 +24,7 @@ module ishquadosc_model (
   real step_s = 10e-9;
 
   real tau;         // envelope time constant
-  real offset;      // phase of v2's rising zero crossing after v1's peak, minus 90 deg
+  real offset;      // phase_deg - 90 deg, in radians
   real w;
   real t_on;        // time of the enable edge
   real t_anchor;    // time of the last frequency change

@@ -82,8 +82,8 @@ not built stand in signoff/pending with their reasons.
 | agc_offset_sigma (own, tt only) | sigma at most 4 mV over 8 samples | 2.75 | - | - | agc_offset |
 | sampling_gap (own, ff only) | at least 1 ns | - | - | 1.57 | agc_offset |
 | core_f (own, signoff/osc_core.toml) | 0.8-1.2 MHz | 0.997 | 0.867 | 1.146 | core |
-| trim | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
-| model_agree | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
+| trim | 0.99-1.01 MHz | not in that run | not in that run | not in that run | trim (see Model) |
+| model_agree | at most 2% | not in that run | not in that run | not in that run | model (see Model) |
 | logic_bench | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
 | logic_reset | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
 | flow_slack | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
@@ -151,6 +151,101 @@ and the spaces beside wide metal on the GDS, beside the kit's DRC.
 
 ![osc_core as drawn](doc/osc_core_layout.png)
 
+Model
+-----
+
+model/ishquadosc_model.sv is a real-number SystemVerilog model of the IP
+at its pins, on which the trim logic is tested. Every parameter is fitted
+at the corner by the model bench and read from a plusarg at time 0. The
+model holds no values of its own and stops with an error when one is
+missing.
+
+| port | direction | function |
+|---|---|---|
+| en | input | enable; low holds v1 and v2 at 0 and clk_osc low |
+| code[5:0] | input | capacitor code; an unknown code holds v1 and v2 at 0 and clk_osc unknown |
+| v1, v2 | output, real | outputs in volts about vcm |
+| clk_osc | output | high while v2 > 0 |
+
+With t_en the time at which en rose and theta the phase of v1:
+
+    d(theta)/dt = 2 pi / (a_s + b_s code),   theta(t_en) = 0, continuous across a code change
+    A(t)        = amp_v (1 - exp(-(t - t_en) ln(10) / tstart_s))
+    v1          = A(t) (cos theta + h2 cos 2 theta + h3 cos 3 theta)
+    v2          = v2_ratio A(t) sin(theta - (phase_deg - 90 deg))
+
+The period is linear in the code because C1 = C2 = C0 + code Cu, and A(t)
+comes within 10% of amp_v at tstart_s, as the startup row counts it.
+clk_osc's edges are scheduled at the zero crossings of v2 computed from
+theta, to 1 fs, whatever the step at which v1 and v2 are sampled (10 ns,
+or +step_s). tests/test_model.py checks 300 periods of edges against the
+equations to 1 ps. The model leaves out the amplitude's recovery after a
+code change, the comparator's delay and hysteresis, the start from about
+half the amplitude, the phases of the harmonics and noise.
+
+| plusarg | meaning | fitted from |
+|---|---|---|
+| a_s, b_s | 1/f = a_s + b_s code, in s | settled frequency of v1 at codes 0 and 63 |
+| amp_v | settled amplitude of v1, V | code 32, harmonic fit over the last ten cycles |
+| h2, h3 | second and third harmonic of v1 relative to its fundamental | code 32, the same fit |
+| v2_ratio | amplitude of v2 over that of v1 | code 32 |
+| phase_deg | lag of v2 behind v1, degrees | code 32 |
+| tstart_s | enable to v1 within 10% of amp_v, s | code 32 |
+| step_s | sampling step of v1 and v2 (optional) | not fitted |
+
+The model bench (model/fit.py, `make model CORNER=...`) writes three decks
+around the corner's header and netlist (osc_core extracted, the other
+blocks schematic) with the sources and loads of benches/fixture.inc, and
+runs them one after the other: code 0 and code 63 with records of 60 and
+45 us, and code 32 with a 60 us record, en at 12 us in each. A frequency
+counts as settled when the last two 5 us windows agree within 0.1%, and
+the bench fails otherwise. The model then runs in Icarus at code 32
+(model/model_bench.sv), and its frequency over 256 periods of clk_osc is
+compared with the transistors' at code 32, which the fit never saw.
+
+The trim bench (model/trim.py, `make trim CORNER=...`) fits a_s and b_s
+again from its own runs at codes 0 and 63 and runs rtl/trim.sv on the
+model in Icarus (model/trim_bench.sv) with a 10 MHz clock and a target of
+2560. It prints f_mhz, the model's frequency at the code that the logic
+chose, with code, done and err, and fails when the search has not ended
+with done and without err after 10 ms. The search sees only clk_osc, so
+the other parameters are the specification's nominal values.
+
+Figures of `make model` at each corner on revision 4d4030e (three runs at
+a time, beside other simulations on the same machine):
+
+| figure | tt_3v3_27 | ss_3v0_m20 | ff_3v6_85 |
+|---|---|---|---|
+| f at code 0, MHz | 1.6433 | 1.4330 | 1.4030 |
+| f at code 63, MHz | 0.73518 | 0.63399 | 0.85196 |
+| a_s, ns | 608.55 | 697.82 | 712.74 |
+| b_s, ns | 11.931 | 13.960 | 7.3178 |
+| amp_v, mV | 202.5 | 202.9 | 202.2 |
+| h2, % | 0.172 | 0.275 | 0.160 |
+| h3, % | 0.059 | 0.027 | 0.092 |
+| v2_ratio | 1.0265 | 1.0232 | 1.0289 |
+| phase_deg | 90.70 | 90.40 | 90.98 |
+| tstart_s, us | 21.68 | 14.05 | 21.79 |
+| f at code 32, transistors, MHz | 0.9958 | 0.8622 | 1.1483 |
+| f at code 32, model, MHz | 1.0097 | 0.8737 | 1.0561 |
+| f_err_pct (model_agree, at most 2) | 1.40 | 1.33 | 8.03 |
+| CPU time of the runs at codes 0, 63 and 32, s | 685, 273, 520 | 580, 248, 410 | 671, 298, 567 |
+
+model_agree is met at tt_3v3_27 and ss_3v0_m20 and missed at ff_3v6_85,
+where the run at code 0 does not hold its amplitude and pulls the fit (see
+doc/failures.md, which also explains the 1.4% at the other corners). A
+bench run takes 21 to 26 minutes and the trim bench about two thirds of
+that.
+
+![model against the transistors at tt_3v3_27](doc/model_tt.png)
+
+The plot is written by `make model-plot MODEL_RUN=<folder>` (doc/model_plots.py,
+which needs matplotlib) from the run folder of the model bench at
+tt_3v3_27, here that of `signoff sim signoff/ishquadosc.toml model
+--corner tt_3v3_27 --out <dir>` (folder <dir>/spec/model/tt_3v3_27). The
+model's phase is its own, so its last rising crossing of v1 is laid on the
+transistors'.
+
 Make targets
 ------------
 
@@ -159,15 +254,16 @@ Make targets
 | `make test` | the measurement and rule-script tests, the drawn core's rules, then `signoff run` on both configurations (the CI command) |
 | `make tran CORNER=ss_3v0_m20` | the whole circuit from enable to a settled sine at one corner |
 | `make sim BENCH=stab CORNER=ff_3v6_85` | any bench at one corner |
+| `make model CORNER=ff_3v6_85` | the model bench at one corner: the fitted parameters beside the comparison at code 32 |
+| `make trim CORNER=ff_3v6_85` | the trim bench at one corner: the trim logic's code and the model's frequency there |
 | `make corners` | every bench at every corner, with the fixed-seed mismatch samples |
 | `make layout lvs pex` | the core's GDS in build/gds, the match and extraction (build/extracted), and tran at one corner on the extracted core |
 | `make rules` | layout/rules.py on the drawn core |
 | `make layout-plot` | doc/osc_core_layout.png |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, writing doc/crossings.md (outside CI) |
 | `make plots` | doc/tran_tt.png from the last sign-off run (needs matplotlib) |
+| `make model-plot` | doc/model_tt.png from the model bench's folder of the last sign-off run, or MODEL_RUN (needs matplotlib) |
 | `make clean` | removes build/ |
-
-The model and trim targets (`make model`, `make trim`) do not exist yet.
 
 Sign-off
 --------
@@ -181,8 +277,11 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending, which CI prints.
 
 CI (.ci/run) installs make, ngspice and the Python packages of
-requirements.txt where they are missing, checks that magic and signoff are
-installed, and runs `make test`. That run took 55 minutes on 8 cores (3320 s for .ci/run), nearly all of it in `signoff run signoff/ishquadosc.toml`, twice the 30 minutes aimed at: the whole-circuit runs on the extracted core take about 6 minutes of CPU each, and there are about 50 of them.
+requirements.txt where they are missing, checks that magic, signoff,
+iverilog and vvp are installed, and runs `make test`. That run took 55 minutes on 8 cores (3320 s for .ci/run), nearly all of it in `signoff run signoff/ishquadosc.toml`, twice the 30 minutes aimed at: the whole-circuit runs on the extracted core take about 6 minutes of CPU each, and there are about 50 of them.
+That run came before the model and trim benches, which add five
+whole-circuit runs at each corner (about 2 hours of CPU in all), and the
+code_bits_swapped fault, which reruns the model bench at every corner.
 
 Documents
 ---------

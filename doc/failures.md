@@ -476,3 +476,30 @@ brought a and b from 512 and 423 fF to 458 and 347 fF, and C0 was then
 trimmed from 47 to 41 units, the seven places left in each array's bottom
 row becoming shorted spares. The extracted core gives 0.997 MHz at code 32
 and tt_3v3_27 (signoff run of signoff/osc_core.toml).
+
+## Model
+
+### Model 8% fast at ff_3v6_85
+
+The model bench at ff_3v6_85 gave 1.0561 MHz at code 32 against 1.1483 MHz
+on transistors (f_err_pct 8.0). The fit's run at code 0 is the case of
+"Amplitude not held at code 0 at ff_3v6_85": v1 starts near 1.89 MHz and
+slows to 1.403 MHz as its envelope grows towards 805 mV, so a_s comes out
+35% long and b_s 28% short. The frequency at code 0 settles to 0.1% only
+54 us into the run, which sets the code-0 record at 60 us. Not fixed yet:
+the model is right to follow the transistors, and the row holds once the
+amplitude loop holds code 0 at ff_3v6_85. model_agree stands in
+signoff/pending. Run: make model CORNER=ff_3v6_85.
+
+### Model 1.4% fast at code 32
+
+At tt_3v3_27 and ss_3v0_m20 the model ran 1.40% and 1.33% faster than the
+transistors at code 32, so 1/f is not linear in the code. An off bit still
+adds its capacitance in series with that of its bottom-plate wiring (63 to
+263 fF a bit on the extracted core). The wiring is a larger fraction of a
+small bit, so the small bits change C by less than their weight, and bit 5
+alone moves C by 53% of the span from code 0 to 63 rather than 32/63. That
+predicts 17 ns of extra period at code 32, where 14 ns were measured at
+tt_3v3_27. The row holds with 0.6% to spare. Not fixed yet: bottom-plate
+wiring in proportion to each bit's weight would make the array linear
+again. Run: make model at tt_3v3_27 and ss_3v0_m20.
