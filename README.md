@@ -157,8 +157,8 @@ Model
 model/ishquadosc_model.sv is a real-number SystemVerilog model of the IP
 at its pins, on which the trim logic is tested. Every parameter is fitted
 at the corner by the model bench and read from a plusarg at time 0. The
-model holds no values of its own and stops with an error when one is
-missing.
+model holds no fitted value of its own and stops with an error when one
+is missing.
 
 | port | direction | function |
 |---|---|---|
@@ -236,6 +236,18 @@ where the run at code 0 does not hold its amplitude and pulls the fit (see
 doc/failures.md, which also explains the 1.4% at the other corners). A
 bench run takes 21 to 26 minutes and the trim bench about two thirds of
 that.
+
+The trim bench was run at each corner on the same revision with an
+rtl/trim.sv that is not yet in this tree:
+
+| figure | tt_3v3_27 | ss_3v0_m20 | ff_3v6_85 |
+|---|---|---|---|
+| code chosen | 33 | 22 | 39 |
+| done, err | 1, 0 | 1, 0 | 1, 0 |
+| f_mhz (trim, 0.99-1.01 MHz) | 0.99773 | 0.99508 | 1.0019 |
+| CPU time of the runs at codes 0 and 63, s | 680, 285 | 587, 245 | 686, 309 |
+
+Each chosen code is the one whose model frequency lies nearest to 1 MHz.
 
 ![model against the transistors at tt_3v3_27](doc/model_tt.png)
 
