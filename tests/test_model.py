@@ -141,3 +141,11 @@ def test_printed():
     for bad in ("code = 31\ndone = 1\n", "code = 3x1\ndone = 1\nerr = 0\n", "code = 31\ncode = 30\ndone = 1\nerr = 0\n"):
         with pytest.raises(MeasureError):
             model.printed(bad, ["code", "done", "err"])
+
+
+def test_model_parameters_need_every_vector(tmp_path):
+    for name in ("v(v2)", "v(enable)"):
+        columns = signals.table()
+        del columns[name]
+        with pytest.raises(MeasureError):
+            model.model_parameters(load(signals.write(tmp_path / "a.dat", columns)))
