@@ -1,4 +1,5 @@
 * ishquadosc settled amplitude at code 32, one mismatch sample a run
+* 50 us after enable: the slowest mismatch samples at ss_3v0_m20 settle to 2% by then
 .include ../circuits/ishquadosc.spice
 
 .param code = 32 next = 32 tcode = 1
@@ -14,7 +15,7 @@ vvddl supl 0 pwl(0 0 0.3u {vddl})
 set wr_singlescale
 set wr_vecnames
 save v(v1) v(v2) v(vcm) v(enable)
-tran 2n 55u 0 5n uic
+tran 2n 62u 0 5n uic
 wrdata amp.dat v(v1) v(v2) v(vcm) v(enable)
 .endc
 .end

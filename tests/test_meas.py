@@ -225,3 +225,29 @@ def test_offset_figures():
     assert offset.figures(offset_table(0.195))["offset_mv"] == pytest.approx(-5.0, abs=1e-6)
     with pytest.raises(MeasureError):
         offset.figures(offset_table(0.2, tail=0.002))
+
+
+def span_table(tmp_path, name, tau):
+    from meas.powerup import PLATES
+    columns = signals.table(tau=tau)
+    for index, plate in enumerate(PLATES):
+        columns[plate] = np.full_like(columns["time"], 0.1 + 0.01 * index)
+    return load(signals.write(tmp_path / name, columns))
+
+
+def test_span_code_figures(tmp_path):
+    from meas import span
+    found, missing = span.code_figures(span_table(tmp_path, "a.dat", 2e-6), 0, "fmax_mhz")
+    assert missing is None
+    assert found["fmax_mhz"] == pytest.approx(1.0, abs=1e-4)
+    assert found["v1_amp_code0_mv"] == pytest.approx(200, rel=2e-3)
+    assert found["bp_max_code0_v"] == pytest.approx(0.1 + 0.01 * 11, abs=1e-6)
+
+
+def test_span_unsettled_code_keeps_only_the_plates(tmp_path):
+    from meas import span
+    found, missing = span.code_figures(span_table(tmp_path, "b.dat", 30e-6), 0, "fmax_mhz")
+    assert set(found) == {"bp_max_code0_v"}
+    assert missing.startswith("code 0:")
+    found, missing = span.code_figures(span_table(tmp_path, "c.dat", 30e-6), 63, "fmin_mhz")
+    assert found == {} and missing.startswith("code 63:")
