@@ -39,8 +39,8 @@ are sampled at the peak (pref, pcm). agc_ota sums three equal degenerated
 pairs into (pk - pn) - 2 (pref - pcm), twice the amplitude error, so the
 centre of v1 does not enter. pref's slave is 3 pF, so a change of aref
 reaches the loop through an 11 us lag. R1 is 10% longer than R, which sets
-ib1's balance at 5 to 10 uA over codes and corners, inside the V-to-I's
-range of 3 to 12 uA.
+ib1's balance at 3.5 to 9 uA over codes and corners on the extracted core,
+inside the V-to-I's range of 1.5 to 12 uA.
 
 Results
 -------

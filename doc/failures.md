@@ -413,15 +413,17 @@ after.
 
 ### Amplitude samples at ss_3v0_m20 still settling at 55 us
 
-In the sign-off run recorded in the README, four of the eight amp samples at
+In the sign-off run of a56c58f, four of the eight amp samples at
 ss_3v0_m20 and one at ff_3v6_85 gave no value: their envelope still moved
 by 2.0 to 3.2% over the last ten cycles of the 55 us record, against the 2%
-that the bench allows. The other samples at every corner lay between 194 and 208 mV. The
-loop's gain is lowest at ss_3v0_m20, where the envelope reacts slowest to
-ib1, and the last few mV of the start-up settle with the integrator's slow
-tail. Not fixed yet: a longer record costs CI time that is already above
-its aim, and a gain that follows the corner or the code would shorten the
-tail. The row stands in signoff/pending.
+that the bench allows. The other samples at every corner lay between 194
+and 208 mV. At ss_3v0_m20 the first swing after release dips to about
+100 mV before the loop recovers, and the last few mV settle with the
+integrator's slow tail. With ib1's floor at 1.5 uA and its preset at
+6.75 uA (the code 0 entry below), amp at ss_3v0_m20 left one sample of
+eight moving (2.7%) at 55 us; a development copy with a 62 us record
+settled both of the first two samples (198 and 204 mV). Fix: the amp record
+is 62 us, 50 us after enable.
 
 ### Amplitude not held at code 0 at ff_3v6_85
 
@@ -460,13 +462,14 @@ amplitude_code0 and plates_code0 stand in signoff/pending.
 
 ### Restart bench after aref rises
 
-In the same run the restart bench met its rows at ff_3v6_85 (one timer
-pulse, 5.6 mV left before aref rose, 208 mV after). At tt_3v3_27 the
-envelope still moved by 4.3% at the end of the 75 us record after aref rose
-from 50 mV below vcm, and at ss_3v0_m20 the run stopped with 'Timestep too
-small'. Not fixed yet: the record after aref rises is too short for the
-loop's slow tail, and the time-step collapse was not located. The three
-restart rows stand in signoff/pending.
+In the sign-off run of a56c58f the restart bench met its rows at
+ff_3v6_85 only. At tt_3v3_27 the envelope still moved by 4.3% at the end of
+the 75 us record after aref rose from 50 mV below vcm, and at ss_3v0_m20
+the run stopped with 'Timestep too small'. With ib1's floor at 1.5 uA and
+its preset at 6.75 uA the same bench met every row at the three corners
+(v2 211 / 203 / 204 mV after aref rose, 2 / 1 / 2 timer pulses, 2.0 / 1.5 /
+4.2 mV left of the sine before it; restart at each corner, one run each).
+The earlier stop at ss_3v0_m20 was not located, so it may come back.
 
 ## Run time
 
