@@ -249,6 +249,14 @@ rtl/trim.sv that is not yet in this tree:
 
 Each chosen code is the one whose model frequency lies nearest to 1 MHz.
 
+The planted fault code_bits_swapped (tests/faults/code_bits_swapped.patch)
+swaps code4 and code5 on the core's instance. Codes 0 and 63 then give the
+same fit, and the transistors at code 32 run at 1.2274, 1.0662 and 1.4097
+MHz, so f_err_pct is 17.7, 18.1 and 25.1% at tt_3v3_27, ss_3v0_m20 and
+ff_3v6_85. signoff counts the fault as caught only once model_agree passes
+without it at every corner, so it stands in signoff/pending until the
+row holds at ff_3v6_85.
+
 ![model against the transistors at tt_3v3_27](doc/model_tt.png)
 
 The plot is written by `make model-plot MODEL_RUN=<folder>` (doc/model_plots.py,
