@@ -457,8 +457,14 @@ and ib1 saved), and the row is still unmet.
    what limits there is not the loop's gain alone; the preset far above
    the balance and the envelope's strong reaction near 3 uA are left.
 
-Best figure: the limit cycle of attempt 1, about 190 to 250 mV. The rows
-amplitude_code0 and plates_code0 stand in signoff/pending.
+Best figure: the limit cycle of attempt 1, about 190 to 250 mV. In the
+sign-off run of f6e85ea, span at ff_3v6_85 and code 0 found the envelope
+moving by 24.3% over its last ten cycles, so the code gave no frequency and
+no amplitude, and span_high lost the value it had met on the runaway sine
+(1.40 MHz at 805 mV). The plates stayed at 0.68 V at most, and the model
+and trim benches' own code 0 runs at ff_3v6_85 found the frequency steady
+to 0.1% at 1.878 MHz, well above the 1.1 MHz of span_high. The rows
+amplitude_code0 and span_high stand in signoff/pending at ff_3v6_85.
 
 ### Restart bench after aref rises
 
@@ -565,10 +571,10 @@ on transistors (f_err_pct 8.0). The fit's run at code 0 is the case of
 "Amplitude not held at code 0 at ff_3v6_85": v1 starts near 1.89 MHz and
 slows to 1.403 MHz as its envelope grows towards 805 mV, so a_s comes out
 35% long and b_s 28% short. The frequency at code 0 settles to 0.1% only
-54 us into the run, which sets the code-0 record at 60 us. Not fixed yet:
-the model is right to follow the transistors, and the row holds once the
-amplitude loop holds code 0 at ff_3v6_85. model_agree stands in
-signoff/pending. Run: make model CORNER=ff_3v6_85.
+54 us into the run, which sets the code-0 record at 60 us. Fix: ib1's floor
+at 1.5 uA, given under that entry, holds the sine near 200 mV at code 0, and
+the sign-off run of f6e85ea gave 1.878 MHz at code 0 and f_err_pct 1.47 at
+ff_3v6_85. Run: make model CORNER=ff_3v6_85, then the sign-off run.
 
 ### Model 1.4% fast at code 32
 
