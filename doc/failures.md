@@ -458,13 +458,21 @@ and ib1 saved), and the row is still unmet.
    the balance and the envelope's strong reaction near 3 uA are left.
 
 Best figure: the limit cycle of attempt 1, about 190 to 250 mV. In the
-sign-off run of f6e85ea, span at ff_3v6_85 and code 0 found the envelope
-moving by 24.3% over its last ten cycles, so the code gave no frequency and
-no amplitude, and span_high lost the value it had met on the runaway sine
-(1.40 MHz at 805 mV). The plates stayed at 0.68 V at most, and the model
-and trim benches' own code 0 runs at ff_3v6_85 found the frequency steady
-to 0.1% at 1.878 MHz, well above the 1.1 MHz of span_high. The rows
-amplitude_code0 and span_high stand in signoff/pending at ff_3v6_85.
+sign-off run of f6e85ea, span at code 0 found the envelope still moving by
+4.9% at tt_3v3_27 and 24.3% at ff_3v6_85 over its last ten cycles (a ring
+of about 6 us that decays slowly at tt_3v3_27 and hardly at ff_3v6_85), so
+that code gave no frequency and no amplitude there, and span_high lost the
+values it had met before (1.64 MHz at tt_3v3_27, and 1.40 MHz at ff_3v6_85
+on the runaway sine). ss_3v0_m20 settled at 204 mV. The plates stayed
+at 0.68 V at most, and the model and trim benches' own code 0 runs found
+the frequency steady to 0.1% at 1.643 and 1.878 MHz at tt_3v3_27 and
+ff_3v6_85, well above the 1.1 MHz of span_high. The likely cause, not
+checked by a run, is the lower floor itself: at code 0 ib1 balances near
+4 uA, where the old V-to-I pair sat close to cut-off and gave the loop
+little gain, while the new one sits near its middle and gives it more. A
+floor between the two, or a V-to-I whose gain rises with ib1, is the next
+step. The rows amplitude_code0 and span_high stand in signoff/pending at
+tt_3v3_27 and ff_3v6_85.
 
 ### Restart bench after aref rises
 
