@@ -4,7 +4,7 @@ Design review
 The table holds each finding of the design reviews and each later case: the
 failing case, its severity, the fix, and the run that covers it with that
 run's figure. Unless a run is named otherwise, figures come from the
-sign-off run recorded in the README (revision a56c58f), at tt_3v3_27 /
+sign-off run recorded in the README (revision f6e85ea), at tt_3v3_27 /
 ss_3v0_m20 / ff_3v6_85, with osc_core extracted from its layout and the
 other blocks on their schematics.
 
@@ -23,8 +23,8 @@ other blocks on their schematics.
      - high
      - Master-slave sample-and-hold in peak_det, on non-overlapping
        phases, so each held value steps once a cycle.
-     - amp: amp_mv 198-208 / 194-206 (4 of 8 gave no value) / 198-207 (1 of 8 gave no value) mV over eight mismatch samples a corner. tran:
-       pk_ripple_mv 12.9 / 8.86 / 16.7 mV.
+     - amp: amp_mv 198-207 / 197-206 / 198-207 mV over eight mismatch samples a corner. tran:
+       pk_ripple_mv 13.0 / 8.64 / 17.0 mV.
    * - DR2
      - The conveyor stack has no room for the Y swing at ss_3v0_m20.
      - high
@@ -34,7 +34,7 @@ other blocks on their schematics.
      - cccii_window (`make sim`, each corner, an earlier revision with the
        same conveyor): window_mv 950 / 610 / 1295 mV against a swing_mv of
        400 mV; at the crossings in doc/crossings.md. tran at ss_3v0_m20:
-       thd_pct 0.289; amp as for DR1.
+       thd_pct 0.276; amp as for DR1.
    * - DR3
      - Node A filters harmonics only weakly, so each conveyor's own
        distortion reaches v1.
@@ -43,7 +43,7 @@ other blocks on their schematics.
        against M2's body effect.
      - cccii_hd (`make sim`, each corner, an earlier revision with the same
        conveyor): hd2_pct 0.076 / 0.106 / 0.079, hd3_pct 0.100 / 0.036 /
-       0.130; at the crossings in doc/crossings.md. tran: thd_pct 0.209 / 0.289 / 0.226.
+       0.130; at the crossings in doc/crossings.md. tran: thd_pct 0.205 / 0.276 / 0.223.
    * - DR4
      - The vcm pin carries both load currents and aref rides on it.
      - medium
@@ -54,14 +54,14 @@ other blocks on their schematics.
      - medium
      - Master capacitors of 0.3 pF on v1, which the buffer settles within
        a few ns (0.2 pF before the second review).
-     - tran: v1_residual_mv 6.52 / 6.69 / 5.48 mV, thd_pct as for DR3.
+     - tran: v1_residual_mv 6.24 / 5.97 / 5.59 mV, thd_pct as for DR3.
    * - DR6
      - A high ib1 preset rails the core at start-up and the loop rings.
      - high
-     - ib1 preset at 7.5 uA within a 3-12 uA range, node A released from a
+     - ib1 preset at 6.75 uA within a 1.5-12 uA range, node A released from a
        tap near vcmi, a start latch in zcd, and the loop held in its preset
        until about two cycles after release (arm_h).
-     - tran: startup_us 21.7 / 14.1 / 21.8, startup_overshoot_pct 61 / 28 / 94.
+     - tran: startup_us 20.7 / 11.7 / 20.9, startup_overshoot_pct 56 / 34 / 79.
    * - DR7
      - Bottom plates of off bits float to the core's level at power-up and
        step node A when a bit is later switched.
@@ -69,14 +69,19 @@ other blocks on their schematics.
      - Every switch held on while en is low, A and B clamped, the divider
        left on, and the buffer outputs floating without bias so that vcm
        holds.
-     - powerup: bp_max_powerup_v 0.212 / 0.162 / 0.284 V, bp_max_running_v 0.364 / 0.338 / 0.536 V,
-       a_step_mv -2.28 / -2.86 / -1.38 mV.
+     - powerup: bp_max_powerup_v 0.212 / 0.162 / 0.284 V, bp_max_running_v 0.353 / 0.345 / 0.477 V,
+       a_step_mv -2.10 / -2.12 / -1.50 mV.
    * - DR8
      - The trim logic waits for oscillator edges without bound.
      - high
-     - Open: the trim logic is not built. Every wait must also be bounded
-       in clock cycles, counters must saturate, and err must be raised.
-     - None yet; logic_bench and trim stand in signoff/pending.
+     - Every wait and every count in rtl/trim.sv is also bounded in clk
+       cycles, every counter saturates, an osc period is accepted only
+       between 4 and 64 clk cycles, and err rises with done when a wait
+       runs out or the target lies out of reach.
+     - logic (Icarus, 14 cases on the model, among them no osc edges,
+       chatter, targets out of reach at both ends and reset mid-search):
+       failures 0, x_outputs 0. trim: f_mhz 0.9977 / 0.9951 / 0.9992 at
+       codes 33 / 22 / 46.
    * - Restart
      - en raised with aref at vcm: the sine dies, samp stops, and pref never
        sees aref when it rises later, so the loop stays locked.
@@ -85,8 +90,8 @@ other blocks on their schematics.
        sampling edge has come for about 3 us: the core is clamped, the loop
        preset, and the restarted sine brings back the sampling edges.
      - restart (aref 50 mV below vcm until 28 us after enable):
-       restart_pulses_before_aref no value / no value / 1, restart_dead_mv no value / no value / 5.58 mV, then
-       restart_v2_amp_mv no value / no value / 208 mV.
+       restart_pulses_before_aref 2 / 1 / 2, restart_dead_mv 2.00 / 1.49 / 4.20 mV, then
+       restart_v2_amp_mv 211 / 203 / 204 mV.
    * - Supply order
      - vdd up before vddl with en low: the code switches are off, and the
        floating lv drains follow node A to mid supply.
@@ -103,21 +108,25 @@ other blocks on their schematics.
        vcm at the peak (pref, pcm); agc_ota's three pairs sum
        (pk - pn) - 2 (pref - pcm).
      - centre (tt_3v3_27, 1.36 uA into node b from the bench):
-       centre_shift_mv no value, amp_shift_mv no value.
+       centre_shift_mv 20.2, amp_shift_mv 1.08 mV.
    * - RV2
      - The ota's 16:1 mirrors gave about 12 mV sigma of offset.
      - high
      - 1:1 mirrors of 100-160 um2 in strong inversion after degenerated
        input pairs of 32 um2.
      - agc_offset (eight mismatch samples at tt_3v3_27): offset_mv
-       -1.8 to 6.7 mV, sigma 2.75 mV.
+       -1.9 to 6.5 mV, sigma 2.75 mV.
    * - RV3
      - With R1 = R the damping loses its authority at large swing and code 0.
      - high
-     - R1 10% longer than R; ib1 balances at 5-10 uA, inside 3-12 uA. 15%
-       longer left no room for 200 mV at ss_3v0_m20 (doc/failures.md).
-     - span: v1_amp_code0_mv 203 / 205 / 805 mV, v1_amp_code63_mv 201 / 199 / 202 mV,
-       bp_max_code0_v 0.498 / 0.472 / 1.87 V. powerup: bp_max_running_v as for DR7
+     - R1 10% longer than R; ib1 balances at 3.5-9 uA on the extracted
+       core, inside 1.5-12 uA. 15% longer left no room for 200 mV at
+       ss_3v0_m20. Partly open: at code 0 the envelope rings and has not
+       settled at tt_3v3_27 and ff_3v6_85 by the end of span's record
+       (doc/failures.md, signoff/pending).
+     - span: v1_amp_code0_mv no value / 204 / no value (envelope moving
+       4.9% and 24.3%), v1_amp_code63_mv 200 / 198 / 202 mV,
+       bp_max_code0_v 0.488 / 0.462 / 0.682 V. powerup: bp_max_running_v as for DR7
        (code 32 to 31 switches bit 5).
    * - RV4
      - The loop is slow, and its gain varies about 4x over the corners.
@@ -126,7 +135,7 @@ other blocks on their schematics.
        error, an integrator on rhigh (gain down at 85 C, up at -20 C), the
        loop armed after release, and a slow pref so that a reference step
        does not show the loop's zero.
-     - tran: startup_us 21.7 / 14.1 / 21.8. agc: overshoot_pct 1.21 / 2.27 / 0.974.
+     - tran: startup_us 20.7 / 11.7 / 20.9. agc: overshoot_pct 1.17 / 2.20 / 0.85.
    * - RV5
      - Benches judge unsettled envelopes; restart's case happened at one
        corner only.
@@ -146,7 +155,7 @@ other blocks on their schematics.
        49.8 / 50.0 / 50.3 Ohm: about 1.5 mV against 200 mV, 0.4 deg, which the phase
        budget of 3.3 deg takes to 3.7 deg. cccii.spice states RB = 4.7
        kOhm and Req = R + RB2 = 14.7 kOhm.
-     - agc_offset at ff_3v6_85: pd_gap_ns 1.57 ns. tran: phase_deg
-       90.7 / 90.4 / 91.0. powerup: code_recovery_us 19.3 / 16.6 / 10.5 us after code 32 to
+     - agc_offset at ff_3v6_85: pd_gap_ns 1.56 ns. tran: phase_deg
+       90.7 / 90.4 / 91.0. powerup: code_recovery_us 17.4 / 16.6 / 10.5 us after code 32 to
        31, the wait that trim must allow.
 

@@ -187,8 +187,9 @@ itself where the search never counted it), and keeps whichever of the
 three counts lies nearest to target, because a plain binary search can
 leave the frequency a whole step (about 1.7%) from the target. Every code
 change is followed by a 40 us wait, about twice the amplitude recovery
-after a switch from code 32 to 31 on transistors (19.3 us at tt_3v3_27,
-powerup bench). A search takes 7 or 8 counts, about 2.5 ms at 1 MHz.
+after a switch from code 32 to 31 on transistors (19.3 us at tt_3v3_27
+in the powerup bench of the sign-off run of a56c58f, 17.4 us in that of
+f6e85ea). A search takes 7 or 8 counts, about 2.5 ms at 1 MHz.
 
 Every wait and every count is bounded in clk cycles, and no counter
 wraps. An osc period is accepted between 4 and 64 clk cycles (2.5 MHz down
