@@ -45,59 +45,59 @@ inside the V-to-I's range of 1.5 to 12 uA.
 Results
 -------
 
-Every figure below is from the `signoff run` of revision a56c58f (the CI
+Every figure below is from the `signoff run` of revision f6e85ea (the CI
 run on a clean clone with an empty HOME, 2026-12-25). osc_core is drawn, so
 every whole-circuit bench ran on its extracted netlist (Magic,
 capacitance only) with the other blocks on their schematics, which carry
-junction areas and estimated wire loads. Amplitude gives the range over the
-eight fixed-seed mismatch samples at each corner. Rows that are unmet or
-not built stand in signoff/pending with their reasons.
+junction areas and estimated wire loads. trim and model_agree come from the
+real-number model fitted at each corner on such runs. Amplitude gives the
+range over the eight fixed-seed mismatch samples at each corner. Rows that
+are unmet stand in signoff/pending with their reasons.
 
 | row | limit | tt_3v3_27 | ss_3v0_m20 | ff_3v6_85 | bench |
 |---|---|---|---|---|---|
-| startup | at most 60 us | 21.7 | 14.1 | 21.8 | tran |
-| thd | at most 1% | 0.209 | 0.289 | 0.226 | tran |
-| thd_stretch | at most 0.5% (stretch) | 0.209 | 0.289 | 0.226 | tran |
-| amplitude | 170-230 mV, 8 mismatch samples | 198-208 | 194-206 (4 of 8 gave no value) | 198-207 (1 of 8 gave no value) | amp |
+| startup | at most 60 us | 20.7 | 11.7 | 20.9 | tran |
+| thd | at most 1% | 0.205 | 0.276 | 0.223 | tran |
+| thd_stretch | at most 0.5% (stretch) | 0.205 | 0.276 | 0.223 | tran |
+| amplitude | 170-230 mV, 8 mismatch samples | 198-207 | 197-206 | 198-207 | amp |
 | phase | 86-94 deg | 90.7 | 90.4 | 91.0 | tran |
-| span_high | at least 1.1 MHz | 1.64 | 1.43 | 1.4 | span |
+| span_high | at least 1.1 MHz | no value (unmet) | 1.43 | no value (unmet) | span |
 | span_low | at most 0.9 MHz | 0.735 | 0.634 | 0.852 | span |
+| trim | 0.99-1.01 MHz | 0.998 | 0.995 | 0.999 | trim (model) |
+| model_agree | at most 2% | 1.40 | 1.34 | 1.47 | model |
 | power | at most 3.5 mW (tt only) | 2.68 | - | - | tran |
 | main_tt | 0.97-1.03 MHz (tt only) | 0.996 | - | - | tran |
-| main_all | at least 100 mV | 208 | 208 | 208 | tran |
+| main_all | at least 100 mV | 207 | 205 | 208 | tran |
 | buf_stability | at least 50 deg | 78.1 | 84.5 | 70.8 | stab |
 | vcm_stability | at least 50 deg | 83.2 | 88.4 | 75.7 | stab |
-| agc_stability | at most 25% | 1.21 | 2.27 | 0.974 | agc |
-| bias_startup | at most 10 us | 4.51 | 4.95 | 4.27 | bias |
-| restart_after_aref (own) | at least 100 mV | no value | no value | 208 | restart |
-| restart_timer_fired (own) | at least 1 | no value | no value | 1 | restart |
-| restart_sine_stopped (own) | at most 20 mV | no value | no value | 5.58 | restart |
+| agc_stability | at most 25% | 1.17 | 2.20 | 0.85 | agc |
+| bias_startup | at most 10 us | 4.56 | 5.00 | 4.32 | bias |
+| logic_bench | 0 failures | 0 | - | - | logic |
+| logic_reset | 0 unknown outputs | 0 | - | - | logic |
+| flow_slack | at least 0 ns | 0.115 | - | - | flow |
+| flow_violations | 0 | 0 | - | - | flow |
+| restart_after_aref (own) | at least 100 mV | 211 | 203 | 204 | restart |
+| restart_timer_fired (own) | at least 1 | 2 | 1 | 2 | restart |
+| restart_sine_stopped (own) | at most 20 mV | 2.00 | 1.49 | 4.20 | restart |
 | plates_powerup (own) | at most 1.32 V | 0.212 | 0.162 | 0.284 | powerup |
-| plates_running (own) | at most 1.32 V | 0.364 | 0.338 | 0.536 | powerup |
-| plates_code0 (own) | at most 1.32 V | 0.498 | 0.472 | 1.87 | span |
-| amplitude_code0 (own) | 170-230 mV | 203 | 205 | 805 | span |
-| amplitude_code63 (own) | 170-230 mV | 201 | 199 | 202 | span |
-| centre_moved (own, tt only) | at least 15 mV | no value | - | - | centre |
-| centre_rejected (own, tt only) | at most 2 mV | no value | - | - | centre |
+| plates_running (own) | at most 1.32 V | 0.353 | 0.345 | 0.477 | powerup |
+| plates_code0 (own) | at most 1.32 V | 0.488 | 0.462 | 0.682 | span |
+| amplitude_code0 (own) | 170-230 mV | no value (unmet) | 204 | no value (unmet) | span |
+| amplitude_code63 (own) | 170-230 mV | 200 | 198 | 202 | span |
+| centre_moved (own, tt only) | at least 15 mV | 20.2 | - | - | centre |
+| centre_rejected (own, tt only) | at most 2 mV | 1.08 | - | - | centre |
 | agc_offset_sigma (own, tt only) | sigma at most 4 mV over 8 samples | 2.75 | - | - | agc_offset |
-| sampling_gap (own, ff only) | at least 1 ns | - | - | 1.57 | agc_offset |
+| sampling_gap (own, ff only) | at least 1 ns | - | - | 1.56 | agc_offset |
 | core_f (own, signoff/osc_core.toml) | 0.8-1.2 MHz | 0.997 | 0.867 | 1.146 | core |
-| trim | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
-| model_agree | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
-| logic_bench | see signoff/ishquadosc.limits.toml | see Trim logic | - | - | logic |
-| logic_reset | see signoff/ishquadosc.limits.toml | see Trim logic | - | - | logic |
-| flow_slack | see signoff/ishquadosc.limits.toml | see Trim logic | - | - | flow |
-| flow_violations | see signoff/ishquadosc.limits.toml | see Trim logic | - | - | flow |
 
-| trim | 0.99-1.01 MHz | not in that run | not in that run | not in that run | trim (see Model) |
-| model_agree | at most 2% | not in that run | not in that run | not in that run | model (see Model) |
-| logic_bench | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
-| logic_reset | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
-| flow_slack | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
-| flow_violations | see signoff/ishquadosc.limits.toml | not built | not built | not built | - |
+span_high and amplitude_code0 have no value at tt_3v3_27 and ff_3v6_85
+because span's code 0 run ends with its envelope still ringing (4.9% and
+24.3% over the last ten cycles), which the bench does not accept; the
+frequency itself was steady to 0.1% at 1.643 and 1.878 MHz in the code 0
+runs of the model and trim benches. See doc/failures.md.
 
 Other figures of the same run at tt_3v3_27 / ss_3v0_m20 / ff_3v6_85:
-f at code 32 0.996 / 0.862 / 1.148 MHz (tran), v1 residual against its fitted harmonics 6.5 / 6.7 / 5.5 mV, pk change within a cycle 12.9 / 8.9 / 16.7 mV, start-up overshoot of the envelope 61 / 28 / 94 %, amplitude recovery after a switch from code 32 to 31 19.3 / 16.6 / 10.5 us (powerup). The amplitude loop's own offset over the mismatch samples at tt_3v3_27 (agc_offset) is given under RV2 in doc/design_review.rst. The block benches core, cccii_window, cccii_hd and loop are not tied to a row of signoff/ishquadosc.toml, so its sign-off run does not run them; `make sim BENCH=...` and `make crossings` do.
+f at code 32 0.996 / 0.862 / 1.148 MHz (tran), v1 residual against its fitted harmonics 6.2 / 6.0 / 5.6 mV, pk change within a cycle 13.0 / 8.6 / 17.0 mV, start-up overshoot of the envelope 56 / 34 / 79 %, amplitude recovery after a switch from code 32 to 31 17.4 / 16.6 / 10.5 us (powerup). The amplitude loop's own offset over the mismatch samples at tt_3v3_27 (agc_offset) is given under RV2 in doc/design_review.rst. The block benches core, cccii_window, cccii_hd and loop are not tied to a row of signoff/ishquadosc.toml, so its sign-off run does not run them; `make sim BENCH=...` and `make crossings` do.
 
 Pins
 ----
@@ -258,15 +258,16 @@ items that they give on the unfilled block are printed and not counted.
 | die | 262.5 um square, 37% of the core filled by cells |
 | run time | 243 s on 2 cores, of which detailed routing 156 s |
 
-These figures come from flow/run.sh at revision 08254fb. At revision
-a5586ea the four logic rows passed in a sign-off run limited to them and to
-the planted fault tests/faults/trim_neighbours.patch, which the logic bench
-caught with 7 failed checks (the six cases on the tt and ss curves and the
-reset case). That run used a stand-in of the model with the same
-interface, kept outside the repository, because model/ishquadosc_model.sv
-had not yet landed here. `make logic` on the model of revision 4d4030e gave
-the same codes, failures 0 and x_outputs 0 in 24 s, and 7 failures with
-the planted fault.
+These figures come from flow/run.sh at revision 08254fb; the sign-off run
+of f6e85ea gave the same slack (0.115 ns, hold at the fast corner; setup
+73.3 ns at the slow one), no routing or DRC violation, and 232 s for the
+flow. In that run the logic bench gave failures 0 and x_outputs 0 over 14
+cases. Before the model landed, a run limited to the logic rows and to the
+planted fault tests/faults/trim_neighbours.patch used a stand-in of the
+model with the same interface, kept outside the repository; the fault was
+caught there with 7 failed checks (the six cases on the tt and ss curves
+and the reset case), and `make logic` on the model of revision 4d4030e gave
+the same.
 
 Model
 -----
@@ -328,51 +329,39 @@ chose, with code, done and err, and fails when the search has not ended
 with done and without err after 10 ms. The search sees only clk_osc, so
 the other parameters are the specification's nominal values.
 
-Figures of `make model` at each corner on revision 4d4030e (three runs at
-a time, beside other simulations on the same machine):
+Figures of the model and trim benches in the sign-off run of f6e85ea:
 
 | figure | tt_3v3_27 | ss_3v0_m20 | ff_3v6_85 |
 |---|---|---|---|
-| f at code 0, MHz | 1.6433 | 1.4330 | 1.4030 |
-| f at code 63, MHz | 0.73518 | 0.63399 | 0.85196 |
-| a_s, ns | 608.55 | 697.82 | 712.74 |
-| b_s, ns | 11.931 | 13.960 | 7.3178 |
-| amp_v, mV | 202.5 | 202.9 | 202.2 |
-| h2, % | 0.172 | 0.275 | 0.160 |
-| h3, % | 0.059 | 0.027 | 0.092 |
-| v2_ratio | 1.0265 | 1.0232 | 1.0289 |
-| phase_deg | 90.70 | 90.40 | 90.98 |
-| tstart_s, us | 21.68 | 14.05 | 21.79 |
+| f at code 0, MHz | 1.6434 | 1.4330 | 1.8781 |
+| f at code 63, MHz | 0.73515 | 0.63405 | 0.85190 |
+| a_s, ns | 608.48 | 697.85 | 532.45 |
+| b_s, ns | 11.933 | 13.957 | 10.181 |
+| amp_v, mV | 201.8 | 200.6 | 202.1 |
+| h2, % | 0.169 | 0.262 | 0.157 |
+| h3, % | 0.059 | 0.029 | 0.091 |
+| v2_ratio | 1.0262 | 1.0234 | 1.0291 |
+| phase_deg | 90.70 | 90.39 | 90.97 |
+| tstart_s, us | 20.68 | 11.74 | 20.93 |
 | f at code 32, transistors, MHz | 0.9958 | 0.8622 | 1.1483 |
-| f at code 32, model, MHz | 1.0097 | 0.8737 | 1.0561 |
-| f_err_pct (model_agree, at most 2) | 1.40 | 1.33 | 8.03 |
-| CPU time of the runs at codes 0, 63 and 32, s | 685, 273, 520 | 580, 248, 410 | 671, 298, 567 |
+| f at code 32, model, MHz | 1.0098 | 0.8738 | 1.1652 |
+| f_err_pct (model_agree, at most 2) | 1.40 | 1.34 | 1.47 |
+| CPU time of the runs at codes 0, 63 and 32, s | 689, 254, 440 | 556, 224, 407 | 699, 295, 470 |
+| trim: code chosen | 33 | 22 | 46 |
+| trim: done, err | 1, 0 | 1, 0 | 1, 0 |
+| trim: f_mhz (0.99-1.01 MHz) | 0.99773 | 0.99511 | 0.99923 |
 
-model_agree is met at tt_3v3_27 and ss_3v0_m20 and missed at ff_3v6_85,
-where the run at code 0 does not hold its amplitude and pulls the fit (see
-doc/failures.md, which also explains the 1.4% at the other corners). A
-bench run takes 21 to 26 minutes and the trim bench about two thirds of
-that.
-
-The trim bench was run at each corner on the same revision with an
-rtl/trim.sv that is not yet in this tree:
-
-| figure | tt_3v3_27 | ss_3v0_m20 | ff_3v6_85 |
-|---|---|---|---|
-| code chosen | 33 | 22 | 39 |
-| done, err | 1, 0 | 1, 0 | 1, 0 |
-| f_mhz (trim, 0.99-1.01 MHz) | 0.99773 | 0.99508 | 1.0019 |
-| CPU time of the runs at codes 0 and 63, s | 680, 285 | 587, 245 | 686, 309 |
-
-Each chosen code is the one whose model frequency lies nearest to 1 MHz.
+The model runs about 1.4% fast at code 32 at every corner because 1/f is
+not quite linear in the code (doc/failures.md). Each chosen code is the
+one whose model frequency lies nearest to 1 MHz. A model bench takes
+about 25 minutes at one corner and the trim bench about two thirds of
+that, because their transistor runs go one after the other.
 
 The planted fault code_bits_swapped (tests/faults/code_bits_swapped.patch)
 swaps code4 and code5 on the core's instance. Codes 0 and 63 then give the
-same fit, and the transistors at code 32 run at 1.2274, 1.0662 and 1.4097
-MHz, so f_err_pct is 17.7, 18.1 and 25.1% at tt_3v3_27, ss_3v0_m20 and
-ff_3v6_85. signoff counts the fault as caught only once model_agree passes
-without it at every corner, so it stands in signoff/pending until the
-row holds at ff_3v6_85.
+same fit, and in a run of the model bench alone on revision 4d4030e the
+transistors at code 32 ran at 1.2274, 1.0662 and 1.4097 MHz, so f_err_pct
+was 17.7, 18.1 and 25.1% at tt_3v3_27, ss_3v0_m20 and ff_3v6_85.
 
 ![model against the transistors at tt_3v3_27](doc/model_tt.png)
 
