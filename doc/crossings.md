@@ -16,7 +16,7 @@ these corners to the sign-off configuration, and CI never runs them.
 
 ## Results
 
-Every figure below was made by make crossings at revision fcad0bd: core and tran on the extracted osc_core (make layout), every other block on its schematic.
+Every figure below was made by make crossings at revision eb884c0: core and tran on the extracted osc_core (make layout), every other block on its schematic.
 The statement of a run names each row that signoff sim found missed, each figure that the run
 did not give, and each of these signs that a block stops working or leaves its budget:
 
@@ -49,20 +49,20 @@ did not give, and each of these signs that a block stops working or leaves its b
 | buf, vcm_gen | stab | ss_3v0_m20_bcs | buf_pm_deg 73.01, vcm_pm_deg 78.08, vcmi_loop_pm_deg 88.27, zout_vcm_ohm 48.19, zout_vcmi_ohm 41.28, vcm_v 1.34 | works, buf_stability and vcm_stability met |
 | buf, vcm_gen | stab | ff_3v6_85_wcs | buf_pm_deg 81.98, vcm_pm_deg 87.13, vcmi_loop_pm_deg 90.01, zout_vcm_ohm 75.02, zout_vcmi_ohm 61.69, vcm_v 1.643 | works, buf_stability and vcm_stability met |
 | buf, vcm_gen | stab | sf_3v6_m20_vddl1v08 | buf_pm_deg 84.89, vcm_pm_deg 88.45, vcmi_loop_pm_deg 91.06, zout_vcm_ohm 56.59, zout_vcmi_ohm 48.51, vcm_v 1.693 | works, buf_stability and vcm_stability met |
-| bias | bias | ss_3v6_m20 | start_us 4.732, ib2_ua 6.226, ib3_ua 6.226, ib1_preset_ua 6.044, en_h_on_v 3.6, dis_l_off_v 1.32 | works, bias_startup met |
-| bias | bias | ff_3v0_85 | start_us 4.352, ib2_ua 6.17, ib3_ua 6.17, ib1_preset_ua 6.893, en_h_on_v 3, dis_l_off_v 1.08 | works, bias_startup met |
-| bias | bias | ss_3v0_m20_bcs | start_us 4.657, ib2_ua 6.129, ib3_ua 6.129, ib1_preset_ua 6.494, en_h_on_v 3, dis_l_off_v 1.08 | works, bias_startup met |
-| bias | bias | ff_3v6_85_wcs | start_us 4.473, ib2_ua 6.253, ib3_ua 6.253, ib1_preset_ua 6.862, en_h_on_v 3.6, dis_l_off_v 1.32 | works, bias_startup met |
-| bias | bias | sf_3v6_m20_vddl1v08 | start_us 4.638, ib2_ua 6.246, ib3_ua 6.246, ib1_preset_ua 6.127, en_h_on_v 3.6, dis_l_off_v 1.08 | works, bias_startup met |
-| zcd, peak_det, agc_ota | loop | ss_3v6_m20 | zcd_delay_rise_ns 16.64, zcd_delay_fall_ns 14.95, pk_err_mv -5.847, pk_pref_mv -6.278, ib1_max_ua 12.37, ib1_min_ua 2.884, restart_count 2, restart_count_after_resume 0 | works |
-| zcd, peak_det, agc_ota | loop | ff_3v0_85 | zcd_delay_rise_ns 18.22, zcd_delay_fall_ns 16.65, pk_err_mv -2.546, pk_pref_mv -2.766, ib1_max_ua 12.36, ib1_min_ua 3.111, restart_count 5, restart_count_after_resume 0 | works |
-| zcd, peak_det, agc_ota | loop | ss_3v0_m20_bcs | zcd_delay_rise_ns 15.82, zcd_delay_fall_ns 14.77, pk_err_mv -2.383, pk_pref_mv -2.491, ib1_max_ua 12.21, ib1_min_ua 2.865, restart_count 4, restart_count_after_resume 0 | works |
-| zcd, peak_det, agc_ota | loop | ff_3v6_85_wcs | zcd_delay_rise_ns 19.1, zcd_delay_fall_ns 16.92, pk_err_mv -6.052, pk_pref_mv -6.608, ib1_max_ua 12.49, ib1_min_ua 3.133, restart_count 2, restart_count_after_resume 0 | works |
-| zcd, peak_det, agc_ota | loop | sf_3v6_m20_vddl1v08 | zcd_delay_rise_ns 16.88, zcd_delay_fall_ns 14.77, pk_err_mv -5.599, pk_pref_mv -6.167, ib1_max_ua 12.41, ib1_min_ua 2.9, restart_count 2, restart_count_after_resume 0 | works |
-| peak_det, agc_ota | agc_offset | ss_3v6_m20 | offset_mv 3.983, pd_gap_ns 1.206 | works, sampling_gap met |
-| peak_det, agc_ota | agc_offset | ff_3v0_85 | offset_mv 2.605, pd_gap_ns 1.921 | works, sampling_gap met |
-| peak_det, agc_ota | agc_offset | ss_3v0_m20_bcs | offset_mv 2.478, pd_gap_ns 1.538 | works, sampling_gap met |
-| peak_det, agc_ota | agc_offset | ff_3v6_85_wcs | offset_mv 4.188, pd_gap_ns 1.569 | works, sampling_gap met |
-| peak_det, agc_ota | agc_offset | sf_3v6_m20_vddl1v08 | offset_mv 3.907, pd_gap_ns 1.178 | works, sampling_gap met |
+| bias | bias | ss_3v6_m20 | start_us 4.78, ib2_ua 6.226, ib3_ua 6.226, ib1_preset_ua 5.203, en_h_on_v 3.6, dis_l_off_v 1.32 | works, bias_startup met |
+| bias | bias | ff_3v0_85 | start_us 4.405, ib2_ua 6.17, ib3_ua 6.17, ib1_preset_ua 6.018, en_h_on_v 3, dis_l_off_v 1.08 | works, bias_startup met |
+| bias | bias | ss_3v0_m20_bcs | start_us 4.7, ib2_ua 6.129, ib3_ua 6.129, ib1_preset_ua 5.675, en_h_on_v 3, dis_l_off_v 1.08 | works, bias_startup met |
+| bias | bias | ff_3v6_85_wcs | start_us 4.526, ib2_ua 6.253, ib3_ua 6.253, ib1_preset_ua 5.973, en_h_on_v 3.6, dis_l_off_v 1.32 | works, bias_startup met |
+| bias | bias | sf_3v6_m20_vddl1v08 | start_us 4.687, ib2_ua 6.246, ib3_ua 6.246, ib1_preset_ua 5.279, en_h_on_v 3.6, dis_l_off_v 1.08 | works, bias_startup met |
+| zcd, peak_det, agc_ota | loop | ss_3v6_m20 | zcd_delay_rise_ns 16.64, zcd_delay_fall_ns 14.95, pk_err_mv -5.845, pk_pref_mv -6.275, ib1_max_ua 12.29, ib1_min_ua 1.423, restart_count 2, restart_count_after_resume 0 | works |
+| zcd, peak_det, agc_ota | loop | ff_3v0_85 | zcd_delay_rise_ns 18.22, zcd_delay_fall_ns 16.65, pk_err_mv -2.545, pk_pref_mv -2.765, ib1_max_ua 12.28, ib1_min_ua 1.556, restart_count 5, restart_count_after_resume 0 | works |
+| zcd, peak_det, agc_ota | loop | ss_3v0_m20_bcs | zcd_delay_rise_ns 15.82, zcd_delay_fall_ns 14.77, pk_err_mv -2.385, pk_pref_mv -2.493, ib1_max_ua 12.13, ib1_min_ua 1.416, restart_count 4, restart_count_after_resume 0 | works |
+| zcd, peak_det, agc_ota | loop | ff_3v6_85_wcs | zcd_delay_rise_ns 19.1, zcd_delay_fall_ns 16.92, pk_err_mv -6.053, pk_pref_mv -6.608, ib1_max_ua 12.41, ib1_min_ua 1.568, restart_count 2, restart_count_after_resume 0 | works |
+| zcd, peak_det, agc_ota | loop | sf_3v6_m20_vddl1v08 | zcd_delay_rise_ns 16.88, zcd_delay_fall_ns 14.77, pk_err_mv -5.599, pk_pref_mv -6.167, ib1_max_ua 12.33, ib1_min_ua 1.432, restart_count 2, restart_count_after_resume 0 | works |
+| peak_det, agc_ota | agc_offset | ss_3v6_m20 | offset_mv 3.507, pd_gap_ns 1.211 | works, sampling_gap met |
+| peak_det, agc_ota | agc_offset | ff_3v0_85 | offset_mv 2.498, pd_gap_ns 1.913 | works, sampling_gap met |
+| peak_det, agc_ota | agc_offset | ss_3v0_m20_bcs | offset_mv 2.4, pd_gap_ns 1.528 | works, sampling_gap met |
+| peak_det, agc_ota | agc_offset | ff_3v6_85_wcs | offset_mv 3.911, pd_gap_ns 1.54 | works, sampling_gap met |
+| peak_det, agc_ota | agc_offset | sf_3v6_m20_vddl1v08 | offset_mv 3.443, pd_gap_ns 1.168 | works, sampling_gap met |
 
 Not run at this revision: tran.
