@@ -406,15 +406,18 @@ everything that failed stands in signoff/pending, which CI prints.
 
 CI (.ci/run) installs make, ngspice, Icarus Verilog and the Python packages
 of requirements.txt where they are missing, checks that magic, yosys,
-openroad, klayout and signoff are installed and that FLOW_HOME names the
-OpenROAD flow scripts, and runs `make test`. That run took 55 minutes on 8 cores (3320 s for .ci/run), nearly all of it in `signoff run signoff/ishquadosc.toml`, twice the 30 minutes aimed at: the whole-circuit runs on the extracted core take about 6 minutes of CPU each, and there are about 50 of them.
-
-CI (.ci/run) installs make, ngspice and the Python packages of
-requirements.txt where they are missing, checks that magic, signoff,
-iverilog and vvp are installed, and runs `make test`. That run took 55 minutes on 8 cores (3320 s for .ci/run), nearly all of it in `signoff run signoff/ishquadosc.toml`, twice the 30 minutes aimed at: the whole-circuit runs on the extracted core take about 6 minutes of CPU each, and there are about 50 of them.
-That run came before the model and trim benches, which add five
-whole-circuit runs at each corner (about 2 hours of CPU in all), and the
-code_bits_swapped fault, which reruns the model bench at every corner.
+openroad, klayout, iverilog, vvp and signoff are installed and that
+FLOW_HOME names the OpenROAD flow scripts, and runs `make test`. The run of
+f6e85ea on a clean clone took 126 minutes on 8 cores (7561 s for
+.ci/run), against the 30 minutes aimed at, nearly all of it in `signoff run
+signoff/ishquadosc.toml`. A whole-circuit run on the extracted core takes 4
+to 12 minutes of CPU (the model bench prints its own), and the
+configuration holds about 75 of them: 27 for amp and tran, 9 each for the
+model bench and for the code_bits_swapped fault, which reruns it at every
+corner, 6 for trim and the rest for span, agc, restart, powerup and centre.
+The model and trim benches run their transistor decks one after the other,
+so each takes 15 to 25 minutes at one corner. doc/failures.md (Run time)
+gives where the time goes in one run and what was tried.
 
 Documents
 ---------
