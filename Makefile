@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: test meas sim tran model trim corners signoff plots model-plot rules crossings clean layout lvs pex layout-plot logic flow
+.PHONY: test meas sim tran model trim corners signoff plots model-plot datasheet rules crossings clean layout lvs pex layout-plot logic flow
 
 test: meas rules signoff
 
@@ -51,6 +51,12 @@ MODEL_RUN ?= build/signoff/ishquadosc/spec/model/tt_3v3_27
 
 model-plot:
 	python3 doc/model_plots.py $(MODEL_RUN)
+
+# needs matplotlib; the datasheet's curves from the last signoff run, or SIGNOFF_RUN=<folder>
+SIGNOFF_RUN ?= build/signoff/ishquadosc
+
+datasheet:
+	python3 doc/datasheet_plots.py $(SIGNOFF_RUN)
 
 # drawn core: magic writes the gds, then the rppd marker that it leaves out is added
 layout: build/gds/osc_core.gds

@@ -421,6 +421,7 @@ code_bits_swapped fault, which reruns the model bench at every corner.
 Documents
 ---------
 
+- doc/datasheet.md: the datasheet. Its curves are written by `make datasheet` (doc/datasheet_plots.py, after `pip install matplotlib`) from a sign-off run's folder.
 - doc/design_review.rst: the review findings and the runs that show them.
 - doc/failures.md: design failures met so far, with cause and fix.
 - doc/crossings.md: each block's shortest bench at the crossings of the ranges.
