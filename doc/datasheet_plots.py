@@ -1,4 +1,5 @@
-"""Writes the datasheet's curves, doc/datasheet_*.png, from the folder of a sign-off run.
+"""Writes the datasheet's curves, doc/datasheet_*.png, from the folder of a sign-off run,
+and prints the settled vcm at each corner.
 
 The PNGs are generated: after a new sign-off run, run this again instead of
 editing them. It needs matplotlib (pip install matplotlib).
@@ -19,8 +20,8 @@ import numpy as np
 
 sys.path.insert(0, ".")
 from meas import envelope, sine  # noqa: E402
-from meas.ip import CYCLES, edge_time, outputs  # noqa: E402
-from meas.wave import MeasureError, column, load  # noqa: E402
+from meas.ip import CYCLES, STEP, edge_time, outputs  # noqa: E402
+from meas.wave import MeasureError, column, load, uniform  # noqa: E402
 
 CORNERS = ["tt_3v3_27", "ss_3v0_m20", "ff_3v6_85"]
 TYPICAL = "tt_3v3_27"
@@ -186,6 +187,7 @@ def startup(run):
 
 def amplitude(run):
     figure, axes = plt.subplots(figsize=SIZE)
+    low, high = 165, 235
     for position, corner in enumerate(CORNERS):
         folders = glob.glob(os.path.join(run, "spec", "amp", f"{corner}_sample_*"))
         if not folders:
@@ -200,8 +202,10 @@ def amplitude(run):
                 values.append((number, value))
         offsets = [position + 0.04 * (number - (len(samples) + 1) / 2) for number, _ in values]
         axes.plot(offsets, [value for _, value in values], "o", color=COLOURS[corner])
+        low = min([low] + [value - 5 for _, value in values])
+        high = max([high] + [value + 5 for _, value in values])
         if missing:
-            axes.text(position, 176, f"no value: sample {', '.join(str(number) for number in missing)}",
+            axes.text(position, low + 11, f"no value: sample {', '.join(str(number) for number in missing)}",
                       ha="center", fontsize=7)
 
     for limit in (170, 230):
@@ -209,11 +213,21 @@ def amplitude(run):
         axes.text(-0.45, limit, f"limit {limit} mV", ha="left", va="bottom", fontsize=7, color="grey")
     axes.set_xticks(range(len(CORNERS)), CORNERS)
     axes.set_xlim(-0.5, len(CORNERS) - 0.5)
-    axes.set_ylim(165, 235)
+    axes.set_ylim(low, high)
     axes.set_ylabel("v1 amplitude (mV)")
     axes.set_title("settled v1 amplitude at code 32, each mismatch sample", fontsize=9)
     axes.grid(alpha=0.3, axis="y")
     save(figure, run, "datasheet_amplitude.png")
+
+
+def common_mode(run):
+    for corner in CORNERS:
+        table = load(os.path.join(run_folder(run, "tran", corner), "tran.dat"))
+        time, v1, _ = outputs(table)
+        edges = sine.last_cycles(time, v1, CYCLES)
+        _, vcm = uniform(column(table, "time"), column(table, "v(vcm)"), STEP)
+        inside = (time >= edges[0]) & (time <= edges[-1])
+        print(f"vcm at {corner} = {np.mean(vcm[inside]):.4f} V")
 
 
 def main(run):
@@ -222,6 +236,7 @@ def main(run):
     frequency_against_code(run)
     startup(run)
     amplitude(run)
+    common_mode(run)
 
 
 if __name__ == "__main__":
