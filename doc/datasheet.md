@@ -54,6 +54,13 @@ clone (`make test` under .ci/run). Min and max are taken over the three
 corners and, where a row has them, the eight fixed-seed mismatch samples of
 each corner. Typical is tt_3v3_27 without mismatch.
 
+The IP is not signed off. `signoff run signoff/osc_core.toml` passed, but
+`signoff run signoff/ishquadosc.toml` ended with SIGNOFF FAIL, because
+span_high and amplitude_code0 gave no value at tt_3v3_27, where
+signoff/pending does not list them, and because the pending row of
+model_agree covered nothing that failed. Every other row was met, and the
+three planted faults were caught.
+
 | corner | process | vdd | vddl | temperature | resistors, capacitors, HBT |
 |---|---|---|---|---|---|
 | tt_3v3_27 | tt | 3.3 V | 1.2 V | 27 C | typical |
