@@ -422,6 +422,7 @@ gives where the time goes in one run and what was tried.
 Documents
 ---------
 
+- doc/datasheet.md: the datasheet. Its curves are written by `make datasheet` (doc/datasheet_plots.py, after `pip install matplotlib`) from a sign-off run's folder.
 - doc/design_review.rst: the review findings and the runs that show them.
 - doc/failures.md: design failures met so far, with cause and fix.
 - doc/crossings.md: each block's shortest bench at the crossings of the ranges.
