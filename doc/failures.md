@@ -505,7 +505,11 @@ copy of tran at tt_3v3_27:
 2. trtol raised from 7 to 15 and to 30: the same stop at 17.4 and 18.4 us,
    during the first comparator edges after release.
 The step limit and tolerances therefore stay as they are, and the time
-goes down only with shorter records, which the loop's settling sets.
+goes down only with shorter records, which the loop's settling sets. The
+model and trim benches then added 15 whole-circuit runs, the
+code_bits_swapped fault 9 more, and amp grew from 55 to 62 us, so the
+sign-off run of f6e85ea took 126 minutes (616 minutes of CPU). Not fixed:
+the aim of 30 minutes stays unmet.
 
 ## Drawn core
 
