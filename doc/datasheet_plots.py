@@ -61,6 +61,15 @@ def figure_or_none(figures, name, what):
     return figures[name]
 
 
+def finish(figure, axes, name, xlabel, ylabel, title, **legend):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.legend(**legend)
+    axes.grid(alpha=0.3)
+    save(figure, name)
+
+
 def save(figure, name):
     path = os.path.join("doc", name)
     figure.tight_layout()
@@ -81,13 +90,9 @@ def settled_outputs(run):
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(1e6 * (time[shown] - edges[0]), 1e3 * v1[shown], label="v1")
     axes.plot(1e6 * (time[shown] - edges[0]), 1e3 * v2[shown], label="v2")
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("output - vcm (mV)")
-    axes.set_title(f"settled outputs, code 32, {TYPICAL}: {figures['f_mhz']:.4f} MHz, "
-                   f"v2 lags v1 by {figures['phase_deg']:.1f} deg", fontsize=9)
-    axes.legend(loc="upper right")
-    axes.grid(alpha=0.3)
-    save(figure, "datasheet_outputs.png")
+    finish(figure, axes, "datasheet_outputs.png", "time (us)", "output - vcm (mV)",
+           f"settled outputs, code 32, {TYPICAL}: {figures['f_mhz']:.4f} MHz, "
+           f"v2 lags v1 by {figures['phase_deg']:.1f} deg", loc="upper right")
 
 
 def spectrum(run):
@@ -151,12 +156,8 @@ def frequency_against_code(run):
     for limit in (0.9, 1.1):
         axes.axhline(limit, color="grey", ls=":", lw=0.8)
         axes.text(63, limit, f"span limit {limit} MHz", ha="right", va="bottom", fontsize=7, color="grey")
-    axes.set_xlabel("code")
-    axes.set_ylabel("frequency (MHz)")
-    axes.set_title("frequency against code (transistors: osc_core extracted)", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    save(figure, "datasheet_frequency.png")
+    finish(figure, axes, "datasheet_frequency.png", "code", "frequency (MHz)",
+           "frequency against code (transistors: osc_core extracted)", fontsize=7)
 
 
 def startup(run):
@@ -177,12 +178,8 @@ def startup(run):
 
     # the first cycle holds the buffers' start-up glitch, which may run off the scale
     axes.set_ylim(0, 400)
-    axes.set_xlabel("time after en (us)")
-    axes.set_ylabel("v1 half peak-to-peak per cycle (mV)")
-    axes.set_title("start-up envelope of v1, code 32 (startup limit 60 us)", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    save(figure, "datasheet_startup.png")
+    finish(figure, axes, "datasheet_startup.png", "time after en (us)", "v1 half peak-to-peak per cycle (mV)",
+           "start-up envelope of v1, code 32 (startup limit 60 us)", fontsize=8)
 
 
 def amplitude(run):
