@@ -51,6 +51,21 @@ def run(command, work):
     return output
 
 
+def result(output, pattern, shown, missing):
+    """The one count that pattern finds in a simulation's output, after echoing
+    its lines that start with shown; None, with the output, when it is not
+    there exactly once."""
+    found = re.findall(pattern, output, re.M)
+    for line in output.splitlines():
+        if line.startswith(shown):
+            print(line)
+    if len(found) != 1:
+        sys.stdout.write(output)
+        print(f"logic: {missing}")
+        return None
+    return int(found[0])
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     work.mkdir(parents=True, exist_ok=True)
@@ -71,29 +86,20 @@ def main():
                       f"+case={case['case']}", f"+scenario={case['scenario']}",
                       f"+expect={case['expect']}", f"+target={case['target']}",
                       f"+a_s={case['a_s']:.9e}", f"+b_s={case['b_s']:.9e}"] + MODEL_SETTINGS, work)
-        found = re.findall(rf"^case_failures {re.escape(case['case'])} (\d+)$", output, re.M)
-        for line in output.splitlines():
-            if line.startswith("case "):
-                print(line)
-        if len(found) != 1:
-            sys.stdout.write(output)
-            print(f"logic: case {case['case']} printed no result")
+        count = result(output, rf"^case_failures {re.escape(case['case'])} (\d+)$", "case ",
+                       f"case {case['case']} printed no result")
+        if count is None:
             return 1
-        failures += int(found[0])
+        failures += count
 
     output = run(["vvp", "-n", "logic_reset.vvp"], work)
-    found = re.findall(r"^x_outputs = (\d+)$", output, re.M)
-    for line in output.splitlines():
-        if line.startswith("reset test"):
-            print(line)
-    if len(found) != 1:
-        sys.stdout.write(output)
-        print("logic: the reset test printed no x_outputs")
+    unknown = result(output, r"^x_outputs = (\d+)$", "reset test", "the reset test printed no x_outputs")
+    if unknown is None:
         return 1
 
     print(f"logic: {len(cases)} cases")
     print(f"failures = {failures}")
-    print(f"x_outputs = {found[0]}")
+    print(f"x_outputs = {unknown}")
     return 0
 
 
