@@ -3,7 +3,6 @@ corner and compares its frequency with the transistors at code 32."""
 
 import os
 import re
-import resource
 import subprocess
 import sys
 
@@ -62,13 +61,8 @@ def environment(name):
     return value
 
 
-def child_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def simulate(code, record, figures):
-    """One whole-circuit run at code from enable to record; returns its table."""
+def start(code, record):
+    """Starts one whole-circuit run at code from enable to record."""
     folder = environment("SIGNOFF_DIR")
     name = f"code{code}"
     deck = os.path.join(folder, f"{name}.sp")
@@ -76,20 +70,40 @@ def simulate(code, record, figures):
         handle.write(DECK.format(code=code, enable=ENABLE_S, stop=record, name=name,
                                  header=environment("SIGNOFF_HEADER"),
                                  netlist=environment("SIGNOFF_NETLIST"), root=os.getcwd()))
-
-    start = child_cpu_s()
     with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    figures[f"cpu_{name}_s"] = child_cpu_s() - start
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return code, record, name, process
+
+
+def finish(run, figures):
+    """Waits for a run started by start(); returns its table."""
+    code, record, name, process = run
+    folder = environment("SIGNOFF_DIR")
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    figures[f"cpu_{name}_s"] = usage.ru_utime + usage.ru_stime
 
     with open(os.path.join(folder, f"{name}.log")) as log:
         failed = [line.strip() for line in log if FAILURE.search(line)]
-    if result.returncode != 0 or failed:
-        raise MeasureError(f"ngspice at code {code} failed (exit {result.returncode}): {'; '.join(failed[:3])}")
+    if process.returncode != 0 or failed:
+        raise MeasureError(f"ngspice at code {code} failed (exit {process.returncode}): {'; '.join(failed[:3])}")
     table = load(os.path.join(folder, f"{name}.dat"))
     if table["time"][-1] < record - 1e-9:
         raise MeasureError(f"the run at code {code} stopped at {1e6 * table['time'][-1]:.3f} us")
     return table
+
+
+def simulate(runs, figures):
+    """Whole-circuit runs side by side, each a single-threaded ngspice; returns their tables by code.
+
+    They are independent, so the bench's time is that of its longest run."""
+    started = [start(code, record) for code, record in runs]
+    try:
+        return {run[0]: finish(run, figures) for run in started}
+    finally:
+        for run in started:
+            if run[3].returncode is None:
+                run[3].kill()
 
 
 def frequency(table):
@@ -97,10 +111,10 @@ def frequency(table):
     return settled_frequency(time, v1)
 
 
-def fit_line(figures):
+def fit_line(figures, tables):
     """a_s and b_s of 1/f = a_s + b_s*code from settled runs at codes 0 and 63."""
-    f_low = frequency(simulate(0, RECORD_CODE0_S, figures))
-    f_high = frequency(simulate(63, RECORD_CODE63_S, figures))
+    f_low = frequency(tables[0])
+    f_high = frequency(tables[63])
     a, b = period_line(f_low, f_high)
     figures["f_code0_mhz"] = 1e-6 * f_low
     figures["f_code63_mhz"] = 1e-6 * f_high
@@ -137,9 +151,10 @@ def model_frequency(parameters, code):
 
 def main():
     figures = {}
-    a, b = fit_line(figures)
+    tables = simulate([(0, RECORD_CODE0_S), (63, RECORD_CODE63_S), (32, RECORD_CODE32_S)], figures)
+    a, b = fit_line(figures, tables)
 
-    fitted = model_parameters(simulate(32, RECORD_CODE32_S, figures))
+    fitted = model_parameters(tables[32])
     f_transistors = fitted.pop("f_hz")
     parameters = {"a_s": a, "b_s": b, **fitted}
     f_model = model_frequency(parameters, 32)

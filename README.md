@@ -314,15 +314,16 @@ half the amplitude, the phases of the harmonics and noise.
 The model bench (model/fit.py, `make model CORNER=...`) writes three decks
 around the corner's header and netlist (osc_core extracted, the other
 blocks schematic) with the sources and loads of benches/fixture.inc, and
-runs them one after the other: code 0 and code 63 with records of 60 and
-45 us, and code 32 with a 60 us record, en at 12 us in each. A frequency
+runs them side by side, one single-threaded ngspice each: code 0 and code
+63 with records of 60 and 45 us, and code 32 with a 60 us record, en at
+12 us in each. A frequency
 counts as settled when the last two 5 us windows agree within 0.1%, and
 the bench fails otherwise. The model then runs in Icarus at code 32
 (model/model_bench.sv), and its frequency over 256 periods of clk_osc is
 compared with the transistors' at code 32, which the fit never saw.
 
 The trim bench (model/trim.py, `make trim CORNER=...`) fits a_s and b_s
-again from its own runs at codes 0 and 63 and runs rtl/trim.sv on the
+again from its own runs at codes 0 and 63, also side by side, and runs rtl/trim.sv on the
 model in Icarus (model/trim_bench.sv) with a 10 MHz clock and a target of
 2560. It prints f_mhz, the model's frequency at the code that the logic
 chose, with code, done and err, and fails when the search has not ended
@@ -353,15 +354,19 @@ Figures of the model and trim benches in the sign-off run of f6e85ea:
 
 The model runs about 1.4% fast at code 32 at every corner because 1/f is
 not quite linear in the code (doc/failures.md). Each chosen code is the
-one whose model frequency lies nearest to 1 MHz. A model bench takes
-about 25 minutes at one corner and the trim bench about two thirds of
-that, because their transistor runs go one after the other.
+one whose model frequency lies nearest to 1 MHz. A bench takes as long as
+its longest transistor run: the model bench at ss_3v0_m20 took 492 s with
+its three runs side by side on revision 9f9935a, against about 20 minutes
+one after the other, with the same figures.
 
 The planted fault code_bits_swapped (tests/faults/code_bits_swapped.patch)
-swaps code4 and code5 on the core's instance. Codes 0 and 63 then give the
-same fit, and in a run of the model bench alone on revision 4d4030e the
-transistors at code 32 ran at 1.2274, 1.0662 and 1.4097 MHz, so f_err_pct
-was 17.7, 18.1 and 25.1% at tt_3v3_27, ss_3v0_m20 and ff_3v6_85.
+swaps code4 and code5 on the core's instance, so code 32 switches the
+capacitance of code 16. It is caught by main_tt, which needs a single tran
+run at tt_3v3_27. In a run of the model bench alone on revision 4d4030e
+with the same patch, the transistors at code 32 ran at 1.2274, 1.0662 and
+1.4097 MHz (tt_3v3_27, ss_3v0_m20, ff_3v6_85), against main_tt's 0.97 to
+1.03 MHz; codes 0 and 63 keep their capacitance, so the fit alone does not
+see it, and f_err_pct was 17.7, 18.1 and 25.1%.
 
 ![model against the transistors at tt_3v3_27](doc/model_tt.png)
 
