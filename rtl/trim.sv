@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 
 module trim #(
-  // The 40 us wait after a code change is twice the slowest amplitude
+  // The 40 us wait after a code change is over twice the slowest amplitude
   // recovery measured on transistors after a bit 5 switch (code 32 to 31,
-  // 19.3 us at tt_3v3_27, powerup bench). The first code waits 60 us, the
+  // 17.4 us at tt_3v3_27, powerup bench). The first code waits 60 us, the
   // start-up limit of the IP, because start may come together with en.
   parameter int unsigned WAIT_START = 600,
   parameter int unsigned WAIT_CODE = 400,
