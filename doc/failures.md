@@ -511,6 +511,57 @@ code_bits_swapped fault 9 more, and amp grew from 55 to 62 us, so the
 sign-off run of f6e85ea took 126 minutes (616 minutes of CPU). Not fixed:
 the aim of 30 minutes stays unmet.
 
+### Time step too small at reltol 1e-3
+
+With reltol 1e-3 in the .control block, tran at tt_3v3_27 stopped at
+12.79 us, 0.79 us after enable, with 'Timestep too small' at node vdd, and
+with a 10 ns step limit as well at 12.47 us. Every stop sits at a
+comparator edge or at the enable edge, in the first time step that holds a
+whole chain of logic edges (out, n1, samp and sampb, the level shifter, the
+peak detector's phases, switch drivers and arm latches). At reltol 1e-4 the
+same chain takes steps of 10 to 100 ps over the 35 ns after each crossing
+of v2. At reltol 1e-3 the step stays at 5 ns until the comparator output has
+left its rail, and the Newton iteration of the next step fails. The run
+does not recover from that failure. The likely reason, read in ngspice's
+source (osdiload.c and the transient loop) and not tested apart, is that
+the kit's PSP and r3_cmc models are OSDI devices, which ngspice evaluates
+at the last Newton iterate and not at the last accepted point, so every
+retry with a shorter step starts from the failed solution. ngspice's debug output shows the solution turning
+to NaN, every retry runs its full 100 iterations down to a step of
+6e-21 s, and 2000 iterations a point give the same stop. Node vdd is only
+the first node checked.
+
+No single node or loop carries it. 10 fF on the level shifter's latch nodes
+moved the stop to 18.4 us (the peak detector's arm latch), 20 fF on the
+comparator output to 13.8 us, and 10 fF on every internal node of zcd and
+peak_det to the enable edge at 12.0 us. The bench's supply without its
+1 ohm and 100 pF stopped at 12.65 us. In a bench of zcd alone with a sine
+at its input, two to six of eight runs stopped within 30 us with the level
+shifter, the timer reset, the start latch or the hysteresis steering
+removed one at a time, with the trigger's rppd made ideal, or with 50 fF on
+the comparator output. Where it ran through, reltol 1e-3 needed 41% fewer
+points there than reltol 1e-4.
+
+Of the about 200 points within 50 ns of a crossing at reltol 1e-4, all but
+15 lie in the 35 ns after the comparator output starts to move. Counted by
+the node that moves most in each step, they follow these edges:
+41 the zcd's delay chain and timer reset, 36 the peak detector's delayed
+phase copies, 34 the comparator output (with the 15 before it switches),
+28 the switch drivers, 18 the arm latches, 16 the phases, 15 samp and
+sampb, and 11 the level shifter.
+
+chgtol 1e-16 makes the step control follow those edges, and reltol 1e-3
+then runs to the end, but without a gain:
+
+| options | analysis time, s | points accepted | rejected | thd_pct | f_mhz | v2_amp_mv | pk ripple, mV |
+|---|---|---|---|---|---|---|---|
+| reltol 1e-4, 5 ns (the configuration) | 416 | 28261 | 8087 | 0.2055 | 0.9958 | 207.10 | 13.0 |
+| reltol 1e-3, chgtol 1e-16, 5 ns | 445 | 30493 | 9218 | 0.2057 | 0.9958 | 207.09 | 13.0 |
+| reltol 1e-3, chgtol 1e-16, 10 ns | 416 | 25259 | 9612 | 0.2011 | 0.9950 | 207.03 | 8.5 |
+
+chgtol 1e-15 stopped at 18.9 us. Not fixed: the options stay as they are.
+Run: development copies of tran at tt_3v3_27 and a bench of zcd alone.
+
 ## Drawn core
 
 ### Gate straps too close to the diffusion contacts
