@@ -474,6 +474,35 @@ floor between the two, or a V-to-I whose gain rises with ib1, is the next
 step. The rows amplitude_code0 and span_high stand in signoff/pending at
 tt_3v3_27 and ff_3v6_85.
 
+Cause and fix. A development copy of span at code 0 with the loop's nodes
+and ib1's current saved (tt_3v3_27 and ff_3v6_85, revision 9f9935a) showed
+a linear ring, not a floor effect: at tt_3v3_27 ib1 swung between 2.5 and
+6 uA around 4.0 uA with a period of 5.5 us and a damping ratio near 0.05,
+and at ff_3v6_85 the ring of about 6 us did not decay. Across the ring the
+held amplitude pk - pn lagged the envelope by 0.58 us (the sample, the hold
+and the slave's two-thirds step), and o lagged pk - pn by 0.72 us, where a
+proportional-integral stage with its zero near 18 kHz accounts for about
+0.1 us. The rest is the ota's own output path by hand estimate: the a side
+crossed two mirrors of long devices, each a pole of 0.2 to 0.3 us at
+0.55 uA. Development
+copies, each at code 0 from the same revision:
+- slave capacitors left out: the ring decayed at both corners, but the
+  held samples drooped and the amplitude settled at 184 mV at code 63 and
+  ss_3v0_m20 (199 mV before);
+- masters of 0.9 pF, so that a slave takes 86% of a step: the ring
+  decayed by 50 us at ff_3v6_85;
+- rz halved: tt_3v3_27 settled, but ff_3v6_85 overshot to 570 mV and still
+  rang, and code 63 at ss_3v0_m20 dipped to 170 mV and settled later;
+- the a drains on o directly, with b's mirror alone (one pole): code 0
+  settled without a ring at tt_3v3_27, ss_3v0_m20 and ff_3v6_85 (201, 202
+  and 202 mV at the end of the 70 us record), tran at tt_3v3_27 started in
+  11.6 us (20.7 us before), and agc_offset's sigma fell to 2.42 mV. HD2 of
+  v1 rose from 0.17 to 0.29%, because the half-cycle steps of pk and pn now
+  reached ib1 through rz unfiltered;
+- the same with 0.1 pF across rz (0.2 us): HD2 0.22%, THD 0.25% at
+  tt_3v3_27, and code 0 at ff_3v6_85 settled to 202 mV by 50 us.
+Fix: the last of these.
+
 ### Restart bench after aref rises
 
 In the sign-off run of a56c58f the restart bench met its rows at
