@@ -34,8 +34,8 @@ xm3b b pref e3b e3b sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * output, o takes i(a) - i(b)
 * The a drains drive o directly and b is mirrored onto it, so the error
 * meets one mirror pole. A pmos mirror from a to o lagged the loop by about
-* 0.3 us more and left it ringing at code 0. The a drains then sit at o, up
-* to about 2.1 v at ss_3v0_m20 and code 63. The b mirror runs at 0.55 ua
+* 0.3 us more and left it ringing at code 0. The a drains then sit at o, so
+* vr below is at half vdd. The b mirror runs at 0.55 ua
 * with vov near 0.3 v on 160 um2, about 0.5% of current sigma, which is
 * 1.4 mv of amplitude.
 xmnb b b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
@@ -67,13 +67,17 @@ xmpo2 o en_h vr vdd sg13_hv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmpc1 ci en_hb vr vss sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmpc2 ci en_h vr vdd sg13_hv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* reference divider, vr = 0.6 vdd, 2.4 ua: 330 kohm charges c_int in 1.5 us
+* reference divider, vr = 0.5 vdd, 2.4 ua: 340 kohm charges c_int in 1.5 us
+* At 0.6 vdd, o and the a drains on it rose to 2.1 v at ss_3v0_m20, close
+* to the a sources, and after a deep undershoot the loop raised ib1 only
+* slowly (one amp sample there crept up from 84 mv). At 0.5 vdd o sits near
+* 1.8 v there.
 xrd1 vdd d1 vss rhigh w=0.5u l=50u
 xrd2 d1 d2 vss rhigh w=0.5u l=50u
 xrd3 d2 d3 vss rhigh w=0.5u l=50u
-xrd4 d3 vr vss rhigh w=0.5u l=50u
-xrd5 vr d5 vss rhigh w=0.5u l=50u
-xrd6 d5 d6 vss rhigh w=0.5u l=50u
+xrd4 d3 d4 vss rhigh w=0.5u l=50u
+xrd5 d4 vr vss rhigh w=0.5u l=50u
+xrd6 vr d6 vss rhigh w=0.5u l=50u
 xrd7 d6 d7 vss rhigh w=0.5u l=50u
 xrd8 d7 d8 vss rhigh w=0.5u l=50u
 xrd9 d8 d9 vss rhigh w=0.5u l=50u
