@@ -503,6 +503,18 @@ copies, each at code 0 from the same revision:
   tt_3v3_27, and code 0 at ff_3v6_85 settled to 202 mV by 50 us.
 Fix: the last of these.
 
+### Loop unable to raise ib1 at ss_3v0_m20
+
+With the a drains on o, amp at ss_3v0_m20 left sample 4 of 8 unsettled: after
+the first overshoot to 446 mV the envelope fell to 84 mV and crept up by
+about 1.3 mV/us, still 123 mV at the end of the record (the other seven
+samples 198-204 mV). In a span run at code 63 and ss_3v0_m20, o sat at
+2.1 V, with vr at 0.6 vdd (1.8 V), close to the sources of the a pairs that
+now drive it. Fix: vr at 0.5 vdd, so that the same ib1 needs o 0.3 V lower
+(1.8 V in the same run). Sample 4 then recovered from 84 mV to 199 mV by
+47 us, and the first four samples lay at 199-206 mV. Runs: development
+copies of amp (four samples) and span at code 63, at ss_3v0_m20.
+
 ### Restart bench after aref rises
 
 In the sign-off run of a56c58f the restart bench met its rows at
