@@ -18,26 +18,26 @@ xmt3 s3 pt vdd vdd sg13_hv_pmos w=0.5u l=10u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 xr1a s1 e1a vss rppd w=0.5u l=750u
 xr1b s1 e1b vss rppd w=0.5u l=750u
-xm1a o pk e1a e1a sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 32 um2: 0.8 mv sigma
+xm1a a pk e1a e1a sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 32 um2: 0.8 mv sigma
 xm1b b pref e1b e1b sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 xr2a s2 e2a vss rppd w=0.5u l=750u
 xr2b s2 e2b vss rppd w=0.5u l=750u
-xm2a o pcm e2a e2a sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xm2a a pcm e2a e2a sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xm2b b pn e2b e2b sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 xr3a s3 e3a vss rppd w=0.5u l=750u
 xr3b s3 e3b vss rppd w=0.5u l=750u
-xm3a o pcm e3a e3a sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xm3a a pcm e3a e3a sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xm3b b pref e3b e3b sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
-* output, o takes i(a) - i(b)
-* The a drains drive o directly and b is mirrored onto it, so the error
-* meets one mirror pole. A pmos mirror from a to o lagged the loop by about
-* 0.3 us more and left it ringing at code 0. The a drains then sit at o, so
-* vr below is at half vdd. The b mirror runs at 0.55 ua
-* with vov near 0.3 v on 160 um2, about 0.5% of current sigma, which is
-* 1.4 mv of amplitude.
+* output mirrors, o takes i(a) - i(b)
+* Each mirror runs at 0.55 ua with vov near 0.3 v on 100-160 um2, about 0.5%
+* of current sigma, which is 1.4 mv of amplitude at the 1 us of the pairs.
+xmna a a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmnac c a vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmpc c c vdd vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xmpo o c vdd vdd sg13_hv_pmos w=6u l=20u as=1.8p ad=1.8p ps=12.6u pd=12.6u
 xmnb b b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmnbo o b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
@@ -51,10 +51,6 @@ xrz1 o z1 vss rhigh w=0.5u l=184u
 xrz2 z1 z2 vss rhigh w=0.5u l=184u
 xrz3 z2 z3 vss rhigh w=0.5u l=184u
 xrz4 z3 ci vss rhigh w=0.5u l=184u
-* pk and pn step every half cycle, and through rz alone the steps raised
-* hd2 of v1 from 0.17 to 0.29% at tt_3v3_27. 0.1 pf across rz smooths them
-* over 0.2 us.
-xcp o ci cap_cmim w=8u l=8u
 * c_int returned to vss: on vr its current ran through the divider's 650 kohm
 * and moved the v-to-i's reference with it. The preset charges it through the
 * divider in about 1.5 us, inside the time en is held low.
@@ -67,17 +63,13 @@ xmpo2 o en_h vr vdd sg13_hv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmpc1 ci en_hb vr vss sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmpc2 ci en_h vr vdd sg13_hv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* reference divider, vr = 0.5 vdd, 2.4 ua: 340 kohm charges c_int in 1.5 us
-* At 0.6 vdd, o and the a drains on it rose to 2.1 v at ss_3v0_m20, close
-* to the a sources, and after a deep undershoot the loop raised ib1 only
-* slowly (one amp sample there crept up from 84 mv). At 0.5 vdd o sits near
-* 1.8 v there.
+* reference divider, vr = 0.6 vdd, 2.4 ua: 330 kohm charges c_int in 1.5 us
 xrd1 vdd d1 vss rhigh w=0.5u l=50u
 xrd2 d1 d2 vss rhigh w=0.5u l=50u
 xrd3 d2 d3 vss rhigh w=0.5u l=50u
-xrd4 d3 d4 vss rhigh w=0.5u l=50u
-xrd5 d4 vr vss rhigh w=0.5u l=50u
-xrd6 vr d6 vss rhigh w=0.5u l=50u
+xrd4 d3 vr vss rhigh w=0.5u l=50u
+xrd5 vr d5 vss rhigh w=0.5u l=50u
+xrd6 d5 d6 vss rhigh w=0.5u l=50u
 xrd7 d6 d7 vss rhigh w=0.5u l=50u
 xrd8 d7 d8 vss rhigh w=0.5u l=50u
 xrd9 d8 d9 vss rhigh w=0.5u l=50u

@@ -474,18 +474,18 @@ floor between the two, or a V-to-I whose gain rises with ib1, is the next
 step. The rows amplitude_code0 and span_high stand in signoff/pending at
 tt_3v3_27 and ff_3v6_85.
 
-Cause and fix. A development copy of span at code 0 with the loop's nodes
-and ib1's current saved (tt_3v3_27 and ff_3v6_85, revision 9f9935a) showed
-a linear ring, not a floor effect: at tt_3v3_27 ib1 swung between 2.5 and
-6 uA around 4.0 uA with a period of 5.5 us and a damping ratio near 0.05,
-and at ff_3v6_85 the ring of about 6 us did not decay. Across the ring the
-held amplitude pk - pn lagged the envelope by 0.58 us (the sample, the hold
-and the slave's two-thirds step), and o lagged pk - pn by 0.72 us, where a
-proportional-integral stage with its zero near 18 kHz accounts for about
-0.1 us. The rest is the ota's own output path by hand estimate: the a side
-crossed two mirrors of long devices, each a pole of 0.2 to 0.3 us at
-0.55 uA. Development
-copies, each at code 0 from the same revision:
+Fourth attempt, withdrawn. A development copy of span at code 0 with the
+loop's nodes and ib1's current saved (tt_3v3_27 and ff_3v6_85, revision
+9f9935a) showed a linear ring, not a floor effect: at tt_3v3_27 ib1 swung
+between 2.5 and 6 uA around 4.0 uA with a period of 5.5 us and a damping
+ratio near 0.05, and at ff_3v6_85 the ring of about 6 us did not decay.
+Across the ring the held amplitude pk - pn lagged the envelope by 0.58 us
+(the sample, the hold and the slave's two-thirds step), and o lagged
+pk - pn by 0.72 us, where a proportional-integral stage with its zero near
+18 kHz accounts for about 0.1 us. The rest is the ota's own output path by
+hand estimate: the a side crossed two mirrors of long devices, each a pole
+of 0.2 to 0.3 us at 0.55 uA. Development copies, each at code 0 from the
+same revision:
 - slave capacitors left out: the ring decayed at both corners, but the
   held samples drooped and the amplitude settled at 184 mV at code 63 and
   ss_3v0_m20 (199 mV before);
@@ -500,20 +500,33 @@ copies, each at code 0 from the same revision:
   v1 rose from 0.17 to 0.29%, because the half-cycle steps of pk and pn now
   reached ib1 through rz unfiltered;
 - the same with 0.1 pF across rz (0.2 us): HD2 0.22%, THD 0.25% at
-  tt_3v3_27, and code 0 at ff_3v6_85 settled to 202 mV by 50 us.
-Fix: the last of these.
+  tt_3v3_27, and code 0 at ff_3v6_85 settled to 202 mV by 50 us. Of eight
+  amp samples at ss_3v0_m20, sample 4 fell to 84 mV after its first
+  overshoot and crept up by about 1.3 mV/us: o sat near 2.1 V there (code 63
+  in span), close to the sources of the a pairs that now drive it;
+- the same with vr at 0.5 vdd, so that the same ib1 needs o 0.3 V lower
+  (1.8 V): amp sample 4 at ss_3v0_m20 recovered to 199 mV by 47 us, code 0
+  at ff_3v6_85 settled to 202 mV.
 
-### Loop unable to raise ib1 at ss_3v0_m20
-
-With the a drains on o, amp at ss_3v0_m20 left sample 4 of 8 unsettled: after
-the first overshoot to 446 mV the envelope fell to 84 mV and crept up by
-about 1.3 mV/us, still 123 mV at the end of the record (the other seven
-samples 198-204 mV). In a span run at code 63 and ss_3v0_m20, o sat at
-2.1 V, with vr at 0.6 vdd (1.8 V), close to the sources of the a pairs that
-now drive it. Fix: vr at 0.5 vdd, so that the same ib1 needs o 0.3 V lower
-(1.8 V in the same run). Sample 4 then recovered from 84 mV to 199 mV by
-47 us, and the first four samples lay at 199-206 mV. Runs: development
-copies of amp (four samples) and span at code 63, at ss_3v0_m20.
+The last of these (revision 0c9d58d) went through a whole sign-off run on
+a clean clone. It settled code 0 at tt_3v3_27 (201.5 mV, 1.6436 MHz) and
+gave startup 19.7 / 11.7 / 18.3 us, THD 0.249 / 0.305 / 0.260%, agc
+overshoot 1.21 / 2.14 / 0.81%, model_agree 1.39 / 1.33 / 1.45% and
+agc_offset sigma 2.39 mV. But two of the 24 amp runs stopped with
+'Timestep too small' (ss_3v0_m20 sample 6 at 15.9 us, ff_3v6_85 sample 8;
+the other 22 lay at 196-206 mV), code 0 rang again at ss_3v0_m20 (between
+204 and 211 mV at the end, 7.2% over the last ten cycles, where 9f9935a
+settled at 204 mV), and span at ff_3v6_85 ran past its 30 minute time-out
+while the model and trim benches ran their decks side by side. In
+development copies of span at code 0 and ss_3v0_m20, the 0.1 pF with vr at
+0.6 vdd rang down to 203-205 mV, and vr at 0.5 vdd without the 0.1 pF
+settled to 203 mV without a ring, so the two together bring the ring back.
+The amplitude row had been met at all 24 samples, so agc_ota returned to
+its two-mirror output of 9f9935a, and amplitude_code0 and span_high stay in
+signoff/pending at tt_3v3_27 and ff_3v6_85. Next step: the one-mirror
+output with vr at 0.5 vdd and a smaller capacitor across rz, judged first
+on amp at every corner, where the solver's stop at the comparator edges
+(Time step too small at reltol 1e-3, below) can end a run.
 
 ### Restart bench after aref rises
 
