@@ -412,17 +412,24 @@ everything that failed stands in signoff/pending, which CI prints.
 CI (.ci/run) installs make, ngspice, Icarus Verilog and the Python packages
 of requirements.txt where they are missing, checks that magic, yosys,
 openroad, klayout, iverilog, vvp and signoff are installed and that
-FLOW_HOME names the OpenROAD flow scripts, and runs `make test`. The run of
-f6e85ea on a clean clone took 126 minutes on 8 cores (7561 s for
-.ci/run), against the 30 minutes aimed at, nearly all of it in `signoff run
-signoff/ishquadosc.toml`. A whole-circuit run on the extracted core takes 4
-to 12 minutes of CPU (the model bench prints its own), and the
-configuration holds about 75 of them: 27 for amp and tran, 9 each for the
-model bench and for the code_bits_swapped fault, which reruns it at every
-corner, 6 for trim and the rest for span, agc, restart, powerup and centre.
-The model and trim benches run their transistor decks one after the other,
-so each takes 15 to 25 minutes at one corner. doc/failures.md (Run time)
-gives where the time goes in one run and what was tried.
+FLOW_HOME names the OpenROAD flow scripts, and runs `make test`. The
+sign-off figures above come from the run of f6e85ea, which took 126
+minutes on 8 cores (7561 s for .ci/run), nearly all of it in `signoff run
+signoff/ishquadosc.toml`. Since then the code_bits_swapped fault is caught
+by main_tt in one tran run instead of nine model runs, and the model and
+trim benches run their transistor decks side by side. With these, the run
+of 0c9d58d on a clean clone with an empty HOME took 79.4 minutes (532
+minutes of CPU): 70 minutes of spec and 8 of faults. That revision carried
+an ota that was withdrawn afterwards (doc/failures.md), and its benches
+are those of the present configuration. The aim of 30 minutes is not met.
+A whole-circuit run on the extracted core takes 4 to 12 minutes of CPU
+(the model bench prints its own), and the configuration holds about 60 of
+them: 27 for amp and tran, 9 for the model bench, 6 for trim, one for the
+code_bits_swapped fault and the rest for span, agc, restart, powerup and
+centre. Each has a time-out of 60 minutes, because span at ff_3v6_85 ran
+past 30 while the model and trim benches' decks ran beside it.
+doc/failures.md (Run time) gives where the time goes in one run and what
+was tried.
 
 Documents
 ---------

@@ -116,7 +116,7 @@ included the extracted osc_core (the run's netlists/osc_core.spice).
 figure was printed: the envelope still moved by 4.9% (tt_3v3_27) and 24.3%
 (ff_3v6_85) over the last ten cycles of the record, against the 2% that
 the bench allows. signoff/pending gives the reason and doc/failures.md the
-three attempts. The bottom plates at code 0 were read in the same runs and
+four attempts. The bottom plates at code 0 were read in the same runs and
 are met. The model bench's own run at code 0, which judges the frequency
 alone, settled to 1.6434 MHz at tt_3v3_27 and 1.8781 MHz at ff_3v6_85, and
 the model lines of the frequency curve pass through these figures.

@@ -562,8 +562,18 @@ The step limit and tolerances therefore stay as they are, and the time
 goes down only with shorter records, which the loop's settling sets. The
 model and trim benches then added 15 whole-circuit runs, the
 code_bits_swapped fault 9 more, and amp grew from 55 to 62 us, so the
-sign-off run of f6e85ea took 126 minutes (616 minutes of CPU). Not fixed:
-the aim of 30 minutes stays unmet.
+sign-off run of f6e85ea took 126 minutes (616 minutes of CPU). Two
+changes followed: code_bits_swapped is caught by main_tt in one tran run at
+tt_3v3_27 (1.2276 MHz against 0.97-1.03) instead of nine model runs, and
+the model and trim benches run their decks side by side. .ci/run on a
+clean clone of 0c9d58d then took 79.4 minutes (532 minutes of CPU), with
+faults down from 45 to 8 minutes. In that run span at ff_3v6_85 ran past
+its 30 minute time-out, because the model and trim benches' extra decks
+loaded the 8 cores beyond one simulation each; whole-circuit benches now
+time out at 60 minutes. Not fixed: the aim of 30 minutes stays unmet. The
+records are set by the loop's settling (code 0 and the slow tail at code
+63 and ss_3v0_m20), and the time a run takes by the comparator's edges,
+which the solver cannot step over at a looser tolerance (below).
 
 ### Time step too small at reltol 1e-3
 
