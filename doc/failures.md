@@ -523,10 +523,13 @@ development copies of span at code 0 and ss_3v0_m20, the 0.1 pF with vr at
 settled to 203 mV without a ring, so the two together bring the ring back.
 The amplitude row had been met at all 24 samples, so agc_ota returned to
 its two-mirror output of 9f9935a, and amplitude_code0 and span_high stay in
-signoff/pending at tt_3v3_27 and ff_3v6_85. Next step: the one-mirror
-output with vr at 0.5 vdd and a smaller capacitor across rz, judged first
-on amp at every corner, where the solver's stop at the comparator edges
-(Time step too small at reltol 1e-3, below) can end a run.
+signoff/pending at tt_3v3_27 and ff_3v6_85. The one-mirror output with vr
+at 0.5 vdd and without the capacitor then ran amp at ss_3v0_m20 and
+ff_3v6_85 (development copies of 0c9d58d less the 0.1 pF, eight samples
+each): all 16 settled, at 194.6-204.0 and 196.2-205.2 mV, none stopped by
+the solver. That variant, whose THD was 0.31% at tt_3v3_27 without vr's
+change, is the next step, with a whole sign-off run before it replaces the
+two-mirror ota.
 
 ### Restart bench after aref rises
 
