@@ -356,8 +356,9 @@ The model runs about 1.4% fast at code 32 at every corner because 1/f is
 not quite linear in the code (doc/failures.md). Each chosen code is the
 one whose model frequency lies nearest to 1 MHz. A bench takes as long as
 its longest transistor run: the model bench at ss_3v0_m20 took 492 s with
-its three runs side by side on revision 9f9935a, against about 20 minutes
-one after the other, with the same figures.
+its three runs side by side (revision def08ef, whose circuits are those of
+9f9935a), against about 20 minutes one after the other, with the same
+figures.
 
 The planted fault code_bits_swapped (tests/faults/code_bits_swapped.patch)
 swaps code4 and code5 on the core's instance, so code 32 switches the
