@@ -421,8 +421,9 @@ by main_tt in one tran run instead of nine model runs, and the model and
 trim benches run their transistor decks side by side. With these, the run
 of 0c9d58d on a clean clone with an empty HOME took 79.4 minutes (532
 minutes of CPU): 70 minutes of spec and 8 of faults. That revision carried
-an ota that was withdrawn afterwards (doc/failures.md), and its benches
-are those of the present configuration. The aim of 30 minutes is not met.
+an ota that was withdrawn afterwards, and the run ended SIGNOFF FAIL on its
+rows (doc/failures.md); its benches are those of the present
+configuration. .ci/run has not been timed on the present revision. The aim of 30 minutes is not met.
 A whole-circuit run on the extracted core takes 4 to 12 minutes of CPU
 (the model bench prints its own), and the configuration holds about 60 of
 them: 27 for amp and tran, 9 for the model bench, 6 for trim, one for the
