@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: test meas sim tran model trim corners signoff plots model-plot datasheet rules crossings clean layout lvs pex layout-plot logic flow
+.PHONY: test meas sim tran model trim corners signoff plot-deps plots model-plot datasheet rules crossings clean layout lvs pex layout-plot logic flow
 
 test: meas rules signoff
 
@@ -17,7 +17,8 @@ signoff: layout
 	$(SIGNOFF) run signoff/osc_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
-tran:
+# every whole-circuit bench runs on the drawn core's extraction, so the gds comes first
+tran: layout
 	$(SIGNOFF) sim $(CONFIG) tran --corner $(CORNER)
 
 # model fitted at one corner against the transistors, and the trim search on it
@@ -28,10 +29,10 @@ trim: layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER)
 
 # one bench at one corner: make sim BENCH=stab CORNER=ff_3v6_85
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-corners:
+corners: layout
 	$(SIGNOFF) run $(CONFIG) --only spec -v
 
 # trim logic around the model in Icarus; MODEL=path takes another model file
@@ -42,20 +43,25 @@ logic:
 flow:
 	flow/run.sh
 
-# needs matplotlib; reads the tran table of the last signoff run
-plots:
-	python3 doc/plots.py $(wildcard build/signoff/ishquadosc/spec/tran/tt_3v3_27/tran.dat)
+# The plots read a sign-off run's folder (SIGNOFF_RUN); where it lacks a bench's
+# table, that bench is simulated first (the datasheet needs every bench, as make corners runs them).
+SIGNOFF_RUN ?= build/signoff/ishquadosc
+TRAN_TABLE := $(SIGNOFF_RUN)/spec/tran/tt_3v3_27/tran.dat
+MODEL_RUN ?= $(SIGNOFF_RUN)/spec/model/tt_3v3_27
 
-# needs matplotlib; reads the model bench's runs of the last signoff run, or MODEL_RUN=<folder>
-MODEL_RUN ?= build/signoff/ishquadosc/spec/model/tt_3v3_27
+plot-deps:
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q -r doc/requirements.txt
 
-model-plot:
+plots: plot-deps layout
+	[ -f $(TRAN_TABLE) ] || $(SIGNOFF) sim $(CONFIG) tran --corner tt_3v3_27 --out $(SIGNOFF_RUN)
+	python3 doc/plots.py $(TRAN_TABLE)
+
+model-plot: plot-deps layout
+	[ -d $(MODEL_RUN) ] || $(SIGNOFF) sim $(CONFIG) model --corner tt_3v3_27 --out $(SIGNOFF_RUN)
 	python3 doc/model_plots.py $(MODEL_RUN)
 
-# needs matplotlib; the datasheet's curves from the last signoff run, or SIGNOFF_RUN=<folder>
-SIGNOFF_RUN ?= build/signoff/ishquadosc
-
-datasheet:
+datasheet: plot-deps
+	[ -f $(SIGNOFF_RUN)/report.json ] || $(MAKE) corners
 	python3 doc/datasheet_plots.py $(SIGNOFF_RUN)
 
 # drawn core: magic writes the gds, then the rppd marker that it leaves out is added
