@@ -13,6 +13,24 @@ integrating OTA set the bias current of the damping conveyor so that half
 of v1's peak-to-peak equals aref - vcm, which holds the amplitude and so
 the linearity.
 
+Getting started
+---------------
+
+On a machine with the design tools (ngspice, Magic, netgen, Yosys,
+OpenROAD with its flow scripts in FLOW_HOME, KLayout, Icarus Verilog), the
+IHP SG13G2 kit under PDK_ROOT and `signoff`, two commands do all the
+set-up:
+
+    bash .ci/setup && make tran CORNER=tt_3v3_27   # the whole circuit, enable to a settled sine
+    bash .ci/run                                   # the tests and the sign-off, as CI runs them
+
+.ci/setup installs make, ngspice and Icarus Verilog from Debian's packages
+where they are missing and the Python packages of requirements.txt, and
+stops with a message when a design tool or the kit is missing. `make tran`
+draws the core into build/gds, extracts it and simulates the whole circuit
+at one corner, printing the figures of the tran bench. .ci/run calls
+.ci/setup and then `make test`.
+
 ```
  ibias   en                                          aref  vcm
    |      |                                            |    |
@@ -157,226 +175,6 @@ frequency row, and plants one layout fault. layout/rules.py measures LU.b
 and the spaces beside wide metal on the GDS, beside the kit's DRC.
 
 ![osc_core as drawn](doc/osc_core_layout.png)
-
-Trim logic
-----------
-
-rtl/trim.sv sets the capacitor code in the vddl domain from the bench
-clock. It counts clk cycles over 256 rising edges of osc (clk_osc), which
-is 2560 cycles at 1 MHz with a resolution of 0.04%, so a higher count
-means a lower frequency and calls for less code. osc is asynchronous and
-passes a two-flop synchroniser before its edge is detected. rst_n clears
-every register at once and is released on clk through two flops of its
-own.
-
-| port | direction | function |
-|---|---|---|
-| clk | in | bench clock, 10 MHz |
-| rst_n | in | asynchronous reset, active low |
-| start | in | a rising edge, synchronous to clk, begins a search from idle or after done |
-| osc | in | clk_osc from the comparator |
-| target[15:0] | in | clk cycles over 256 osc periods at the aimed frequency (2560 for 1 MHz) |
-| code[5:0] | out | capacitor code, 32 in reset and during the first count |
-| done | out | asserted at the end of a search, cleared by start or reset |
-| err | out | asserted with done when the search failed or the target lies out of reach |
-
-After start the logic waits 60 us, the start-up limit of the IP, then
-searches from bit 5 down to bit 0: a bit stays set when the count is at
-most target. It then counts the neighbours of the result (and the result
-itself where the search never counted it), and keeps whichever of the
-three counts lies nearest to target, because a plain binary search can
-leave the frequency a whole step (about 1.7%) from the target. Every code
-change is followed by a 40 us wait, about twice the amplitude recovery
-after a switch from code 32 to 31 on transistors (19.3 us at tt_3v3_27
-in the powerup bench of the sign-off run of a56c58f, 17.4 us in that of
-f6e85ea). A search takes 7 or 8 counts, about 2.5 ms at 1 MHz.
-
-Every wait and every count is bounded in clk cycles, and no counter
-wraps. An osc period is accepted between 4 and 64 clk cycles (2.5 MHz down
-to 156 kHz). The bench's curves run from 0.48 MHz (ss scaled by -25%, code
-63) to 2.05 MHz (tt scaled by +25%, code 0).
-
-| condition | done | err | code |
-|---|---|---|---|
-| search completed | 1 | 0 | the nearest of the result and its neighbours |
-| count at code 0 above target (target above the highest frequency) | 1 | 1 | 0 |
-| count at code 63 below target (target below the lowest frequency) | 1 | 1 | 63 |
-| no osc edge for 64 clk cycles, while waiting for the first edge or counting | 1 | 1 | 32 |
-| two osc edges less than 4 clk cycles apart (chatter) | 1 | 1 | 32 |
-| rst_n low, at any time | 0 | 0 | 32 |
-
-### Bench
-
-`make logic` runs benches/logic.py, which compiles rtl/trim.sv with
-Icarus (iverilog -g2012) around the real-number model
-(model/ishquadosc_model.sv) and runs benches/logic_bench.sv once for each
-case of tests/cases/logic.txt. The model's curve in each case passes
-through the extracted core's span figures at codes 0 and 63 (1/f linear
-in code), as measured at each corner by the signoff run of a56c58f, and is
-also scaled by -25% and +25% in frequency. The bench itself computes the
-nearest code among all 64 from the same curve and checks done, err and
-the code. A neighbour of the nearest code is accepted only where its
-frequency error exceeds the nearest's by at most 0.1% of the target. The
-bench also checks that the outputs hold for 20 us after done. The cases of
-failure are en low (no osc edge), a 40 ns glitch 150 ns after every osc
-edge (chatter), targets of 1400 and 4000 cycles beyond both ends of the tt
-curve, and a reset 1.5 ms into a search, checked at once and followed by a
-fresh start. benches/logic_reset.sv then resets the logic
-between two clock edges, with osc and target unknown, and counts the output
-bits that are X or Z (by ===) in reset, at release and four cycles later.
-The command prints `failures` (failed checks over all cases) and
-`x_outputs`, and exits non-zero when Icarus fails or a case prints no
-result.
-
-The ff curve scaled by +25% runs at 1.065 MHz at code 63, so 1 MHz lies
-beyond the code's reach there. Its case expects done, err and code 63,
-which is also the nearest code, as for any target out of reach. Every
-other corner case ends with err low on the nearest code.
-
-### Flow
-
-`make flow` runs flow/run.sh: the stock OpenROAD flow scripts
-(make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk) on
-platform ihp-sg13g2 in build/flow, through synthesis (Yosys with
-read_slang), place, clock tree, route and the kit's KLayout DRC. The flow
-repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
-corners of the kit, with a 5% early and late derate, a 0.1 ns hold margin,
-clock tree clusters of 8 for Liberty's fanout limit, and 10 MHz on clk.
-osc is the only input left untimed, because the synchroniser takes it.
-flow/report.py reads the worst setup and hold slack over both corners from
-the flow's final metrics, and the routing and DRC violations from its
-reports. The kit deck's global density and coverage rules (Activ, GatPoly,
-Metal1 to TopMetal2) apply to the whole chip after its fill, so the 15
-items that they give on the unfilled block are printed and not counted.
-
-| figure | value |
-|---|---|
-| slack_ns (worst of setup and hold, slow and fast) | 0.115 (hold, fast); setup 73.3 at slow |
-| violations (routing and DRC) | 0 |
-| cells after synthesis | 1392 (114 flip-flops), 18117 um2 |
-| hold buffers added | 102 |
-| die | 262.5 um square, 37% of the core filled by cells |
-| run time | 243 s on 2 cores, of which detailed routing 156 s |
-
-These figures come from flow/run.sh at revision 08254fb; the sign-off run
-of f6e85ea gave the same slack (0.115 ns, hold at the fast corner; setup
-73.3 ns at the slow one), no routing or DRC violation, and 232 s for the
-flow. In that run the logic bench gave failures 0 and x_outputs 0 over 14
-cases. Before the model landed, a run limited to the logic rows and to the
-planted fault tests/faults/trim_neighbours.patch used a stand-in of the
-model with the same interface, kept outside the repository; the fault was
-caught there with 7 failed checks (the six cases on the tt and ss curves
-and the reset case), and `make logic` on the model of revision 4d4030e gave
-the same.
-
-Model
------
-
-model/ishquadosc_model.sv is a real-number SystemVerilog model of the IP
-at its pins, on which the trim logic is tested. Every parameter is fitted
-at the corner by the model bench and read from a plusarg at time 0. The
-model holds no fitted value of its own and stops with an error when one
-is missing.
-
-| port | direction | function |
-|---|---|---|
-| en | input | enable; low holds v1 and v2 at 0 and clk_osc low |
-| code[5:0] | input | capacitor code; an unknown code holds v1 and v2 at 0 and clk_osc unknown |
-| v1, v2 | output, real | outputs in volts about vcm |
-| clk_osc | output | high while v2 > 0 |
-
-With t_en the time at which en rose and theta the phase of v1:
-
-    d(theta)/dt = 2 pi / (a_s + b_s code),   theta(t_en) = 0, continuous across a code change
-    A(t)        = amp_v (1 - exp(-(t - t_en) ln(10) / tstart_s))
-    v1          = A(t) (cos theta + h2 cos 2 theta + h3 cos 3 theta)
-    v2          = v2_ratio A(t) sin(theta - (phase_deg - 90 deg))
-
-The period is linear in the code because C1 = C2 = C0 + code Cu, and A(t)
-comes within 10% of amp_v at tstart_s, as the startup row counts it.
-clk_osc's edges are scheduled at the zero crossings of v2 computed from
-theta, to 1 fs, whatever the step at which v1 and v2 are sampled (10 ns,
-or +step_s). tests/test_model.py checks 300 periods of edges against the
-equations to 1 ps. The model leaves out the amplitude's recovery after a
-code change, the comparator's delay and hysteresis, the start from about
-half the amplitude, the phases of the harmonics and noise.
-
-| plusarg | meaning | fitted from |
-|---|---|---|
-| a_s, b_s | 1/f = a_s + b_s code, in s | settled frequency of v1 at codes 0 and 63 |
-| amp_v | settled amplitude of v1, V | code 32, harmonic fit over the last ten cycles |
-| h2, h3 | second and third harmonic of v1 relative to its fundamental | code 32, the same fit |
-| v2_ratio | amplitude of v2 over that of v1 | code 32 |
-| phase_deg | lag of v2 behind v1, degrees | code 32 |
-| tstart_s | enable to v1 within 10% of amp_v, s | code 32 |
-| step_s | sampling step of v1 and v2 (optional) | not fitted |
-
-The model bench (model/fit.py, `make model CORNER=...`) writes three decks
-around the corner's header and netlist (osc_core extracted, the other
-blocks schematic) with the sources and loads of benches/fixture.inc, and
-runs them side by side, one single-threaded ngspice each: code 0 and code
-63 with records of 60 and 45 us, and code 32 with a 60 us record, en at
-12 us in each. A frequency
-counts as settled when the last two 5 us windows agree within 0.1%, and
-the bench fails otherwise. The model then runs in Icarus at code 32
-(model/model_bench.sv), and its frequency over 256 periods of clk_osc is
-compared with the transistors' at code 32, which the fit never saw.
-
-The trim bench (model/trim.py, `make trim CORNER=...`) fits a_s and b_s
-again from its own runs at codes 0 and 63, also side by side, and runs rtl/trim.sv on the
-model in Icarus (model/trim_bench.sv) with a 10 MHz clock and a target of
-2560. It prints f_mhz, the model's frequency at the code that the logic
-chose, with code, done and err, and fails when the search has not ended
-with done and without err after 10 ms. The search sees only clk_osc, so
-the other parameters are the specification's nominal values.
-
-Figures of the model and trim benches in the sign-off run of f6e85ea:
-
-| figure | tt_3v3_27 | ss_3v0_m20 | ff_3v6_85 |
-|---|---|---|---|
-| f at code 0, MHz | 1.6434 | 1.4330 | 1.8781 |
-| f at code 63, MHz | 0.73515 | 0.63405 | 0.85190 |
-| a_s, ns | 608.48 | 697.85 | 532.45 |
-| b_s, ns | 11.933 | 13.957 | 10.181 |
-| amp_v, mV | 201.8 | 200.6 | 202.1 |
-| h2, % | 0.169 | 0.262 | 0.157 |
-| h3, % | 0.059 | 0.029 | 0.091 |
-| v2_ratio | 1.0262 | 1.0234 | 1.0291 |
-| phase_deg | 90.70 | 90.39 | 90.97 |
-| tstart_s, us | 20.68 | 11.74 | 20.93 |
-| f at code 32, transistors, MHz | 0.9958 | 0.8622 | 1.1483 |
-| f at code 32, model, MHz | 1.0098 | 0.8738 | 1.1652 |
-| f_err_pct (model_agree, at most 2) | 1.40 | 1.34 | 1.47 |
-| CPU time of the runs at codes 0, 63 and 32, s | 689, 254, 440 | 556, 224, 407 | 699, 295, 470 |
-| trim: code chosen | 33 | 22 | 46 |
-| trim: done, err | 1, 0 | 1, 0 | 1, 0 |
-| trim: f_mhz (0.99-1.01 MHz) | 0.99773 | 0.99511 | 0.99923 |
-
-The model runs about 1.4% fast at code 32 at every corner because 1/f is
-not quite linear in the code (doc/failures.md). Each chosen code is the
-one whose model frequency lies nearest to 1 MHz. A bench takes as long as
-its longest transistor run: the model bench at ss_3v0_m20 took 492 s with
-its three runs side by side (revision def08ef, whose circuits are those of
-9f9935a), against about 20 minutes one after the other, with the same
-figures.
-
-The planted fault code_bits_swapped (tests/faults/code_bits_swapped.patch)
-swaps code4 and code5 on the core's instance, so code 32 switches the
-capacitance of code 16. It is caught by main_tt, which needs a single tran
-run at tt_3v3_27. In a run of the model bench alone on revision 4d4030e
-with the same patch, the transistors at code 32 ran at 1.2274, 1.0662 and
-1.4097 MHz (tt_3v3_27, ss_3v0_m20, ff_3v6_85), against main_tt's 0.97 to
-1.03 MHz; codes 0 and 63 keep their capacitance, so the fit alone does not
-see it, and f_err_pct was 17.7, 18.1 and 25.1%.
-
-![model against the transistors at tt_3v3_27](doc/model_tt.png)
-
-The plot is written by `make model-plot MODEL_RUN=<folder>` (doc/model_plots.py,
-which needs matplotlib) from the run folder of the model bench at
-tt_3v3_27, here that of `signoff sim signoff/ishquadosc.toml model
---corner tt_3v3_27 --out <dir>` (folder <dir>/spec/model/tt_3v3_27). The
-model's phase is its own, so its last rising crossing of v1 is laid on the
-transistors'.
 
 Make targets
 ------------
