@@ -100,24 +100,13 @@ corners (bias bench).
 ### vcm off the centre of the Y window
 
 With a resistor-only replica divider, vcm sat 55 mV above the centre of the
-conveyor's Y window at ss_3v0_m20 and 48 mV below it at ff_3v6_85. The
-replica current followed vdd and the rhigh corner, while the conveyor's M3
-runs at a fixed bias current with a large overdrive, so its VSG did not
-track. Now 5 of the 6 uA come from matched sources (xmst, xmsn) mirrored
-from ib, and the resistors only define the symmetry. A second run showed a
-residual of up to 40 mV from the channel-length modulation of those sources
-(different VSD on xmst and xmnr, different VDS on xmsn and xmnd), so the
-pMOS sources were lengthened to 4 um and the nMOS rail to 8 um. The residual
-is now -19 mV (tt), -6 mV (ss) and -35 mV (ff) against the conveyor as it
-stands (development deck vcmdc, centre taken with a 0.14 V Vdsat for M6 and
-M8).
-
-After the conveyor's input stack was rebuilt on diodes, the replica no
-longer copies it, yet vcm sits 5 mV below (tt), 25 mV below (ss) and 6 mV
-above (ff) the new centre of the Y window (stab vcm_v against cccii_window
-y_mid_v). A replica rebuilt on the new diodes put vcm 39, 22 and 55 mV
-below the centre, because the window's edges are set by the output
-devices as well, so the earlier replica was kept.
+conveyor's Y window at ss_3v0_m20 and 48 mV below it at ff_3v6_85, because
+the replica current followed vdd and the rhigh corner while the conveyor's
+M3 runs at a fixed bias. Fix: 5 of the replica's 6 uA come from sources
+mirrored from ib (xmst, xmsn), lengthened to 4 and 8 um against their
+channel-length modulation. With the conveyor's present stack vcm sits 5 mV
+below (tt), 25 mV below (ss) and 6 mV above (ff) the window's centre (stab
+vcm_v against cccii_window y_mid_v).
 
 ### vcmi loop gain flattened above 100 MHz
 
@@ -357,23 +346,14 @@ at tt_3v3_27 with pk, pn, pref, pcm and vcm saved.
 
 ### Overshoot after a reference step against settling at ss_3v0_m20
 
-The core's envelope reacts to ib1 several times faster at ff_3v6_85 than at
-ss_3v0_m20, and a PI loop on such a plant overshoots a reference step by
-more the closer its zero sits to the crossover. Three settings of the
-integrator were tried first (agc and tran benches, development copies):
-- rz 2 MOhm rppd, c_int 4.5 pF: every corner settled in tran (12.9 / 18.7
-  / 11.5 us at tt / ss / ff, schematic core), but at ff_3v6_85 the envelope
-  rang after the agc step (about 100% overshoot) and after a restart.
-- rz 1 MOhm rppd, c_int 13.5 pF: 21% at tt_3v3_27, but tran and agc at
-  ss_3v0_m20 had not settled by the end of their records.
-- rz 1.5 MOhm rhigh, c_int 9 pF, the resistor's temperature coefficient
-  lowering the gain at 85 C: tran settled at ss_3v0_m20 in 18.7 us, but the
-  agc step overshot 50% at tt_3v3_27.
-Fix: a 3 pF slave for pref, so that a change of aref reaches the loop
-through an 11 us lag and the loop's zero no longer shows in its response to
-the reference (agc at ff_3v6_85: 1.2% with c_int 9 pF). The zero could
-then return near a third of the crossover (rz 2 MOhm rhigh, c_int 4.5 pF)
-for the settling after start-up.
+A PI loop on a plant several times faster at ff_3v6_85 than at ss_3v0_m20
+overshoots a reference step the more, the closer its zero sits to the
+crossover. Of three integrators (agc and tran, development copies), rz
+2 MOhm with 4.5 pF rang after the agc step at ff_3v6_85 (about 100%), rz
+1 MOhm with 13.5 pF left ss_3v0_m20 unsettled, and rz 1.5 MOhm rhigh with
+9 pF overshot 50% at tt_3v3_27. Fix: a 3 pF slave for pref, so that aref
+reaches the loop through an 11 us lag (agc at ff_3v6_85: 1.2%), and the
+zero back near a third of the crossover (rz 2 MOhm rhigh, 4.5 pF).
 
 ### Envelope limit cycle at ff_3v6_85
 
@@ -425,111 +405,50 @@ eight moving (2.7%) at 55 us; a development copy with a 62 us record
 settled both of the first two samples (198 and 204 mV). Fix: the amp record
 is 62 us, 50 us after enable.
 
-### Amplitude not held at code 0 at ff_3v6_85
+### Code 0, first attempt: ib1 at its floor
 
-In the sign-off run recorded in the README, span at ff_3v6_85 and code 0
-ended with v1 at 805 mV and a bottom plate at 1.87 V; at tt_3v3_27 and
-ss_3v0_m20 code 0 held 203 and 205 mV. Three attempts were made, each with
-a development copy of span at ff_3v6_85 and code 0 (70 us, pk, pn, o, ci
-and ib1 saved), and the row is still unmet.
+In the sign-off run of a56c58f, span at ff_3v6_85 and code 0 ended with v1
+at 805 mV. A development copy of span there showed ib1 at the V-to-I's
+3 uA floor from 22 us on, while the extracted core with an ideal
+proportional loop (a copy of the core bench) balances at 3.5 uA at code 0
+and ff_3v6_85 and at 6.0-8.9 uA at code 63. Fix kept: the fixed part of
+ib1 halved (floor 1.5 uA) and the V-to-I tail raised to 5.25 uA (ceiling
+12 uA, preset 6.75 uA). The envelope then ran a limit cycle between about
+190 and 250 mV with a period of about 6 us.
 
-1. ib1 at its floor. The copy showed o at 0.07 V and ib1 at the V-to-I's
-   3 uA floor from 22 us on, with the sine at 898 mV. The extracted core
-   with an ideal proportional loop (a development copy of the core bench,
-   clamp 0.3-14 uA) balances at 3.5 uA at code 0 and ff_3v6_85, 4.2 uA at
-   tt_3v3_27 and 5.2 uA at ss_3v0_m20, and at 6.0-8.9 uA at code 63. Fix
-   kept: the fixed part of ib1 halved (floor 1.5 uA) and the V-to-I tail
-   raised to 5.25 uA (ceiling 12 uA, preset 6.75 uA). The sine then stayed
-   near 200 mV on average but its envelope ran a limit cycle between about
-   190 and 250 mV with a period of about 6 us.
-2. Loop gain following the code. The output mirrors of agc_ota were split
-   into quarter legs switched by code4 and code5 through level shifters
-   (one leg at codes 0-15 up to four at 48-63). At code 0 the loop then had
-   a third of its gain, and the envelope swung between 10 and 870 mV with
-   a period of about 35 us: ib1 started from the preset far above its
-   balance and the weaker integrator, slew-limited by the same fraction,
-   could not pull it down before the sine had grown. At code 32 (three
-   quarter legs) tt_3v3_27 settled in 40 us and ss_3v0_m20 in 37 us, but
-   ff_3v6_85 rang until 52 us. The legs were removed again.
-3. Intermediate gains at code 0 (copies with the leg count forced): a half
-   gave a limit cycle of about 175 to 270 mV, three quarters one of 130 to
-   500 mV. No gain held the envelope steady at code 0 and ff_3v6_85, so
-   what limits there is not the loop's gain alone; the preset far above
-   the balance and the envelope's strong reaction near 3 uA are left.
+### Code 0, second attempt: loop gain switched with the code
 
-Best figure: the limit cycle of attempt 1, about 190 to 250 mV. In the
-sign-off run of f6e85ea, span at code 0 found the envelope still moving by
-4.9% at tt_3v3_27 and 24.3% at ff_3v6_85 over its last ten cycles (a ring
-of about 6 us that decays slowly at tt_3v3_27 and hardly at ff_3v6_85), so
-that code gave no frequency and no amplitude there, and span_high lost the
-values it had met before (1.64 MHz at tt_3v3_27, and 1.40 MHz at ff_3v6_85
-on the runaway sine). ss_3v0_m20 settled at 204 mV. The plates stayed
-at 0.68 V at most, and the model and trim benches' own code 0 runs found
-the frequency steady to 0.1% at 1.643 and 1.878 MHz at tt_3v3_27 and
-ff_3v6_85, well above the 1.1 MHz of span_high. The likely cause, not
-checked by a run, is the lower floor itself: at code 0 ib1 balances near
-4 uA, where the old V-to-I pair sat close to cut-off and gave the loop
-little gain, while the new one sits near its middle and gives it more. A
-floor between the two, or a V-to-I whose gain rises with ib1, is the next
-step. The rows amplitude_code0 and span_high stand in signoff/pending at
-tt_3v3_27 and ff_3v6_85.
+The output mirrors of agc_ota were split into quarter legs switched by code4
+and code5 through level shifters (one leg at codes 0-15, four at 48-63). At
+code 0 the weaker integrator, slew-limited by the same fraction, could not
+pull ib1 down from its preset before the sine had grown, and the envelope
+swung between 10 and 870 mV with a period of about 35 us. At code 32
+ff_3v6_85 rang until 52 us. The legs were removed (development copies of
+span and tran).
 
-Fourth attempt, withdrawn. A development copy of span at code 0 with the
-loop's nodes and ib1's current saved (tt_3v3_27 and ff_3v6_85, revision
-9f9935a) showed a linear ring, not a floor effect: at tt_3v3_27 ib1 swung
-between 2.5 and 6 uA around 4.0 uA with a period of 5.5 us and a damping
-ratio near 0.05, and at ff_3v6_85 the ring of about 6 us did not decay.
-Across the ring the held amplitude pk - pn lagged the envelope by 0.58 us
-(the sample, the hold and the slave's two-thirds step), and o lagged
-pk - pn by 0.72 us, where a proportional-integral stage with its zero near
-18 kHz accounts for about 0.1 us. The rest is the ota's own output path by
-hand estimate: the a side crossed two mirrors of long devices, each a pole
-of 0.2 to 0.3 us at 0.55 uA. Development copies, each at code 0 from the
-same revision:
-- slave capacitors left out: the ring decayed at both corners, but the
-  held samples drooped and the amplitude settled at 184 mV at code 63 and
-  ss_3v0_m20 (199 mV before);
-- masters of 0.9 pF, so that a slave takes 86% of a step: the ring
-  decayed by 50 us at ff_3v6_85;
-- rz halved: tt_3v3_27 settled, but ff_3v6_85 overshot to 570 mV and still
-  rang, and code 63 at ss_3v0_m20 dipped to 170 mV and settled later;
-- the a drains on o directly, with b's mirror alone (one pole): code 0
-  settled without a ring at tt_3v3_27, ss_3v0_m20 and ff_3v6_85 (201, 202
-  and 202 mV at the end of the 70 us record), tran at tt_3v3_27 started in
-  11.6 us (20.7 us before), and agc_offset's sigma fell to 2.42 mV. HD2 of
-  v1 rose from 0.17 to 0.29%, because the half-cycle steps of pk and pn now
-  reached ib1 through rz unfiltered;
-- the same with 0.1 pF across rz (0.2 us): HD2 0.22%, THD 0.25% at
-  tt_3v3_27, and code 0 at ff_3v6_85 settled to 202 mV by 50 us. Of eight
-  amp samples at ss_3v0_m20, sample 4 fell to 84 mV after its first
-  overshoot and crept up by about 1.3 mV/us: o sat near 2.1 V there (code 63
-  in span), close to the sources of the a pairs that now drive it;
-- the same with vr at 0.5 vdd, so that the same ib1 needs o 0.3 V lower
-  (1.8 V): amp sample 4 at ss_3v0_m20 recovered to 199 mV by 47 us, code 0
-  at ff_3v6_85 settled to 202 mV.
+### Code 0, third attempt: intermediate gains
 
-The last of these (revision 0c9d58d) went through a whole sign-off run on
-a clean clone. It settled code 0 at tt_3v3_27 (201.5 mV, 1.6436 MHz) and
-gave startup 19.7 / 11.7 / 18.3 us, THD 0.249 / 0.305 / 0.260%, agc
-overshoot 1.21 / 2.14 / 0.81%, model_agree 1.39 / 1.33 / 1.45% and
-agc_offset sigma 2.39 mV. But two of the 24 amp runs stopped with
-'Timestep too small' (ss_3v0_m20 sample 6 at 15.9 us, ff_3v6_85 sample 8;
-the other 22 lay at 196-206 mV), code 0 rang again at ss_3v0_m20 (between
-204 and 211 mV at the end, 7.2% over the last ten cycles, where 9f9935a
-settled at 204 mV), and span at ff_3v6_85 ran past its 30 minute time-out
-while the model and trim benches ran their decks side by side. In
-development copies of span at code 0 and ss_3v0_m20, the 0.1 pF with vr at
-0.6 vdd rang down to 203-205 mV, and vr at 0.5 vdd without the 0.1 pF
-settled to 203 mV without a ring, so the two together bring the ring back.
-The amplitude row had been met at all 24 samples, so agc_ota returned to
-its two-mirror output of 9f9935a, and amplitude_code0 and span_high stay in
-signoff/pending at tt_3v3_27 and ff_3v6_85. The one-mirror output with vr
-at 0.5 vdd and without the capacitor then ran amp at ss_3v0_m20 and
-ff_3v6_85 (development copies of 0c9d58d less the 0.1 pF, eight samples
-each): all 16 settled, at 194.6-204.0 and 196.2-205.2 mV, none stopped by
-the solver. That variant, whose THD was 0.31% at tt_3v3_27 without vr's
-change, is the next step, with a whole sign-off run before it replaces the
-two-mirror ota.
+Development copies with the leg count forced at code 0 and ff_3v6_85: half
+the gain gave a limit cycle of about 175 to 270 mV, three quarters one of
+130 to 500 mV. No gain held the envelope, so the loop's gain alone was not
+the cause. In the sign-off run of f6e85ea span at code 0 still moved by
+4.9% (tt_3v3_27) and 24.3% (ff_3v6_85) over its last ten cycles, so it gave
+no frequency or amplitude there, and amplitude_code0 and span_high went to
+signoff/pending. ss_3v0_m20 settled at 204 mV.
+
+### Code 0, fourth attempt: a linear ring, and the one-mirror ota
+
+With ib1's current saved (development copies of span at code 0, 9f9935a),
+ib1 rang between 2.5 and 6 uA with a period of 5.5 us and a damping ratio
+near 0.05 at tt_3v3_27, undamped at ff_3v6_85. pk - pn lagged the envelope
+by 0.58 us and o lagged pk - pn by 0.72 us, most of it in the two mirror
+poles on the ota's a side. Driving o from the a drains with b's mirror
+alone settled code 0 at every corner; 0.1 pF across rz then held HD2 at
+0.22%, and vr at 0.5 vdd kept o below the a sources at ss_3v0_m20. The
+sign-off run of 0c9d58d with both found code 0 ringing at ss_3v0_m20
+(7.2%) and two of 24 amp samples stopped by the solver, so agc_ota went
+back to 9f9935a. Without the 0.1 pF all 16 amp samples at ss_3v0_m20 and
+ff_3v6_85 settled (194.6-205.2 mV, development copies).
 
 ### Restart bench after aref rises
 
