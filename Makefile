@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: test meas sim tran model trim corners signoff plots model-plot datasheet rules crossings clean layout lvs pex layout-plot logic flow
+.PHONY: test meas sim tran model trim corners signoff plots model-plot datasheet budget rules crossings clean layout lvs pex layout-plot logic flow
 
 test: meas rules signoff
 
@@ -57,6 +57,10 @@ SIGNOFF_RUN ?= build/signoff/ishquadosc
 
 datasheet:
 	python3 doc/datasheet_plots.py $(SIGNOFF_RUN)
+
+# CPU time of each bench of the last signoff run, or SIGNOFF_RUN=<folder>
+budget:
+	python3 doc/budget.py $(SIGNOFF_RUN)
 
 # drawn core: magic writes the gds, then the rppd marker that it leaves out is added
 layout: build/gds/osc_core.gds

@@ -35,6 +35,23 @@ def settled_frequency(time, values, window=WINDOW, agreement=AGREEMENT):
     return last
 
 
+def cycle_frequency(time, values, cycles, agreement=AGREEMENT):
+    """Frequency over the last whole cycles, which must agree with as many
+    cycles before them. The sine must still run at the end of the record."""
+    centre = float(np.mean(values[time >= time[-1] - (time[-1] - time[0]) / 2]))
+    edges = sine.rising_crossings(time, values, level=centre)
+    if len(edges) < 2 * cycles + 1:
+        raise MeasureError(f"{max(len(edges) - 1, 0)} whole cycles, need {2 * cycles}")
+    earlier = cycles / (edges[-cycles - 1] - edges[-2 * cycles - 1])
+    last = cycles / (edges[-1] - edges[-cycles - 1])
+    if time[-1] - edges[-1] > 2 / last:
+        raise MeasureError(f"the sine stopped before the end of the record, at {1e6 * edges[-1]:.2f} us")
+    if abs(last - earlier) > agreement * last:
+        raise MeasureError(
+            f"frequency not settled: {1e-6 * earlier:.5f} then {1e-6 * last:.5f} MHz in the last two windows")
+    return last
+
+
 def period_line(f_low, f_high, low=0, high=63):
     """a and b of 1/f = a + b*code through two codes' frequencies. More code is
     more capacitance, so b must be positive."""

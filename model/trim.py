@@ -4,7 +4,7 @@ import sys
 
 from meas.model import check_finished, printed
 from meas.wave import MeasureError, report
-from model.fit import RECORD_CODE0_S, RECORD_CODE63_S, fit_line, icarus, simulate
+from model.runs import block, fit_line, icarus, simulate
 
 # clk cycles of the 10 MHz bench clock over 256 periods at 1 MHz
 TARGET = 2560
@@ -17,7 +17,7 @@ NOMINAL = {"amp_v": 0.2, "h2": 0.0, "h3": 0.0, "v2_ratio": 1.0, "phase_deg": 90.
 
 def main():
     figures = {}
-    tables = simulate([(0, RECORD_CODE0_S), (63, RECORD_CODE63_S)], figures)
+    tables = simulate([block(0), block(63)])
     a, b = fit_line(figures, tables)
 
     plusargs = {"a_s": f"{a:.12g}", "b_s": f"{b:.12g}", **NOMINAL, "target": TARGET, "timeout_s": TIMEOUT_S}

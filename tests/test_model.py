@@ -50,6 +50,29 @@ def test_short_record_fails():
         model.settled_frequency(time, values)
 
 
+def test_cycle_frequency():
+    for f in (0.63e6, 1.0e6, 1.88e6):
+        time, values = sine(f, stop=16e-6)
+        assert model.cycle_frequency(time, values, 4) == pytest.approx(f, rel=1e-5)
+
+
+def test_cycle_frequency_moving_fails():
+    # 0.3% higher over the last four cycles
+    time = np.arange(0, 16e-6, 1e-9)
+    f = np.where(time < 12e-6, 1.0e6, 1.003e6)
+    with pytest.raises(MeasureError):
+        model.cycle_frequency(time, np.sin(2 * np.pi * np.cumsum(f) * 1e-9), 4)
+
+
+def test_cycle_frequency_needs_cycles_and_a_running_sine():
+    time, values = sine(0.63e6, stop=12e-6)
+    with pytest.raises(MeasureError):
+        model.cycle_frequency(time, values, 4)
+    time, values = sine(1.0e6, stop=30e-6)
+    with pytest.raises(MeasureError):
+        model.cycle_frequency(time, values * (time < 20e-6), 4)
+
+
 def test_period_line():
     a, b = 0.6e-6, 12.5e-9
     assert model.period_line(1 / a, 1 / (a + 63 * b)) == pytest.approx((a, b), rel=1e-9)
