@@ -303,7 +303,7 @@ half the amplitude, the phases of the harmonics and noise.
 
 | plusarg | meaning | fitted from |
 |---|---|---|
-| a_s, b_s | 1/f = a_s + b_s code, in s | settled frequency of v1 at codes 0 and 63 |
+| a_s, b_s | 1/f = a_s + b_s code, in s | settled frequency of v1 in block runs of osc_core at codes 0 and 63 |
 | amp_v | settled amplitude of v1, V | code 32, harmonic fit over the last ten cycles |
 | h2, h3 | second and third harmonic of v1 relative to its fundamental | code 32, the same fit |
 | v2_ratio | amplitude of v2 over that of v1 | code 32 |
@@ -311,24 +311,31 @@ half the amplitude, the phases of the harmonics and noise.
 | tstart_s | enable to v1 within 10% of amp_v, s | code 32 |
 | step_s | sampling step of v1 and v2 (optional) | not fitted |
 
-The model bench (model/fit.py, `make model CORNER=...`) writes three decks
-around the corner's header and netlist (osc_core extracted, the other
-blocks schematic) with the sources and loads of benches/fixture.inc, and
-runs them side by side, one single-threaded ngspice each: code 0 and code
-63 with records of 60 and 45 us, and code 32 with a 60 us record, en at
-12 us in each. A frequency
-counts as settled when the last two 5 us windows agree within 0.1%, and
-the bench fails otherwise. The model then runs in Icarus at code 32
+The model bench (model/fit.py, `make model CORNER=...`) fits a_s and b_s to
+block runs of osc_core at codes 0 and 63 (model/runs.py). A block run holds
+the extracted core with its two output buffers and the read-out loads,
+biased by the bias block and vcm_gen from the bench's 10 uA, with the
+amplitude loop replaced by a bench-side proportional and integral control
+of ib1 that holds the vector length of v1 and v2 at 200 mV. It starts on
+the sine (.ic on a and b, en high) and runs for 16 us. Its frequency counts
+as settled when the last four cycles agree with the four before them
+within 0.1%, and the bench fails otherwise or when the sine has stopped.
+The other parameters come from a whole-circuit run at code 32 around the
+corner's header and netlist with the sources and loads of
+benches/fixture.inc, en at 12 us and a 60 us record, which starts once the
+block runs have ended. The model then runs in Icarus at code 32
 (model/model_bench.sv), and its frequency over 256 periods of clk_osc is
-compared with the transistors' at code 32, which the fit never saw.
+compared with the transistors' at code 32, which the fit never saw. Every
+transistor run prints its CPU time as cpu_<run>_s.
 
 The trim bench (model/trim.py, `make trim CORNER=...`) fits a_s and b_s
-again from its own runs at codes 0 and 63, also side by side, and runs rtl/trim.sv on the
-model in Icarus (model/trim_bench.sv) with a 10 MHz clock and a target of
-2560. It prints f_mhz, the model's frequency at the code that the logic
-chose, with code, done and err, and fails when the search has not ended
-with done and without err after 10 ms. The search sees only clk_osc, so
-the other parameters are the specification's nominal values.
+from its own block runs at codes 0 and 63, side by side, and runs
+rtl/trim.sv on the model in Icarus (model/trim_bench.sv) with a 10 MHz
+clock and a target of 2560. It prints f_mhz, the model's frequency at the
+code that the logic chose, with code, done and err, and fails when the
+search has not ended with done and without err after 10 ms. The search
+sees only clk_osc, so the other parameters are the specification's nominal
+values.
 
 Figures of the model and trim benches in the sign-off run of f6e85ea:
 
@@ -397,6 +404,7 @@ Make targets
 | `make crossings` | each block's shortest bench at the crossings of the ranges, writing doc/crossings.md (outside CI) |
 | `make plots` | doc/tran_tt.png from the last sign-off run (needs matplotlib) |
 | `make model-plot` | doc/model_tt.png from the model bench's folder of the last sign-off run, or MODEL_RUN (needs matplotlib) |
+| `make budget` | the runs and CPU minutes of each bench of the last sign-off run, or SIGNOFF_RUN, as a Markdown table |
 | `make clean` | removes build/ |
 
 Sign-off
@@ -425,13 +433,16 @@ an ota that was withdrawn afterwards, and the run ended SIGNOFF FAIL on its
 rows (doc/failures.md); its benches are those of the present
 configuration. .ci/run has not been timed on the present revision. The aim of 30 minutes is not met.
 A whole-circuit run on the extracted core takes 4 to 12 minutes of CPU
-(the model bench prints its own), and the configuration holds about 60 of
-them: 27 for amp and tran, 9 for the model bench, 6 for trim, one for the
+(the model bench prints its own), and the configuration holds about 50 of
+them: 27 for amp and tran, 3 for the model bench at code 32, one for the
 code_bits_swapped fault and the rest for span, agc, restart, powerup and
-centre. Each has a time-out of 60 minutes, because span at ff_3v6_85 ran
-past 30 while the model and trim benches' decks ran beside it.
-doc/failures.md (Run time) gives where the time goes in one run and what
-was tried.
+centre. The model and trim benches take codes 0 and 63 from block runs of
+the core, under half a minute of CPU each. Each whole-circuit run has a
+time-out of 60 minutes, because span at ff_3v6_85 ran past 30 while the
+model and trim benches' decks ran beside it. doc/failures.md (Run time)
+gives where the time goes in one run and what was tried. `make budget`
+prints the runs and CPU time of each bench from a sign-off run's folder
+(doc/budget.py).
 
 Documents
 ---------

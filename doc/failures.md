@@ -546,79 +546,39 @@ The earlier stop at ss_3v0_m20 was not located, so it may come back.
 
 ### Sign-off run above its 30 minutes
 
-The sign-off run recorded in the README took 55 minutes on 8 cores. One
-run of tran at tt_3v3_27 (60 us, enable at 12 us) took 445 s of CPU for
-28230 time points. A development copy with ngspice's resource report gave
-4617 equations, 3.6 Newton iterations a point, 23% of the points rejected
-and 79% of the time in device evaluation (the PSP transistors). While the
-sine runs, each 1 us cycle takes about 550 points: 200 at the 5 ns step
-limit and about 185 within 50 ns of each crossing of v2, where the
-comparator, the sample phases and the peak detector's switches change
-state one after another. The powered-down preamble before enable holds
-about 9% of the points. Attempts at the time per run, each a development
-copy of tran at tt_3v3_27:
-1. A 10 ns step limit: 'Timestep too small' at node vdd at 21.9 us, at
-   the comparator's output edge.
-2. trtol raised from 7 to 15 and to 30: the same stop at 17.4 and 18.4 us,
-   during the first comparator edges after release.
-The step limit and tolerances therefore stay as they are, and the time
-goes down only with shorter records, which the loop's settling sets. The
-model and trim benches then added 15 whole-circuit runs, the
-code_bits_swapped fault 9 more, and amp grew from 55 to 62 us, so the
-sign-off run of f6e85ea took 126 minutes (616 minutes of CPU). Two
-changes followed: code_bits_swapped is caught by main_tt in one tran run at
-tt_3v3_27 (1.2276 MHz against 0.97-1.03) instead of nine model runs, and
-the model and trim benches run their decks side by side. .ci/run on a
-clean clone of 0c9d58d then took 79.4 minutes (532 minutes of CPU), with
-faults down from 45 to 8 minutes. In that run span at ff_3v6_85 ran past
-its 30 minute time-out, because the model and trim benches' extra decks
-loaded the 8 cores beyond one simulation each; whole-circuit benches now
-time out at 60 minutes. Not fixed: the aim of 30 minutes stays unmet. The
-records are set by the loop's settling (code 0 and the slow tail at code
-63 and ss_3v0_m20), and the time a run takes by the comparator's edges,
-which the solver cannot step over at a looser tolerance (below).
+The sign-off run of f6e85ea took 126 minutes on 8 cores (616 CPU minutes),
+that of 0c9d58d 79.4 minutes (532). One tran run at tt_3v3_27 takes about
+420 s of CPU for 28000 time points, 79% of it in the PSP devices. Each 1 us
+cycle takes about 550 points: 200 at the 5 ns step limit and about 185
+within 50 ns of each crossing of v2, where the comparator and the peak
+detector's phases switch. A 10 ns step limit, and trtol 15 or 30, stopped
+with 'Timestep too small' at the first comparator edges. code_bits_swapped
+is caught by main_tt in one tran run (faults 45 to 8 minutes). Not fixed:
+the records are set by the loop's settling. Run: development copies of
+tran at tt_3v3_27, and the two sign-off runs.
+
+### Model and trim benches in parallel decks
+
+The model and trim benches ran their whole-circuit decks side by side, and
+those extra decks loaded the 8 cores beyond one simulation each, so span at
+ff_3v6_85 ran past its 30 minute time-out in the run of 0c9d58d.
+Whole-circuit benches now time out at 60 minutes. Both benches also ran
+codes 0 and 63 as whole-circuit runs (60 and 45 us, 943 s of CPU at
+tt_3v3_27 for each bench), which span runs as well. Fix: block runs of
+osc_core at those codes (below, under Model), 20 to 30 s of CPU each, and
+the model's whole-circuit run at code 32 starts after them. Run: model at
+tt_3v3_27, 478 s of CPU in all against 1383 s.
 
 ### Time step too small at reltol 1e-3
 
-With reltol 1e-3 in the .control block, tran at tt_3v3_27 stopped at
-12.79 us, 0.79 us after enable, with 'Timestep too small' at node vdd, and
-with a 10 ns step limit as well at 12.47 us. Every stop sits at a
-comparator edge or at the enable edge, in the first time step that holds a
-whole chain of logic edges (out, n1, samp and sampb, the level shifter, the
-peak detector's phases, switch drivers and arm latches). At reltol 1e-4 the
-same chain takes steps of 10 to 100 ps over the 35 ns after each crossing
-of v2. At reltol 1e-3 the step stays at 5 ns until the comparator output has
-left its rail, and the Newton iteration of the next step fails. The run
-does not recover from that failure. The likely reason, read in ngspice's
-source (osdiload.c and the transient loop) and not tested apart, is that
-the kit's PSP and r3_cmc models are OSDI devices, which ngspice evaluates
-at the last Newton iterate and not at the last accepted point, so every
-retry with a shorter step starts from the failed solution. ngspice's debug output shows the solution turning
-to NaN, every retry runs its full 100 iterations down to a step of
-6e-21 s, and 2000 iterations a point give the same stop. Node vdd is only
-the first node checked.
-
-No single node or loop carries it. 10 fF on the level shifter's latch nodes
-moved the stop to 18.4 us (the peak detector's arm latch), 20 fF on the
-comparator output to 13.8 us, and 10 fF on every internal node of zcd and
-peak_det to the enable edge at 12.0 us. The bench's supply without its
-1 ohm and 100 pF stopped at 12.65 us. In a bench of zcd alone with a sine
-at its input, two to six of eight runs stopped within 30 us with the level
-shifter, the timer reset, the start latch or the hysteresis steering
-removed one at a time, with the trigger's rppd made ideal, or with 50 fF on
-the comparator output. Where it ran through, reltol 1e-3 needed 41% fewer
-points there than reltol 1e-4.
-
-Of the about 200 points within 50 ns of a crossing at reltol 1e-4, all but
-15 lie in the 35 ns after the comparator output starts to move. Counted by
-the node that moves most in each step, they follow these edges:
-41 the zcd's delay chain and timer reset, 36 the peak detector's delayed
-phase copies, 34 the comparator output (with the 15 before it switches),
-28 the switch drivers, 18 the arm latches, 16 the phases, 15 samp and
-sampb, and 11 the level shifter.
-
-chgtol 1e-16 makes the step control follow those edges, and reltol 1e-3
-then runs to the end, but without a gain:
+With reltol 1e-3, tran at tt_3v3_27 stopped 0.79 us after enable with
+'Timestep too small' at node vdd, also with a 10 ns step limit. Every stop
+sits at a comparator edge or the enable edge, in the first step that holds
+a whole chain of logic edges, where the step stays at 5 ns and the Newton
+iteration fails and does not recover, likely because ngspice evaluates the
+OSDI devices at the failed iterate on each retry (read in its source, not
+tested apart). Capacitance on single nodes of zcd and peak_det only moved
+the stop. chgtol 1e-16 lets reltol 1e-3 run through, but without a gain:
 
 | options | analysis time, s | points accepted | rejected | thd_pct | f_mhz | v2_amp_mv | pk ripple, mV |
 |---|---|---|---|---|---|---|---|
@@ -626,8 +586,7 @@ then runs to the end, but without a gain:
 | reltol 1e-3, chgtol 1e-16, 5 ns | 445 | 30493 | 9218 | 0.2057 | 0.9958 | 207.09 | 13.0 |
 | reltol 1e-3, chgtol 1e-16, 10 ns | 416 | 25259 | 9612 | 0.2011 | 0.9950 | 207.03 | 8.5 |
 
-chgtol 1e-15 stopped at 18.9 us. Not fixed: the options stay as they are.
-Run: development copies of tran at tt_3v3_27 and a bench of zcd alone.
+Not fixed. Run: development copies of tran at tt_3v3_27 and a bench of zcd alone.
 
 ## Drawn core
 
@@ -718,3 +677,29 @@ predicts 17 ns of extra period at code 32, where 14 ns were measured at
 tt_3v3_27. The row holds with 0.6% to spare. Not fixed yet: bottom-plate
 wiring in proportion to each bit's weight would make the array linear
 again. Run: make model at tt_3v3_27 and ss_3v0_m20.
+
+### Block runs slow on bench-side bias
+
+The first block runs of osc_core for the model took ib2 and ib3 from 6 uA
+bench sources and vcmi from an ideal source, as benches/core.sp does.
+Against the whole circuit's 0.73515 MHz at code 63 and tt_3v3_27, they ran
+0.01% fast with the ideal vcmi but 0.69% slow with vcm_gen, whose vcmi
+carries 4 to 7 mV of ripple from the resistors' currents. 6.2 uA in ib2
+and ib3, as the bias block gives, raised the frequency by 0.54%: it follows
+the conveyors' bias by about 0.16% for each 1% of current. A 10 mV higher
+amplitude moved code 0 by only 0.016%. Fix: the block run takes its bias
+from the bias block and its common mode from vcm_gen, fed from the bench's
+10 uA, so both follow the corner as in the IP. Code 0 still runs 0.40% and
+code 63 0.14% below the whole circuit at tt_3v3_27, which lowers the model
+at code 32 by about 0.2%; the cause was not isolated. Run: development
+decks of the block at tt_3v3_27, then model at tt_3v3_27.
+
+### Block run's integrator without a DC path
+
+The bench's control of ib1 integrates the amplitude error on a capacitor.
+In the operating point at code 63 that node had no DC path but the 1 TOhm
+shunts, so it settled at -120 V, ib1 sat at its 2 uA clamp and the sine
+halved every cycle, while code 0 started on the sine all the same. Fix: the
+integrator's current is held at zero at time zero and its node starts at
+0 V. Run: trim at tt_3v3_27 with 30 us records, then a development deck at
+code 63 (0.7341 MHz from the first cycle).
