@@ -37,11 +37,17 @@ def centre_step(time, node, at, cycles=2):
     return float(np.mean(node[second]) - np.mean(node[first]))
 
 
-def recovery(table, change, band=0.05):
+def recovery(table, enable, change, band=0.05, steady=5e-6):
     """Time after a code change until every cycle of v1 lies within band of the
-    final amplitude."""
+    final amplitude. The envelope must be steady over the last cycles before the
+    change, or the figure would hold the tail of the start-up."""
     grid, v1, _ = outputs(table)
     centre = float(np.mean(v1[grid > grid[-1] - 5e-6]))
+    ends, sizes = envelope.cycles(grid, v1, centre, start=enable)
+    try:
+        envelope.check_steady(ends, sizes, change - steady, change)
+    except MeasureError as error:
+        raise MeasureError(f"before the code change: {error}") from None
     ends, sizes = envelope.cycles(grid, v1, centre, start=change)
     return envelope.settle_time(ends, sizes, change, band=band)
 
@@ -60,5 +66,5 @@ if __name__ == "__main__":
         "bp_max_running_v": highest(time, plates, enable, time[-1]),
         "a_step_mv": 1e3 * centre_step(time, column(table, "v(xdut.a)"), change),
         "a_max_before_vddl_v": float(np.max(column(table, "v(xdut.a)")[time <= logic_up])),
-        "code_recovery_us": 1e6 * recovery(table, change),
+        "code_recovery_us": 1e6 * recovery(table, enable, change),
     })

@@ -251,3 +251,28 @@ def test_span_unsettled_code_keeps_only_the_plates(tmp_path):
     assert missing.startswith("code 0:")
     found, missing = span.code_figures(span_table(tmp_path, "c.dat", 30e-6), 63, "fmin_mhz")
     assert found == {} and missing.startswith("code 63:")
+
+
+def recovery_table(tmp_path, settle_tau):
+    """v1 settling from enable with settle_tau, then stepping 10% at 40 us and
+    recovering with a time constant of 2 us."""
+    columns = signals.table(stop=70e-6, tau=settle_tau)
+    time = columns["time"]
+    change = 40e-6
+    dip = np.where(time > change, 0.1 * np.exp(-(time - change) / 2e-6), 0.0)
+    for name in ("v(v1)", "v(v2)"):
+        columns[name] = signals.VCM + (columns[name] - signals.VCM) * (1 - dip)
+    return load(signals.write(tmp_path / "powerup.dat", columns)), signals.EN, change
+
+
+def test_code_recovery(tmp_path):
+    table, enable, change = recovery_table(tmp_path, 2e-6)
+    # 10% to 5% takes 2 us * ln(2), judged at the end of a cycle, which sizes the
+    # envelope half a period late
+    assert 2 * np.log(2) <= 1e6 * powerup.recovery(table, enable, change) <= 2 * np.log(2) + 1.5
+
+
+def test_code_recovery_needs_a_settled_envelope(tmp_path):
+    table, enable, change = recovery_table(tmp_path, 30e-6)
+    with pytest.raises(MeasureError, match="before the code change"):
+        powerup.recovery(table, enable, change)
