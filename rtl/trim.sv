@@ -1,12 +1,12 @@
 `timescale 1ns / 1ps
 
 module trim #(
-  // The 40 us wait after a code change is over twice the slowest amplitude
-  // recovery measured on transistors after a bit 5 switch (code 32 to 31,
-  // 17.4 us at tt_3v3_27, powerup bench). The first code waits 60 us, the
-  // start-up limit of the IP, because start may come together with en.
+  // The 50 us wait after a code change is over twice the slowest amplitude
+  // recovery measured on transistors after a bit 5 switch from a settled sine
+  // (code 32 to 31, 23.7 us at ff_3v6_85, powerup bench). The first code waits
+  // 60 us, the start-up limit of the IP, because start may come together with en.
   parameter int unsigned WAIT_START = 600,
-  parameter int unsigned WAIT_CODE = 400,
+  parameter int unsigned WAIT_CODE = 500,
   parameter int unsigned PERIODS = 256,
   // An osc period outside 4 to 64 clk cycles (2.5 MHz to 156 kHz) is no
   // oscillation of the core: chatter below, a dead oscillator above.

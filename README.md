@@ -134,7 +134,10 @@ core stays clamped for about 4 us while the bias settles, and v1 carries a
 glitch of up to 0.5 V for less than 0.5 us while the output buffers start.
 vcm sags by up to 0.3 V during that clamp and returns when the core is
 released (see doc/failures.md). A code change while running moves the
-centre of node A by a few mV, and the amplitude recovers within the time
+centre of node A by a few mV. The bottom plates of the bits that switch on
+are pulled from a few hundred mV to vss at once, which moves node A by up
+to about 100 mV: a switch from code 32 to 31 at a peak of the sine took v1
+from 202 to 42 mV at ff_3v6_85. The amplitude recovers within the time
 printed as code_recovery_us by the powerup bench.
 
 ![v1 from enable and the settled quadrature pair at tt_3v3_27](doc/tran_tt.png)
@@ -186,10 +189,12 @@ most target. It then counts the neighbours of the result (and the result
 itself where the search never counted it), and keeps whichever of the
 three counts lies nearest to target, because a plain binary search can
 leave the frequency a whole step (about 1.7%) from the target. Every code
-change is followed by a 40 us wait, about twice the amplitude recovery
-after a switch from code 32 to 31 on transistors (19.3 us at tt_3v3_27
-in the powerup bench of the sign-off run of a56c58f, 17.4 us in that of
-f6e85ea). A search takes 7 or 8 counts, about 2.5 ms at 1 MHz.
+change is followed by a 50 us wait, about twice the slowest amplitude
+recovery after a switch from code 32 to 31 on transistors, made 36 us after
+enable once the envelope has settled (14.5, 11.5 and 23.7 us at tt_3v3_27,
+ss_3v0_m20 and ff_3v6_85, `signoff sim` of the powerup bench of revision
+c0e066a at each corner). A search takes 7 or 8
+counts, about 2.6 ms at 1 MHz.
 
 Every wait and every count is bounded in clk cycles, and no counter
 wraps. An osc period is accepted between 4 and 64 clk cycles (2.5 MHz down
