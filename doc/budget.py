@@ -98,9 +98,10 @@ def check_times(root, sim):
         raise BudgetError(f"{report}: unreadable ({error})") from None
 
 
-def table(root, sim=False):
+def table(roots, sim=False):
+    roots = [roots] if isinstance(roots, Path) else roots
     benches = {}
-    for bench, folder in runs(root):
+    for bench, folder in [run for root in roots for run in runs(root)]:
         cpu, source = cpu_time(folder)
         entry = benches.setdefault(bench, {"cpu": [], "records": set(), "sources": set()})
         entry["cpu"].append(cpu / 60)
@@ -119,8 +120,8 @@ def table(root, sim=False):
                      f"{', '.join(sorted(entry['sources']))} |")
     lines.append(f"| total | {sum(len(entry['cpu']) for entry in benches.values())} | | | | {total:.1f} | |")
 
-    checks = check_times(root, sim)
-    if checks:
+    checks = {name: seconds for root in roots for name, seconds in check_times(root, sim).items()}
+    if checks and len(roots) == 1:
         lines.append("")
         lines.append("| check | wall min |")
         lines.append("|---|---|")
@@ -130,11 +131,12 @@ def table(root, sim=False):
 
 def main():
     parser = argparse.ArgumentParser(description="CPU time of each bench of a sign-off run")
-    parser.add_argument("folder", type=Path, help="build/signoff/ishquadosc, or the --out folder of signoff sim")
-    parser.add_argument("--sim", action="store_true", help="a signoff sim folder, which has no report.json")
+    parser.add_argument("folders", type=Path, nargs="+",
+                        help="build/signoff/ishquadosc, or the --out folders of signoff sim runs")
+    parser.add_argument("--sim", action="store_true", help="signoff sim folders, which have no report.json")
     args = parser.parse_args()
     try:
-        print(table(args.folder, args.sim))
+        print(table(args.folders, args.sim))
     except BudgetError as error:
         print(f"budget: {error}", file=sys.stderr)
         sys.exit(1)

@@ -62,3 +62,9 @@ def test_missing_report_fails(tmp_path):
     with pytest.raises(budget.BudgetError):
         budget.table(tmp_path)
     assert budget.table(tmp_path, sim=True)
+
+
+def test_several_sim_folders(tmp_path):
+    deck_run(tmp_path / "a", "tran", "tt_3v3_27", [360])
+    deck_run(tmp_path / "b", "tran", "ss_3v0_m20", [480])
+    assert "| tran | 2 | 60 | 7.0 | 8.0 | 14.0 | ngspice |" in budget.table([tmp_path / "a", tmp_path / "b"], sim=True).splitlines()

@@ -651,6 +651,18 @@ package that CI installs where Icarus is missing stopped with an assertion
 in of_JOIN_DETACH. The wait is now a loop on clk with a time limit, which
 both versions run. Run: benches/logic.py with each version's iverilog.
 
+### Wait after a code change short at ff_3v6_85
+
+The powerup bench switched from code 32 to 31 18 us after enable, inside
+start-up, and read recoveries of 17.4, 16.6 and 10.5 us, on which the 40 us
+wait rested. With the switch 40 us after enable and the record ending 25 us
+later, tt_3v3_27 failed: the envelope dipped to 115 mV, overshot to 238 mV
+and was still moving by 2.7% at the end. The bits switched on pull their
+bottom plates from about 0.3 V to vss within 1 ns, which moved node A by
+-103 mV at ff_3v6_85, where the switch fell on a peak and v1 fell to 42 mV.
+Fix: the switch 36 us after enable and 36 us of record after it, giving
+14.5, 11.5 and 23.7 us, and a wait of 50 us. Run: powerup at each corner.
+
 ## Model
 
 ### Model 8% fast at ff_3v6_85
