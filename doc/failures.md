@@ -588,6 +588,27 @@ the stop. chgtol 1e-16 lets reltol 1e-3 run through, but without a gain:
 
 Not fixed. Run: development copies of tran at tt_3v3_27 and a bench of zcd alone.
 
+### Other solver options at tt_3v3_27
+
+Four option sets were tried on copies of the tran deck at tt_3v3_27, each
+against the configuration's method=gear, reltol=1e-4 and rshunt=1e12.
+method=trap stopped with 'Timestep too small' at node vdd at 17.38 us and
+reltol 2e-4 at 12.47 us, both at the first logic edges after enable. The
+KLU solver ran through 14% faster with the rows' figures unmoved, short of
+the 20% that would pay for a change; abstol 1e-10 with vntol 1e-5 saved 8%
+and moved thd from 0.2055 to 0.2059%, and abstol 1e-10 added nothing to KLU. Not
+changed:
+
+| options added | CPU, s | points | thd_pct | phase_deg | f_mhz | v1_amp_mv | v2_amp_mv |
+|---|---|---|---|---|---|---|---|
+| none (signoff sim of tran) | 452 | 28260 | 0.2055 | 90.70 | 0.9958 | 201.8 | 207.1 |
+| klu | 389 | 28242 | 0.2055 | 90.70 | 0.9958 | 201.8 | 207.1 |
+| abstol=1e-10 vntol=1e-5 | 415 | 28243 | 0.2059 | 90.70 | 0.9958 | 201.8 | 207.1 |
+| klu abstol=1e-10 | 397 | 28240 | 0.2058 | 90.70 | 0.9958 | 201.8 | 207.1 |
+
+Run: tran at tt_3v3_27 and development copies of its deck, one ngspice
+each. CPU is the user time of the process (with the post for the first row).
+
 ## Drawn core
 
 ### Gate straps too close to the diffusion contacts
