@@ -342,35 +342,38 @@ search has not ended with done and without err after 10 ms. The search
 sees only clk_osc, so the other parameters are the specification's nominal
 values.
 
-Figures of the model and trim benches in the sign-off run of f6e85ea:
+Figures of the model and trim benches from `signoff sim` of each bench at
+each corner on revision 450bae3 (the circuits of f6e85ea, osc_core
+extracted and the other blocks schematic):
 
 | figure | tt_3v3_27 | ss_3v0_m20 | ff_3v6_85 |
 |---|---|---|---|
-| f at code 0, MHz | 1.6434 | 1.4330 | 1.8781 |
-| f at code 63, MHz | 0.73515 | 0.63405 | 0.85190 |
-| a_s, ns | 608.48 | 697.85 | 532.45 |
-| b_s, ns | 11.933 | 13.957 | 10.181 |
+| f at code 0, block run, MHz | 1.6368 | 1.4312 | 1.8657 |
+| f at code 63, block run, MHz | 0.73409 | 0.63397 | 0.84959 |
+| a_s, ns | 610.93 | 698.73 | 535.99 |
+| b_s, ns | 11.925 | 13.947 | 10.175 |
 | amp_v, mV | 201.8 | 200.6 | 202.1 |
 | h2, % | 0.169 | 0.262 | 0.157 |
 | h3, % | 0.059 | 0.029 | 0.091 |
-| v2_ratio | 1.0262 | 1.0234 | 1.0291 |
+| v2_ratio | 1.0262 | 1.0233 | 1.0291 |
 | phase_deg | 90.70 | 90.39 | 90.97 |
 | tstart_s, us | 20.68 | 11.74 | 20.93 |
-| f at code 32, transistors, MHz | 0.9958 | 0.8622 | 1.1483 |
-| f at code 32, model, MHz | 1.0098 | 0.8738 | 1.1652 |
-| f_err_pct (model_agree, at most 2) | 1.40 | 1.34 | 1.47 |
-| CPU time of the runs at codes 0, 63 and 32, s | 689, 254, 440 | 556, 224, 407 | 699, 295, 470 |
+| f at code 32, whole circuit, MHz | 0.9958 | 0.8622 | 1.1483 |
+| f at code 32, model, MHz | 1.0075 | 0.8734 | 1.1606 |
+| f_err_pct (model_agree, at most 2) | 1.18 | 1.29 | 1.07 |
+| model: CPU time of the runs at codes 0, 63 and 32, s | 20, 29, 426 | 29, 23, 399 | 23, 22, 523 |
 | trim: code chosen | 33 | 22 | 46 |
 | trim: done, err | 1, 0 | 1, 0 | 1, 0 |
-| trim: f_mhz (0.99-1.01 MHz) | 0.99773 | 0.99511 | 0.99923 |
+| trim: f_mhz (0.99-1.01 MHz) | 0.99555 | 0.99448 | 0.99596 |
+| trim: CPU time of the runs at codes 0 and 63, s | 20, 30 | 29, 20 | 19, 18 |
 
-The model runs about 1.4% fast at code 32 at every corner because 1/f is
-not quite linear in the code (doc/failures.md). Each chosen code is the
-one whose model frequency lies nearest to 1 MHz. A bench takes as long as
-its longest transistor run: the model bench at ss_3v0_m20 took 492 s with
-its three runs side by side (revision def08ef, whose circuits are those of
-9f9935a), against about 20 minutes one after the other, with the same
-figures.
+The whole circuit ran at 1.6434, 1.4330 and 1.8781 MHz at code 0 and at
+0.73515, 0.63405 and 0.85190 MHz at code 63 (the model bench's
+whole-circuit runs in the sign-off run of f6e85ea), so the block runs lie
+0.13 to 0.66% below it at code 0 and 0.01 to 0.27% below at code 63
+(doc/failures.md). The model runs 1.1 to 1.3% fast at code 32 because 1/f
+is not quite linear in the code. Each chosen code is the one whose model
+frequency lies nearest to 1 MHz.
 
 The planted fault code_bits_swapped (tests/faults/code_bits_swapped.patch)
 swaps code4 and code5 on the core's instance, so code 32 switches the
