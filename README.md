@@ -343,7 +343,7 @@ sees only clk_osc, so the other parameters are the specification's nominal
 values.
 
 Figures of the model and trim benches from `signoff sim` of each bench at
-each corner on revision 450bae3 (the circuits of f6e85ea, osc_core
+each corner on revision a4712ac (the circuits of f6e85ea, osc_core
 extracted and the other blocks schematic):
 
 | figure | tt_3v3_27 | ss_3v0_m20 | ff_3v6_85 |
