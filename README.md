@@ -152,7 +152,10 @@ core stays clamped for about 4 us while the bias settles, and v1 carries a
 glitch of up to 0.5 V for less than 0.5 us while the output buffers start.
 vcm sags by up to 0.3 V during that clamp and returns when the core is
 released (see doc/failures.md). A code change while running moves the
-centre of node A by a few mV, and the amplitude recovers within the time
+centre of node A by a few mV. The bottom plates of the bits that switch on
+are pulled from a few hundred mV to vss at once, which moves node A by up
+to about 100 mV: a switch from code 32 to 31 at a peak of the sine took v1
+from 202 to 42 mV at ff_3v6_85. The amplitude recovers within the time
 printed as code_recovery_us by the powerup bench.
 
 ![v1 from enable and the settled quadrature pair at tt_3v3_27](doc/tran_tt.png)
@@ -195,6 +198,7 @@ Make targets
 | `make crossings` | each block's shortest bench at the crossings of the ranges, writing doc/crossings.md (outside CI) |
 | `make plots` | doc/tran_tt.png from the last sign-off run (needs matplotlib) |
 | `make model-plot` | doc/model_tt.png from the model bench's folder of the last sign-off run, or MODEL_RUN (needs matplotlib) |
+| `make budget` | the runs and CPU minutes of each bench of the last sign-off run, or SIGNOFF_RUN, as a Markdown table |
 | `make clean` | removes build/ |
 
 Sign-off
@@ -223,13 +227,16 @@ an ota that was withdrawn afterwards, and the run ended SIGNOFF FAIL on its
 rows (doc/failures.md); its benches are those of the present
 configuration. .ci/run has not been timed on the present revision. The aim of 30 minutes is not met.
 A whole-circuit run on the extracted core takes 4 to 12 minutes of CPU
-(the model bench prints its own), and the configuration holds about 60 of
-them: 27 for amp and tran, 9 for the model bench, 6 for trim, one for the
+(the model bench prints its own), and the configuration holds about 50 of
+them: 27 for amp and tran, 3 for the model bench at code 32, one for the
 code_bits_swapped fault and the rest for span, agc, restart, powerup and
-centre. Each has a time-out of 60 minutes, because span at ff_3v6_85 ran
-past 30 while the model and trim benches' decks ran beside it.
-doc/failures.md (Run time) gives where the time goes in one run and what
-was tried.
+centre. The model and trim benches take codes 0 and 63 from block runs of
+the core, under half a minute of CPU each. Each whole-circuit run has a
+time-out of 60 minutes, because span at ff_3v6_85 ran past 30 while the
+model and trim benches' decks ran beside it. doc/failures.md (Run time)
+gives where the time goes in one run and what was tried. `make budget`
+prints the runs and CPU time of each bench from a sign-off run's folder
+(doc/budget.py).
 
 Documents
 ---------
