@@ -86,16 +86,17 @@ TOP ?= osc_core
 rules: layout
 	python3 layout/rules.py $(GDS) $(TOP)
 
-# each block's shortest bench at the crossings, outside CI; tran takes about 6 minutes a run.
-# make crossings CROSSING_BENCHES="stab bias" runs some of them, JOBS=4 four at a time
+# each block's shortest bench, tran and span at the crossings, outside CI
+# make crossings CROSSING_BENCHES="stab bias" CROSSINGS=ff_3v0_85 runs some of them, JOBS=4 four at a time
 CROSSING_BENCHES ?=
+CROSSINGS ?=
 JOBS ?= 2
 
 crossings: layout
 	rm -rf build/crossings
 	mkdir -p build/crossings/logs
 	git describe --always --dirty > build/crossings/revision
-	python3 crossings/report.py --list $(CROSSING_BENCHES) > build/crossings/runs
+	python3 crossings/report.py --list $(CROSSING_BENCHES) --crossings $(CROSSINGS) > build/crossings/runs
 	xargs -P $(JOBS) -L 1 sh -c '$(SIGNOFF) sim crossings/crossings.toml "$$0" --corner "$$1" --samples 0 --out "build/crossings/$$0/$$1" \
 		> "build/crossings/logs/$$0.$$1.log" 2>&1; echo $$? > "build/crossings/logs/$$0.$$1.rc"' < build/crossings/runs
 	python3 crossings/report.py --out doc/crossings.md

@@ -125,8 +125,15 @@ xms3p vss f0d sp vdd sg13_hv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * about 1.5 us, so the added delay does not matter.
 xrf0 f0 f0d vss rppd w=0.5u l=192u
 xcf0 f0d vss cap_cmim w=6u l=6u
-xmfn fire f0 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xmfp fire f0 vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* f0, fire and both latch nodes carry 54 ff, and fire has long channels, so
+* every edge that follows t's slow ramp takes 3 to 25 ns and holds enough
+* charge for the simulator's step control to see it. With about 5 ff there,
+* fire and the start latch flipped inside one 1.2 ns step at the pulse's
+* start, and the run stopped with the time step collapsed.
+xcf0s f0 vss cap_cmim w=6u l=6u
+xmfn fire f0 vss vss sg13_hv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmfp fire f0 vdd vdd sg13_hv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xcfire fire vss cap_cmim w=6u l=6u
 
 * start latch
 * Set by the first timer pulse after enable and cleared while disabled. Until
@@ -141,6 +148,8 @@ xml2p1 ls2 fire vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xml2p2 stb started ls2 vdd sg13_hv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xml2n1 stb fire vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xml2n2 stb started vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xcst started vss cap_cmim w=6u l=6u
+xcstb stb vss cap_cmim w=6u l=6u
 
 * run gating
 xmg1n run_hb en_h gn vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u

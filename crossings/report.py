@@ -28,6 +28,7 @@ BENCHES = [
     ("peak_det, agc_ota", "agc_offset", ["offset_mv", "pd_gap_ns"]),
     ("ishquadosc", "tran", ["startup_us", "thd_pct", "phase_deg", "f_mhz", "v1_amp_mv", "v2_amp_mv",
                             "power_mw"]),
+    ("ishquadosc", "span", ["fmax_mhz", "fmin_mhz", "v1_amp_code0_mv", "v1_amp_code63_mv", "bp_max_code0_v"]),
 ]
 
 # budgets that no locked row holds
@@ -176,7 +177,7 @@ def run_result(base, bench, corner, limits):
     if not notes:
         met = [row for row, _, _ in verdicts]
         notes.append("works" + (", " + " and ".join(met) + " met" if met else ""))
-    return shown or "none", "; ".join(notes), exit_code == 0 and bool(figures)
+    return shown or "none", "; ".join(notes), exit_code == 0 and not missing
 
 
 def revision(base):
@@ -207,7 +208,7 @@ def write(base):
         "",
         "## Results",
         "",
-        f"Every figure below was made by make crossings at revision {revision(base)}: core and tran on the "
+        f"Every figure below was made by make crossings at revision {revision(base)}: core, tran and span on the "
         "extracted osc_core (make layout), every other block on its schematic.",
         "The statement of a run names each row that signoff sim found missed, each figure that the run",
         "did not give, and each of these signs that a block stops working or leaves its budget:",
@@ -227,18 +228,20 @@ def write(base):
     absent = []
     failed = []
     for block, bench, _ in BENCHES:
-        ran = False
+        missing = []
         for corner in corners:
             result = run_result(base, bench, corner, limits)
             if result is None:
+                missing.append(corner["name"])
                 continue
-            ran = True
             shown, statement, complete = result
             lines.append(f"| {block} | {bench} | {corner['name']} | {shown} | {statement} |")
             if not complete:
                 failed.append(f"{bench} at {corner['name']}: {statement}")
-        if not ran:
+        if len(missing) == len(corners):
             absent.append(bench)
+        elif missing:
+            absent.append(f"{bench} at {' and '.join(missing)}")
     if absent:
         lines += ["", "Not run at this revision: " + ", ".join(absent) + "."]
     return "\n".join(lines) + "\n", failed
@@ -248,17 +251,23 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--list", nargs="*", metavar="BENCH",
                         help="print a bench and a crossing a line, for the runs of these benches")
+    parser.add_argument("--crossings", nargs="*", metavar="CROSSING",
+                        help="with --list, only these crossings")
     parser.add_argument("--runs", default="build/crossings", type=Path)
     parser.add_argument("--out", type=Path)
     options = parser.parse_args()
     try:
         if options.list is not None:
             known = [name for _, name, _ in BENCHES]
+            unknown = set(options.crossings or []) - {corner["name"] for corner in crossings()}
+            if unknown:
+                raise ReportError(f"{', '.join(sorted(unknown))} is not a crossing of {CONFIG}")
             for bench in options.list or known:
                 if bench not in known:
                     raise ReportError(f"{bench} is not a crossings bench")
                 for corner in crossings():
-                    print(bench, corner["name"])
+                    if not options.crossings or corner["name"] in options.crossings:
+                        print(bench, corner["name"])
             return 0
         text, failed = write(options.runs)
     except (ReportError, KeyError, ValueError) as error:
@@ -269,7 +278,7 @@ def main():
     else:
         sys.stdout.write(text)
 
-    # a run that signoff sim could not finish fails the target, after the table records it
+    # a run that signoff sim could not finish, or that left a figure out, fails the target after the table records it
     for run in failed:
         print(f"crossings: {run}", file=sys.stderr)
     return 1 if failed else 0

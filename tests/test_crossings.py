@@ -1,0 +1,62 @@
+import importlib.util
+
+spec = importlib.util.spec_from_file_location("report", "crossings/report.py")
+report = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(report)
+
+SPAN = {"fmax_mhz": 1.6436, "fmin_mhz": 0.7351, "v1_amp_code0_mv": 201.5, "v1_amp_code63_mv": 200.2,
+        "bp_max_code0_v": 0.488}
+
+
+def corner(name):
+    return next(corner for corner in report.crossings() if corner["name"] == name)
+
+
+def write_run(base, bench, name, figures, code, log_lines=()):
+    folder = base / bench / name / "spec" / bench / name
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("".join(f"{key} = {value}\n" for key, value in figures.items()))
+    logs = base / "logs"
+    logs.mkdir(exist_ok=True)
+    (logs / f"{bench}.{name}.log").write_text("\n".join(log_lines) + "\n")
+    (logs / f"{bench}.{name}.rc").write_text(f"{code}\n")
+
+
+def test_span_run_that_went_through(tmp_path):
+    write_run(tmp_path, "span", "ff_3v0_85", SPAN, 0,
+              ["row span_high, met: 1.6436 MHz (at least 1.1) at ff_3v0_85"])
+    shown, statement, complete = report.run_result(tmp_path, "span", corner("ff_3v0_85"), report.rows())
+    assert "fmax_mhz 1.644" in shown and "bp_max_code0_v 0.488" in shown
+    assert statement == "works, span_high met"
+    assert complete
+
+
+def test_stopped_run_names_the_stop(tmp_path):
+    write_run(tmp_path, "span", "ff_3v0_85", {"bp_max_code0_v": 0.51}, 1,
+              ["span ff_3v0_85: ngspice stopped: Timestep too small; see build/crossings/span/ff_3v0_85"])
+    shown, statement, complete = report.run_result(tmp_path, "span", corner("ff_3v0_85"), report.rows())
+    assert statement.startswith("signoff sim exited with 1: ngspice stopped: Timestep too small")
+    assert "no value for fmax_mhz, fmin_mhz, v1_amp_code0_mv, v1_amp_code63_mv" in statement
+    assert not complete
+
+
+def test_missing_run_is_named(tmp_path):
+    (tmp_path / "revision").write_text("abc1234\n")
+    write_run(tmp_path, "tran", "ff_3v0_85", {"thd_pct": 0.2}, 0)
+    text, failed = report.write(tmp_path)
+    assert "| ishquadosc | tran | ff_3v0_85 |" in text
+    not_run = text.split("Not run at this revision: ")[1]
+    assert "tran at ss_3v6_m20 and" in not_run and ", span." in not_run
+    assert any(run.startswith("tran at ff_3v0_85: no value for startup_us") for run in failed)
+
+
+def test_span_is_a_crossings_bench(capsys, monkeypatch):
+    monkeypatch.setattr("sys.argv", ["report.py", "--list", "span"])
+    assert report.main() == 0
+    assert "span ff_3v0_85" in capsys.readouterr().out.splitlines()
+
+
+def test_list_of_one_crossing(capsys, monkeypatch):
+    monkeypatch.setattr("sys.argv", ["report.py", "--list", "tran", "span", "--crossings", "ff_3v0_85"])
+    assert report.main() == 0
+    assert capsys.readouterr().out.splitlines() == ["tran ff_3v0_85", "span ff_3v0_85"]

@@ -411,6 +411,23 @@ the first timer pulse after enable. With 100 pF at the bench's vdd pin and
 The cause was not isolated further. Run: span at tt_3v3_27, before and
 after.
 
+### Time step too small at the first timer pulse
+
+Two amp samples of 0c9d58d stopped with 'Timestep too small' at node vdd.
+Their decks, rerun with every node of zcd and peak_det saved, stopped at
+the same points, 15.88 us (ss_3v0_m20, sample 6) and 18.75 us (ff_3v6_85,
+sample 8), where t reached the trigger's upper threshold. In the last
+accepted steps of 1 to 1.3 ns, f0 fell by 0.3 V a step and fire had just
+left vss. fire and the start latch behind it, with about 5 fF each, would
+have flipped inside the next step. Their charge lies below the solver's
+charge tolerance, so the step was not cut ahead of them, and the Newton
+iteration failed there without recovering. Fix: 54 fF on f0, a fire
+inverter of 4 um channels with 54 fF, and 54 fF on each node of the start
+latch. f0, fire and the latch now take about 25, 12 and 3 ns and are
+followed in steps of 0.05 to 0.7 ns. Either f0's capacitor or the slower
+fire alone carried sample 6 past the pulse. Runs: development copies of
+the two amp decks with the new zcd, and restart at the three corners.
+
 ### Amplitude samples at ss_3v0_m20 still settling at 55 us
 
 In the sign-off run of a56c58f, four of the eight amp samples at
