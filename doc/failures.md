@@ -428,6 +428,23 @@ followed in steps of 0.05 to 0.7 ns. Either f0's capacitor or the slower
 fire alone carried sample 6 past the pulse. Runs: development copies of
 the two amp decks with the new zcd, and restart at the three corners.
 
+### Comparator chatter while the core is clamped
+
+In the deck of ff_3v6_85 sample 8, v2 sat 4 to 8 mV above vcm while the
+core was clamped, within the comparator's hysteresis once its offset is
+counted, and samp toggled about every 11 ns in bursts between 14.45 and
+15.9 us, some 100 edges. Each swap of the hysteresis steering, 9 ns after
+an edge at that corner, kicked da and db by about 100 mV through the
+switches' gates, against the 18 mV that the steered current holds, and
+flipped the output back. The bursts took 18900 points in 2 us, and every
+edge reset the timer, so the first pulse came 6.8 us after enable instead
+of about 3.9 us. A bench of zcd and peak_det alone, its input ramped
+through the threshold at 0.5 mV/us, showed one bounce (three edges) at
+each of four seeds, and half-width dummies on da and db driven by the
+opposite phases did not remove it. Not fixed. Runs: a development copy of
+the amp deck at ff_3v6_85, sample 8, and the bench of zcd alone at that
+corner.
+
 ### Amplitude samples at ss_3v0_m20 still settling at 55 us
 
 In the sign-off run of a56c58f, four of the eight amp samples at
