@@ -8,6 +8,7 @@ from pathlib import Path
 
 CONFIG = Path("crossings/crossings.toml")
 LIMITS = Path("signoff/ishquadosc.limits.toml")
+OWN = Path("signoff/ishquadosc.toml")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 PROCESS = {"ss": "slow", "ff": "fast", "tt": "typical", "sf": "slow n, fast p", "fs": "fast n, slow p"}
@@ -53,9 +54,13 @@ def crossings():
 
 
 def rows():
-    if not LIMITS.is_file():
-        raise ReportError(f"no {LIMITS}")
-    return {row["name"]: row for row in tomllib.loads(LIMITS.read_text()).get("spec", [])}
+    """The locked rows and the configuration's own, by name."""
+    found = {}
+    for path in (LIMITS, OWN):
+        if not path.is_file():
+            raise ReportError(f"no {path}")
+        found.update({row["name"]: row for row in tomllib.loads(path.read_text()).get("spec", [])})
+    return found
 
 
 def describe(corner):
@@ -160,24 +165,32 @@ def run_result(base, bench, corner, limits):
     stab = read_figures(base / "stab" / corner["name"]) if (base / "stab" / corner["name"]).is_dir() else {}
 
     notes = []
-    if exit_code != 0:
-        complaint = read_complaint(log, bench, corner["name"])
+    verdicts = read_rows(log)
+    missed = [(row, status, text) for row, status, text in verdicts if not status.startswith("met")]
+    elsewhere = [verdict for verdict in missed if verdict[0] in limits and "corners" in limits[verdict[0]]]
+    missed = [verdict for verdict in missed if verdict not in elsewhere]
+    stopped = exit_code != 0 and not (missed or elsewhere)
+    complaint = read_complaint(log, bench, corner["name"]) if exit_code != 0 else None
+    if stopped or complaint:
         notes.append(f"signoff sim exited with {exit_code}" + (f": {complaint}" if complaint else
                                                                f" (build/crossings/logs/{log.name})"))
-    verdicts = read_rows(log)
-    for row, status, text in verdicts:
-        if not status.startswith("met"):
-            notes.append(f"row {row} {status}: {text.split(' at ')[0]}")
+    for row, status, text in missed:
+        notes.append(f"row {row} {status}: {text.rsplit(' at ', 1)[0]}")
     wanted = next(shown for _, name, shown in BENCHES if name == bench)
     missing = [name for name in wanted if name not in figures]
     if missing:
         notes.append("no value for " + ", ".join(missing))
     notes += block_checks(bench, figures, corner, limits, stab)
     shown = ", ".join(f"{name} {figures[name]:.4g}" for name in wanted if name in figures)
+    complete = not (stopped or complaint or missed or missing)
     if not notes:
-        met = [row for row, _, _ in verdicts]
-        notes.append("works" + (", " + " and ".join(met) + " met" if met else ""))
-    return shown or "none", "; ".join(notes), exit_code == 0 and not missing
+        met = [row for row, status, _ in verdicts if status.startswith("met")]
+        notes.append("works" + (", " + " and ".join(filter(None, [", ".join(met[:-1]), met[-1]])) + " met"
+                                if met else ""))
+    # rows held at named corners only, such as the untrimmed frequency at tt_3v3_27
+    for row, status, text in elsewhere:
+        notes.append(f"{row}, a row of {' and '.join(limits[row]['corners'])} only, reads {text.split(' (')[0]}")
+    return shown or "none", "; ".join(notes), complete
 
 
 def revision(base):

@@ -60,3 +60,23 @@ def test_list_of_one_crossing(capsys, monkeypatch):
     monkeypatch.setattr("sys.argv", ["report.py", "--list", "tran", "span", "--crossings", "ff_3v0_85"])
     assert report.main() == 0
     assert capsys.readouterr().out.splitlines() == ["tran ff_3v0_85", "span ff_3v0_85"]
+
+
+def test_row_of_another_corner_does_not_fail_the_run(tmp_path):
+    figures = {"startup_us": 21.77, "thd_pct": 0.2997, "phase_deg": 90.9, "f_mhz": 1.1245, "v1_amp_mv": 201.1,
+               "v2_amp_mv": 207.7, "power_mw": 2.415}
+    write_run(tmp_path, "tran", "ff_3v0_85", figures, 1,
+              ["row startup, met on the schematic: 21.7711 us (at most 60) at ff_3v0_85",
+               "row thd, met on the schematic: 0.299734 % (at most 1) at ff_3v0_85",
+               "row main_tt, missed on the schematic: 1.12449 MHz (at least 0.97, at most 1.03) at ff_3v0_85"])
+    shown, statement, complete = report.run_result(tmp_path, "tran", corner("ff_3v0_85"), report.rows())
+    assert statement == "works, startup and thd met; main_tt, a row of tt_3v3_27 only, reads 1.12449 MHz"
+    assert complete
+
+
+def test_missed_row_fails_the_run(tmp_path):
+    write_run(tmp_path, "span", "ff_3v0_85", SPAN, 1,
+              ["row amplitude_code0, missed on the schematic: 240 mV (at least 170, at most 230) at ff_3v0_85"])
+    shown, statement, complete = report.run_result(tmp_path, "span", corner("ff_3v0_85"), report.rows())
+    assert statement == "row amplitude_code0 missed on the schematic: 240 mV (at least 170, at most 230)"
+    assert not complete
