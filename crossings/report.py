@@ -79,6 +79,15 @@ def read_figures(folder):
     return figures
 
 
+def read_reasons(folder, bench):
+    """What a bench's post script said about figures that it left out."""
+    head = f"{bench}: "
+    reasons = []
+    for log in sorted(folder.rglob("*.log")):
+        reasons += [line[len(head):] for line in log.read_text(errors="replace").splitlines() if line.startswith(head)]
+    return reasons
+
+
 def read_rows(log):
     verdicts = []
     for line in log.read_text(errors="replace").splitlines():
@@ -175,11 +184,13 @@ def run_result(base, bench, corner, limits):
         notes.append(f"signoff sim exited with {exit_code}" + (f": {complaint}" if complaint else
                                                                f" (build/crossings/logs/{log.name})"))
     for row, status, text in missed:
-        notes.append(f"row {row} {status}: {text.rsplit(' at ', 1)[0]}")
+        notes.append(f"row {row} {status}" if status.startswith("not measured") else
+                     f"row {row} {status}: {text.rsplit(' at ', 1)[0]}")
     wanted = next(shown for _, name, shown in BENCHES if name == bench)
     missing = [name for name in wanted if name not in figures]
     if missing:
-        notes.append("no value for " + ", ".join(missing))
+        reasons = read_reasons(folder, bench) if folder.is_dir() else []
+        notes.append("no value for " + ", ".join(missing) + (f" ({'; '.join(reasons)})" if reasons else ""))
     notes += block_checks(bench, figures, corner, limits, stab)
     shown = ", ".join(f"{name} {figures[name]:.4g}" for name in wanted if name in figures)
     complete = not (stopped or complaint or missed or missing)

@@ -80,3 +80,16 @@ def test_missed_row_fails_the_run(tmp_path):
     shown, statement, complete = report.run_result(tmp_path, "span", corner("ff_3v0_85"), report.rows())
     assert statement == "row amplitude_code0 missed on the schematic: 240 mV (at least 170, at most 230)"
     assert not complete
+
+
+def test_figures_left_out_give_the_post_script_reason(tmp_path):
+    figures = {name: value for name, value in SPAN.items() if "code0_mv" not in name and name != "fmax_mhz"}
+    write_run(tmp_path, "span", "ff_3v0_85", figures, 1,
+              ["row span_high, not measured: 1 of 1 runs gave no value: at ff_3v0_85, no line 'fmax_mhz = number' "
+               "was printed; see build/crossings/span/ff_3v0_85/spec/span/ff_3v0_85/run.log"])
+    post = tmp_path / "span" / "ff_3v0_85" / "spec" / "span" / "ff_3v0_85" / "post.log"
+    post.write_text("span: not measured at code 0: the envelope moves by 60.1% in the window\n")
+    shown, statement, complete = report.run_result(tmp_path, "span", corner("ff_3v0_85"), report.rows())
+    assert statement == ("row span_high not measured; no value for fmax_mhz, v1_amp_code0_mv "
+                         "(not measured at code 0: the envelope moves by 60.1% in the window)")
+    assert not complete
