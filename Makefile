@@ -86,7 +86,8 @@ TOP ?= osc_core
 rules: layout
 	python3 layout/rules.py $(GDS) $(TOP)
 
-# each block's shortest bench, tran and span at the crossings, outside CI
+# each block's shortest bench, tran and span at the crossings, outside CI; tran takes about
+# 8 minutes of CPU a run and span about 22
 # make crossings CROSSING_BENCHES="stab bias" CROSSINGS=ff_3v0_85 runs some of them, JOBS=4 four at a time
 CROSSING_BENCHES ?=
 CROSSINGS ?=

@@ -565,6 +565,16 @@ the solver. That variant, whose THD was 0.31% at tt_3v3_27 without vr's
 change, is the next step, with a whole sign-off run before it replaces the
 two-mirror ota.
 
+### Code 0 ringing at the ff_3v0_85 crossing
+
+span at the crossing ff_3v0_85 (fast MOS, 3.0 V, 85 C, best-case passives)
+ran through both codes, but at code 0 the envelope still moved by 60.1%
+over the last ten cycles, so fmax_mhz and v1_amp_code0_mv have no value.
+Code 63 settled at 200.6 mV and 0.834 MHz, and the plates stayed below
+0.69 V. This is the ring of the two-mirror ota at code 0 described above,
+at a crossing where it is worse. Not fixed here. Run: make crossings
+CROSSING_BENCHES="tran span" CROSSINGS=ff_3v0_85 at revision 13eaef0.
+
 ### Restart bench after aref rises
 
 In the sign-off run of a56c58f the restart bench met its rows at
