@@ -8,6 +8,7 @@ from pathlib import Path
 
 CONFIG = Path("crossings/crossings.toml")
 LIMITS = Path("signoff/ishquadosc.limits.toml")
+OWN = Path("signoff/ishquadosc.toml")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 PROCESS = {"ss": "slow", "ff": "fast", "tt": "typical", "sf": "slow n, fast p", "fs": "fast n, slow p"}
@@ -28,6 +29,7 @@ BENCHES = [
     ("peak_det, agc_ota", "agc_offset", ["offset_mv", "pd_gap_ns"]),
     ("ishquadosc", "tran", ["startup_us", "thd_pct", "phase_deg", "f_mhz", "v1_amp_mv", "v2_amp_mv",
                             "power_mw"]),
+    ("ishquadosc", "span", ["fmax_mhz", "fmin_mhz", "v1_amp_code0_mv", "v1_amp_code63_mv", "bp_max_code0_v"]),
 ]
 
 # budgets that no locked row holds
@@ -52,9 +54,13 @@ def crossings():
 
 
 def rows():
-    if not LIMITS.is_file():
-        raise ReportError(f"no {LIMITS}")
-    return {row["name"]: row for row in tomllib.loads(LIMITS.read_text()).get("spec", [])}
+    """The locked rows and the configuration's own, by name."""
+    found = {}
+    for path in (LIMITS, OWN):
+        if not path.is_file():
+            raise ReportError(f"no {path}")
+        found.update({row["name"]: row for row in tomllib.loads(path.read_text()).get("spec", [])})
+    return found
 
 
 def describe(corner):
@@ -71,6 +77,15 @@ def read_figures(folder):
             if match:
                 figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def read_reasons(folder, bench):
+    """What a bench's post script said about figures that it left out."""
+    head = f"{bench}: "
+    reasons = []
+    for log in sorted(folder.rglob("*.log")):
+        reasons += [line[len(head):] for line in log.read_text(errors="replace").splitlines() if line.startswith(head)]
+    return reasons
 
 
 def read_rows(log):
@@ -159,24 +174,34 @@ def run_result(base, bench, corner, limits):
     stab = read_figures(base / "stab" / corner["name"]) if (base / "stab" / corner["name"]).is_dir() else {}
 
     notes = []
-    if exit_code != 0:
-        complaint = read_complaint(log, bench, corner["name"])
+    verdicts = read_rows(log)
+    missed = [(row, status, text) for row, status, text in verdicts if not status.startswith("met")]
+    elsewhere = [verdict for verdict in missed if verdict[0] in limits and "corners" in limits[verdict[0]]]
+    missed = [verdict for verdict in missed if verdict not in elsewhere]
+    stopped = exit_code != 0 and not (missed or elsewhere)
+    complaint = read_complaint(log, bench, corner["name"]) if exit_code != 0 else None
+    if stopped or complaint:
         notes.append(f"signoff sim exited with {exit_code}" + (f": {complaint}" if complaint else
                                                                f" (build/crossings/logs/{log.name})"))
-    verdicts = read_rows(log)
-    for row, status, text in verdicts:
-        if not status.startswith("met"):
-            notes.append(f"row {row} {status}: {text.split(' at ')[0]}")
+    for row, status, text in missed:
+        notes.append(f"row {row} {status}" if status.startswith("not measured") else
+                     f"row {row} {status}: {text.rsplit(' at ', 1)[0]}")
     wanted = next(shown for _, name, shown in BENCHES if name == bench)
     missing = [name for name in wanted if name not in figures]
     if missing:
-        notes.append("no value for " + ", ".join(missing))
+        reasons = read_reasons(folder, bench) if folder.is_dir() else []
+        notes.append("no value for " + ", ".join(missing) + (f" ({'; '.join(reasons)})" if reasons else ""))
     notes += block_checks(bench, figures, corner, limits, stab)
     shown = ", ".join(f"{name} {figures[name]:.4g}" for name in wanted if name in figures)
+    complete = not (stopped or complaint or missed or missing)
     if not notes:
-        met = [row for row, _, _ in verdicts]
-        notes.append("works" + (", " + " and ".join(met) + " met" if met else ""))
-    return shown or "none", "; ".join(notes), exit_code == 0 and bool(figures)
+        met = [row for row, status, _ in verdicts if status.startswith("met")]
+        notes.append("works" + (", " + " and ".join(filter(None, [", ".join(met[:-1]), met[-1]])) + " met"
+                                if met else ""))
+    # rows held at named corners only, such as the untrimmed frequency at tt_3v3_27
+    for row, status, text in elsewhere:
+        notes.append(f"{row}, a row of {' and '.join(limits[row]['corners'])} only, reads {text.split(' (')[0]}")
+    return shown or "none", "; ".join(notes), complete
 
 
 def revision(base):
@@ -207,7 +232,7 @@ def write(base):
         "",
         "## Results",
         "",
-        f"Every figure below was made by make crossings at revision {revision(base)}: core and tran on the "
+        f"Every figure below was made by make crossings at revision {revision(base)}: core, tran and span on the "
         "extracted osc_core (make layout), every other block on its schematic.",
         "The statement of a run names each row that signoff sim found missed, each figure that the run",
         "did not give, and each of these signs that a block stops working or leaves its budget:",
@@ -227,18 +252,20 @@ def write(base):
     absent = []
     failed = []
     for block, bench, _ in BENCHES:
-        ran = False
+        missing = []
         for corner in corners:
             result = run_result(base, bench, corner, limits)
             if result is None:
+                missing.append(corner["name"])
                 continue
-            ran = True
             shown, statement, complete = result
             lines.append(f"| {block} | {bench} | {corner['name']} | {shown} | {statement} |")
             if not complete:
                 failed.append(f"{bench} at {corner['name']}: {statement}")
-        if not ran:
+        if len(missing) == len(corners):
             absent.append(bench)
+        elif missing:
+            absent.append(f"{bench} at {' and '.join(missing)}")
     if absent:
         lines += ["", "Not run at this revision: " + ", ".join(absent) + "."]
     return "\n".join(lines) + "\n", failed
@@ -248,17 +275,23 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--list", nargs="*", metavar="BENCH",
                         help="print a bench and a crossing a line, for the runs of these benches")
+    parser.add_argument("--crossings", nargs="*", metavar="CROSSING",
+                        help="with --list, only these crossings")
     parser.add_argument("--runs", default="build/crossings", type=Path)
     parser.add_argument("--out", type=Path)
     options = parser.parse_args()
     try:
         if options.list is not None:
             known = [name for _, name, _ in BENCHES]
+            unknown = set(options.crossings or []) - {corner["name"] for corner in crossings()}
+            if unknown:
+                raise ReportError(f"{', '.join(sorted(unknown))} is not a crossing of {CONFIG}")
             for bench in options.list or known:
                 if bench not in known:
                     raise ReportError(f"{bench} is not a crossings bench")
                 for corner in crossings():
-                    print(bench, corner["name"])
+                    if not options.crossings or corner["name"] in options.crossings:
+                        print(bench, corner["name"])
             return 0
         text, failed = write(options.runs)
     except (ReportError, KeyError, ValueError) as error:
@@ -269,7 +302,7 @@ def main():
     else:
         sys.stdout.write(text)
 
-    # a run that signoff sim could not finish fails the target, after the table records it
+    # a run that signoff sim could not finish, or that left a figure out, fails the target after the table records it
     for run in failed:
         print(f"crossings: {run}", file=sys.stderr)
     return 1 if failed else 0

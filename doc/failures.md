@@ -391,6 +391,40 @@ the first timer pulse after enable. With 100 pF at the bench's vdd pin and
 The cause was not isolated further. Run: span at tt_3v3_27, before and
 after.
 
+### Time step too small at the first timer pulse
+
+Two amp samples of 0c9d58d stopped with 'Timestep too small' at node vdd.
+Their decks, rerun with every node of zcd and peak_det saved, stopped at
+the same points, 15.88 us (ss_3v0_m20, sample 6) and 18.75 us (ff_3v6_85,
+sample 8), where t reached the trigger's upper threshold. In the last
+accepted steps of 1 to 1.3 ns, f0 fell by 0.3 V a step and fire had just
+left vss. fire and the start latch behind it, with about 5 fF each, would
+have flipped inside the next step. Their charge lies below the solver's
+charge tolerance, so the step was not cut ahead of them, and the Newton
+iteration failed there without recovering. Fix: 54 fF on f0, a fire
+inverter of 4 um channels with 54 fF, and 54 fF on each node of the start
+latch. f0, fire and the latch now take about 25, 12 and 3 ns and are
+followed in steps of 0.05 to 0.7 ns. Either f0's capacitor or the slower
+fire alone carried sample 6 past the pulse. Runs: development copies of
+the two amp decks with the new zcd, and restart at the three corners.
+
+### Comparator chatter while the core is clamped
+
+In the deck of ff_3v6_85 sample 8, v2 sat 4 to 8 mV above vcm while the
+core was clamped, within the comparator's hysteresis once its offset is
+counted, and samp toggled about every 11 ns in bursts between 14.45 and
+15.9 us, some 100 edges. Each swap of the hysteresis steering, 9 ns after
+an edge at that corner, kicked da and db by about 100 mV through the
+switches' gates, against the 18 mV that the steered current holds, and
+flipped the output back. The bursts took 18900 points in 2 us, and every
+edge reset the timer, so the first pulse came 6.8 us after enable instead
+of about 3.9 us. A bench of zcd and peak_det alone, its input ramped
+through the threshold at 0.5 mV/us, showed one bounce (three edges) at
+each of four seeds, and half-width dummies on da and db driven by the
+opposite phases did not remove it. Not fixed. Runs: a development copy of
+the amp deck at ff_3v6_85, sample 8, and the bench of zcd alone at that
+corner.
+
 ### Amplitude samples at ss_3v0_m20 still settling at 55 us
 
 In the sign-off run of a56c58f, four of the eight amp samples at
@@ -449,6 +483,16 @@ sign-off run of 0c9d58d with both found code 0 ringing at ss_3v0_m20
 (7.2%) and two of 24 amp samples stopped by the solver, so agc_ota went
 back to 9f9935a. Without the 0.1 pF all 16 amp samples at ss_3v0_m20 and
 ff_3v6_85 settled (194.6-205.2 mV, development copies).
+
+### Code 0 ringing at the ff_3v0_85 crossing
+
+span at the crossing ff_3v0_85 (fast MOS, 3.0 V, 85 C, best-case passives)
+ran through both codes, but at code 0 the envelope still moved by 60.1%
+over the last ten cycles, so fmax_mhz and v1_amp_code0_mv have no value.
+Code 63 settled at 200.6 mV and 0.834 MHz, and the plates stayed below
+0.69 V. This is the ring of the two-mirror ota at code 0 described above,
+at a crossing where it is worse. Not fixed here. Run: make crossings
+CROSSING_BENCHES="tran span" CROSSINGS=ff_3v0_85 at revision 13eaef0.
 
 ### Restart bench after aref rises
 
