@@ -494,6 +494,72 @@ Code 63 settled at 200.6 mV and 0.834 MHz, and the plates stayed below
 at a crossing where it is worse. Not fixed here. Run: make crossings
 CROSSING_BENCHES="tran span" CROSSINGS=ff_3v0_85 at revision 13eaef0.
 
+### Code 0, fifth attempt: a gain that rises with ib1, not adopted
+
+A development set of agc_ota, peak_det and vcm_gen copies, run on the
+extracted core: the one-mirror ota at half the gain (625 kOhm input legs,
+rz 1.05 MOhm, c_int 9 pF), a second V-to-I pair on 0.6 vdd with 25 kOhm
+legs that adds its current above about 9 uA of ib1 (gain from about 9 to
+25 uA/V, so code 63 keeps its speed while code 0 keeps the low gain), ib1
+preset near 4 uA, pref's slave at 2 pF, and atap from vcmi (below). Code 0
+then settled at every corner (span: 202.3 / 199.9 / 203.6 mV, 1.653 /
+1.442 / 1.887 MHz at tt / ss / ff), with damping 0.47 / 0.42 / 1.0 and
+start-up overshoot 25.7 / 2.3 / 32.7%. Not adopted, because amp sample 4
+at ss_3v0_m20 fell to 32 mV during the arm delay and then held near 55 mV
+(cause not found; the loop's nodes were not saved), sample 5 still moved
+by 2.1% 50 us after enable, and span at ss_3v0_m20 stopped with 'Timestep
+too small' at the release of its code 63 half. Runs: span and tran at the
+three corners, amp at ss_3v0_m20 with eight samples, about 30 development
+copies of span and tran.
+
+### Start-up overshoot from the preset and the arm delay
+
+The ota holds its preset for about 2.5 cycles after release, while the
+envelope moves at a rate set by ib1's distance from its balance, between
+2.5 uA (code 0, ff_3v6_85) and 11 uA (code 63, ss_3v0_m20). From the
+preset of 6.75 uA code 0 grows from 100 to 367 mV (tt_3v3_27). With the
+fifth attempt's preset near 4 uA code 32 overshot 3.5 / 0.4 / 16.5% (tran),
+but code 0 still 25.7% at tt_3v3_27 and 32.7% at ff_3v6_85, and code 63
+29.8% at ff_3v6_85. A shorter arm delay (peak_det's arm latches) is the
+next lever. Run: development copies of span at codes 0 and 63, then span.
+
+### Clamp tap on the replica divider
+
+With node a clamped to atap, a tap of the replica divider of about
+280 kOhm, the conveyors' currents into a move ctr, and vcm sags by up to
+0.3 V until release, when it kicks the core to a start near 345 mV. In the
+fifth attempt atap came from vcmi plus 10 uA through 15 kOhm rppd: the
+sine started near 120 mV and vcm stayed within 1 mV of its settled value
+from 2 us after enable until release (tran at tt_3v3_27, vcm's departure
+from 1 us after enable 28.8 / 29.2 / 34.8 mV at the three corners). Each
+bleeder of the disabled divider held until its source is up, with a
+0.2 pF kick on nn, cut ctr's jump at enable from 0.9 to 0.2 V. The step of
+vcm of up to 0.9 V for about 0.2 us that remains comes from the output
+buffers, whose output pmos turns on before their nmos. Not adopted with
+the fifth attempt. Run: a development bench of bias, vcm_gen and the
+buffers, then tran.
+
+### Powered-down preamble
+
+With atap from vcmi the clamped nodes reach vcm about 1.5 us after enable,
+and tran at tt_3v3_27 started the same with en raised 2 us after the
+supplies as with 12 us. But the bottom plates of the bits that are off
+float from enable on, and a and b, still rising towards vcm, lift them:
+span at code 0 with 2 us read 1.157 / 1.326 / 1.059 V on the plates against
+the 1.32 V of plates_code0. The preamble stays at 12 us, set by the
+powered-down divider's charging of a and b. A stiffer divider while
+disabled would shorten it at the cost of standby current. Run: the block
+bench at 1, 2, 4 and 12 us, tran and span with 2 us.
+
+### Larger sampling masters raised THD
+
+Masters of 0.6 pF, so that a slave takes 80% of a step each cycle, cut the
+hold's lag by a quarter cycle, but each kicks v1 by about 45 mV when it
+reconnects at the opposite peak: THD 0.39% at code 32 and tt_3v3_27
+against 0.34%, 0.72% at code 0 and ff_3v6_85, and 30 mV spikes on vcm.
+The masters stay at 0.3 pF. Run: development copies of span at code 0 and
+of tran at tt_3v3_27.
+
 ### Restart bench after aref rises
 
 In the sign-off run of a56c58f the restart bench met its rows at
