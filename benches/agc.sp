@@ -15,6 +15,7 @@ set wr_singlescale
 set wr_vecnames
 save v(v1) v(v2) v(vcm) v(arefs) v(enable)
 tran 2n 85u 0 5n uic
+rusage time
 wrdata agc.dat v(v1) v(v2) v(vcm) v(arefs) v(enable)
 .endc
 .end

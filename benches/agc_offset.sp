@@ -47,6 +47,7 @@ set wr_singlescale
 set wr_vecnames
 save v(amp) v(vdd) v(xpk.ga_n) v(xpk.ga_p) v(xpk.gb_n) v(xpk.gb_p)
 tran 2n 65u 0 2n uic
+rusage time
 wrdata agc_offset.dat v(amp) v(vdd) v(xpk.ga_n) v(xpk.ga_p) v(xpk.gb_n) v(xpk.gb_p)
 .endc
 .end

@@ -16,6 +16,7 @@ set wr_singlescale
 set wr_vecnames
 save v(v1) v(v2) v(vcm) v(enable)
 tran 2n 62u 0 5n uic
+rusage time
 wrdata amp.dat v(v1) v(v2) v(vcm) v(enable)
 .endc
 .end

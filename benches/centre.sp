@@ -19,11 +19,13 @@ set wr_singlescale
 set wr_vecnames
 save v(v1) v(v2) v(vcm) v(enable) v(xdut.a) v(xdut.vcmi)
 tran 2n 55u 0 5n uic
+rusage time
 wrdata centre_0.dat v(v1) v(v2) v(vcm) v(enable) v(xdut.a) v(xdut.vcmi)
 alterparam ishift = 1.36u
 reset
 save v(v1) v(v2) v(vcm) v(enable) v(xdut.a) v(xdut.vcmi)
 tran 2n 55u 0 5n uic
+rusage time
 wrdata centre_1.dat v(v1) v(v2) v(vcm) v(enable) v(xdut.a) v(xdut.vcmi)
 .endc
 .end

@@ -18,6 +18,7 @@ set wr_singlescale
 set wr_vecnames
 save v(v1) v(v2) v(vcm) v(arefs) v(xdut.run_h)
 tran 2n 75u 0 5n uic
+rusage time
 wrdata restart.dat v(v1) v(v2) v(vcm) v(arefs) v(xdut.run_h)
 .endc
 .end

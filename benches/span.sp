@@ -17,6 +17,7 @@ save v(v1) v(v2) v(vcm) v(enable)
 + v(xdut.xosc.xc1_bp0) v(xdut.xosc.xc1_bp1) v(xdut.xosc.xc1_bp2) v(xdut.xosc.xc1_bp3) v(xdut.xosc.xc1_bp4) v(xdut.xosc.xc1_bp5)
 + v(xdut.xosc.xc2_bp0) v(xdut.xosc.xc2_bp1) v(xdut.xosc.xc2_bp2) v(xdut.xosc.xc2_bp3) v(xdut.xosc.xc2_bp4) v(xdut.xosc.xc2_bp5)
 tran 2n 70u 0 5n uic
+rusage time
 wrdata span_code0.dat v(v1) v(v2) v(vcm) v(enable)
 + v(xdut.xosc.xc1_bp0) v(xdut.xosc.xc1_bp1) v(xdut.xosc.xc1_bp2) v(xdut.xosc.xc1_bp3) v(xdut.xosc.xc1_bp4) v(xdut.xosc.xc1_bp5)
 + v(xdut.xosc.xc2_bp0) v(xdut.xosc.xc2_bp1) v(xdut.xosc.xc2_bp2) v(xdut.xosc.xc2_bp3) v(xdut.xosc.xc2_bp4) v(xdut.xosc.xc2_bp5)
@@ -24,6 +25,7 @@ alterparam code = 63
 reset
 save v(v1) v(v2) v(vcm)
 tran 2n 70u 0 5n uic
+rusage time
 wrdata span_code63.dat v(v1) v(v2) v(vcm)
 .endc
 .end

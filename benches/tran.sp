@@ -15,6 +15,7 @@ set wr_singlescale
 set wr_vecnames
 save v(v1) v(v2) v(vcm) v(enable) v(sup) v(supl) i(vvdd) i(vvddl) v(xdut.pk)
 tran 2n 60u 0 5n uic
+rusage time
 wrdata tran.dat v(v1) v(v2) v(vcm) v(enable) v(sup) v(supl) i(vvdd) i(vvddl) v(xdut.pk)
 .endc
 .end
