@@ -42,9 +42,9 @@ xmnb b b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmnbo o b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * proportional-integral network
-* ib1 follows o at 5 ua/v, so rz = 2 mohm gives 21 ua of ib1 per volt of
-* amplitude error at 27 c, and c_int of 4.5 pf puts the zero near 18 khz. The
-* core's envelope reacts to ib1 several times faster at ff_3v6_85 than at
+* ib1 follows o at about 7 ua/v (a dc sweep at the three corners), so rz =
+* 2 mohm gives about 29 ua of ib1 per volt of amplitude error at 27 c, and
+* c_int of 4.5 pf puts the zero near 18 khz. The core's envelope reacts to ib1 several times faster at ff_3v6_85 than at
 * ss_3v0_m20, so rz is rhigh: its temperature coefficient lowers the gain
 * by a third at 85 c and raises it by a fifth at -20 c.
 xrz1 o z1 vss rhigh w=0.5u l=184u
@@ -77,7 +77,7 @@ xrd10 d9 vss vss rhigh w=0.5u l=50u
 
 * v-to-i pair
 * 5.25 ua tail; 100 kohm rppd legs keep +-0.5 v of o linear, inside the ota's
-* output swing at 3.0 v, and set 5 ua/v of ib1
+* output swing at 3.0 v, and set about 7 ua/v of ib1
 xmvt vt ib vss vss sg13_hv_nmos w=1.75u l=2u as=0.53p ad=0.53p ps=3.9u pd=3.9u
 xrva vt va vss rppd w=0.5u l=192u
 xrvb vt vb vss rppd w=0.5u l=192u

@@ -159,3 +159,63 @@ other blocks on their schematics.
        90.7 / 90.4 / 91.0. powerup: code_recovery_us 17.4 / 16.6 / 10.5 us after code 32 to
        31, the wait that trim must allow.
 
+   * - RV7
+     - The amplitude loop has about 2 degrees of margin at code 0, where the
+       envelope answers ib1 4.5 times faster than at code 63, so code 0
+       rings with a period of about 6 us.
+     - high
+     - Open. Five attempts are recorded in doc/failures.md. The fifth, a
+       one-mirror ota at half the gain with a second V-to-I pair that adds
+       gain above about 9 uA of ib1 and a preset near 4 uA, settled code 0
+       at every corner in development runs (span: 202.3 / 199.9 /
+       203.6 mV, damping 0.47 / 0.42 / 1.0 against 0.48 for 50 degrees),
+       but one amp sample at ss_3v0_m20 held near 55 mV, so it was not
+       adopted.
+     - span (sign-off run of 33f91fb): v1_amp_code0_mv no value / 204 / no
+       value, the envelope moving by 5.0% and 24.6% over its last ten
+       cycles at tt_3v3_27 and ff_3v6_85; signoff/pending.
+   * - RV8
+     - agc_stability shows the reference path, not the loop.
+     - medium
+     - Open. agc_stability is the envelope's overshoot after a step of
+       aref from 200 to 220 mV, which reaches the loop through pref's
+       11 us lag, so it reads 1 to 2% for a loop of any margin and says
+       nothing of the loop's own damping. The rows that read the damping
+       after the release at codes 0, 32 and 63 were built with the fifth
+       attempt of RV7 and stay with it.
+     - agc: overshoot_pct 1.13 / 2.21 / 0.84 (33f91fb), with the record
+       ending 30 us after the step.
+   * - RV9
+     - vcm sags by 0.25-0.35 V while node A is clamped to atap, a tap of
+       the replica divider of about 280 kOhm, and the release kicks the
+       sine to a start near 345 mV.
+     - medium
+     - Open. With atap taken from vcmi through 15 kOhm fed by 10 uA (fifth
+       attempt of RV7), vcm stayed within 35 mV of its settled value from
+       1 us after enable and the sine started near 120 mV; the 0.9 V step
+       of vcm in the first 0.2 us comes from the output buffers' start.
+       Not adopted with that attempt.
+     - tran: startup_overshoot_pct 56 / 35 / 79 (33f91fb). Development
+       copies of tran with the fifth attempt: vcm departure 28.8 / 29.2 /
+       34.8 mV, overshoot at code 32 3.5 / 0.4 / 16.5%.
+   * - RV10
+     - Whole-circuit runs stopped with 'Timestep too small', in two of 24
+       amp samples of 0c9d58d and at a crossing.
+     - high
+     - The first pulse of zcd's missing-edge timer switched f0, fire and
+       the start latch, of about 5 fF each, inside one time step, below
+       the solver's charge tolerance. 54 fF on f0, fire and each latch
+       node and a slower fire inverter let the solver follow them. Both
+       stopped amp samples then ran through (199.9 mV each, development
+       copies with the ota of 0c9d58d).
+     - amp (33f91fb): 24 of 24 samples ran through. tran and span at the
+       crossings in doc/crossings.md.
+   * - RV11
+     - The sign-off run took 94 minutes on 8 cores.
+     - medium
+     - Partly fixed. The model and trim benches fit a_s and b_s from block
+       runs of the core at codes 0 and 63, 16 us each, and `make budget`
+       prints each bench's runs and CPU time. The records are still set
+       by the loop's settling (RV7).
+     - model at tt_3v3_27: 478 s of CPU against 1383 s before. The CI
+       time and the budget table are in the README.

@@ -63,59 +63,66 @@ inside the V-to-I's range of 1.5 to 12 uA.
 Results
 -------
 
-Every figure below is from the `signoff run` of revision f6e85ea (the CI
-run on a clean clone with an empty HOME, 2026-12-25). osc_core is drawn, so
-every whole-circuit bench ran on its extracted netlist (Magic,
-capacitance only) with the other blocks on their schematics, which carry
-junction areas and estimated wire loads. trim and model_agree come from the
-real-number model fitted at each corner on such runs. Amplitude gives the
-range over the eight fixed-seed mismatch samples at each corner. Rows that
-are unmet stand in signoff/pending with their reasons.
+Every figure below is from the `signoff run` of revision 33f91fb (.ci/run
+on a clean clone with an empty HOME, 2026-12-26). osc_core is drawn, so
+every whole-circuit bench ran on its extracted netlist (Magic, capacitance
+only) with the other blocks on their schematics, which carry junction areas
+and estimated wire loads. trim and model_agree come from the real-number
+model fitted at each corner to block runs of the extracted core. Amplitude
+gives the range over the eight fixed-seed mismatch samples at each corner.
+The run ended SIGNOFF OPEN: every row that failed stands in signoff/pending
+with its reason.
 
 | row | limit | tt_3v3_27 | ss_3v0_m20 | ff_3v6_85 | bench |
 |---|---|---|---|---|---|
-| startup | at most 60 us | 20.7 | 11.7 | 20.9 | tran |
+| startup | at most 60 us | 20.7 | 11.8 | 21.0 | tran |
 | thd | at most 1% | 0.205 | 0.276 | 0.223 | tran |
 | thd_stretch | at most 0.5% (stretch) | 0.205 | 0.276 | 0.223 | tran |
-| amplitude | 170-230 mV, 8 mismatch samples | 198-207 | 197-206 | 198-207 | amp |
+| amplitude | 170-230 mV, 8 mismatch samples | 199.8-206.2 | 195.4-205.2 | 201.2-205.9 | amp |
 | phase | 86-94 deg | 90.7 | 90.4 | 91.0 | tran |
-| span_high | at least 1.1 MHz | no value (unmet) | 1.43 | no value (unmet) | span |
+| span_high | at least 1.1 MHz | no value (unmet) | 1.433 | no value (unmet) | span |
 | span_low | at most 0.9 MHz | 0.735 | 0.634 | 0.852 | span |
-| trim | 0.99-1.01 MHz | 0.998 | 0.995 | 0.999 | trim (model) |
-| model_agree | at most 2% | 1.40 | 1.34 | 1.47 | model |
+| trim | 0.99-1.01 MHz | 0.996 | 0.994 | 0.996 | trim (model) |
+| model_agree | at most 2% | 1.18 | 1.29 | 1.07 | model |
 | power | at most 3.5 mW (tt only) | 2.68 | - | - | tran |
 | main_tt | 0.97-1.03 MHz (tt only) | 0.996 | - | - | tran |
 | main_all | at least 100 mV | 207 | 205 | 208 | tran |
 | buf_stability | at least 50 deg | 78.1 | 84.5 | 70.8 | stab |
 | vcm_stability | at least 50 deg | 83.2 | 88.4 | 75.7 | stab |
-| agc_stability | at most 25% | 1.17 | 2.20 | 0.85 | agc |
+| agc_stability | at most 25% | 1.13 | 2.21 | 0.84 | agc |
 | bias_startup | at most 10 us | 4.56 | 5.00 | 4.32 | bias |
 | logic_bench | 0 failures | 0 | - | - | logic |
 | logic_reset | 0 unknown outputs | 0 | - | - | logic |
-| flow_slack | at least 0 ns | 0.115 | - | - | flow |
+| flow_slack | at least 0 ns | 0.104 | - | - | flow |
 | flow_violations | 0 | 0 | - | - | flow |
-| restart_after_aref (own) | at least 100 mV | 211 | 203 | 204 | restart |
+| restart_after_aref (own) | at least 100 mV | 205 | 203 | 204 | restart |
 | restart_timer_fired (own) | at least 1 | 2 | 1 | 2 | restart |
-| restart_sine_stopped (own) | at most 20 mV | 2.00 | 1.49 | 4.20 | restart |
+| restart_sine_stopped (own) | at most 20 mV | 1.76 | 1.50 | 4.19 | restart |
 | plates_powerup (own) | at most 1.32 V | 0.212 | 0.162 | 0.284 | powerup |
-| plates_running (own) | at most 1.32 V | 0.353 | 0.345 | 0.477 | powerup |
-| plates_code0 (own) | at most 1.32 V | 0.488 | 0.462 | 0.682 | span |
+| plates_running (own) | at most 1.32 V | 0.355 | 0.363 | 0.477 | powerup |
+| plates_code0 (own) | at most 1.32 V | 0.490 | 0.463 | 0.683 | span |
 | amplitude_code0 (own) | 170-230 mV | no value (unmet) | 204 | no value (unmet) | span |
 | amplitude_code63 (own) | 170-230 mV | 200 | 198 | 202 | span |
 | centre_moved (own, tt only) | at least 15 mV | 20.2 | - | - | centre |
 | centre_rejected (own, tt only) | at most 2 mV | 1.08 | - | - | centre |
-| agc_offset_sigma (own, tt only) | sigma at most 4 mV over 8 samples | 2.75 | - | - | agc_offset |
-| sampling_gap (own, ff only) | at least 1 ns | - | - | 1.56 | agc_offset |
+| agc_offset_sigma (own, tt only) | sigma at most 4 mV over 8 samples | 3.15 | - | - | agc_offset |
+| sampling_gap (own, ff only) | at least 1 ns | - | - | 1.57 | agc_offset |
 | core_f (own, signoff/osc_core.toml) | 0.8-1.2 MHz | 0.997 | 0.867 | 1.146 | core |
 
 span_high and amplitude_code0 have no value at tt_3v3_27 and ff_3v6_85
-because span's code 0 run ends with its envelope still ringing (4.9% and
-24.3% over the last ten cycles), which the bench does not accept; the
-frequency itself was steady to 0.1% at 1.643 and 1.878 MHz in the code 0
-runs of the model and trim benches. See doc/failures.md.
+because span's code 0 run ends with its envelope still ringing (5.0% and
+24.6% over the last ten cycles), which the bench does not accept. The
+amplitude loop has too little phase margin at code 0, and five attempts at
+it are in doc/failures.md. The model bench's block runs of the core found
+code 0 steady at 1.637 and 1.866 MHz there.
 
-Other figures of the same run at tt_3v3_27 / ss_3v0_m20 / ff_3v6_85:
-f at code 32 0.996 / 0.862 / 1.148 MHz (tran), v1 residual against its fitted harmonics 6.2 / 6.0 / 5.6 mV, pk change within a cycle 13.0 / 8.6 / 17.0 mV, start-up overshoot of the envelope 56 / 34 / 79 %, amplitude recovery after a switch from code 32 to 31 17.4 / 16.6 / 10.5 us (powerup). The amplitude loop's own offset over the mismatch samples at tt_3v3_27 (agc_offset) is given under RV2 in doc/design_review.rst. The block benches core, cccii_window, cccii_hd and loop are not tied to a row of signoff/ishquadosc.toml, so its sign-off run does not run them; `make sim BENCH=...` and `make crossings` do.
+Other figures of the same run at tt_3v3_27 / ss_3v0_m20 / ff_3v6_85: f at
+code 32 0.996 / 0.862 / 1.148 MHz (tran), start-up overshoot of the
+envelope 56 / 35 / 79% (tran), amplitude recovery after a switch from
+code 32 to 31 made 36 us after enable 13.6 / 11.5 / 21.2 us (powerup).
+The block benches core, cccii_window, cccii_hd and loop are not tied to a
+row of signoff/ishquadosc.toml, so its sign-off run does not run them;
+`make sim BENCH=...` and `make crossings` do.
 
 Pins
 ----
@@ -195,9 +202,10 @@ Make targets
 | `make layout-plot` | doc/osc_core_layout.png |
 | `make logic` | the trim logic's bench and reset test in Icarus (`MODEL=path` takes another model file) |
 | `make flow` | the stock OpenROAD flow on the trim logic, with its slack and violations |
-| `make crossings` | each block's shortest bench at the crossings of the ranges, writing doc/crossings.md (outside CI) |
-| `make plots` | doc/tran_tt.png from the last sign-off run (needs matplotlib) |
-| `make model-plot` | doc/model_tt.png from the model bench's folder of the last sign-off run, or MODEL_RUN (needs matplotlib) |
+| `make crossings` | each block's shortest bench, tran and span at the crossings of the ranges, writing doc/crossings.md (outside CI, about 220 CPU minutes) |
+| `make plots` | doc/tran_tt.png from the last sign-off run's tran table, simulated first where it is missing |
+| `make model-plot` | doc/model_tt.png from the model bench's folder of the last sign-off run, or MODEL_RUN, simulated first where it is missing |
+| `make datasheet` | the datasheet's curves from the last sign-off run, or SIGNOFF_RUN, after `make corners` where there is none |
 | `make budget` | the runs and CPU minutes of each bench of the last sign-off run, or SIGNOFF_RUN, as a Markdown table |
 | `make clean` | removes build/ |
 
@@ -212,36 +220,59 @@ figure to the specification's locked limits. The last line of each is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending, which CI prints.
 
-CI (.ci/run) installs make, ngspice, Icarus Verilog and the Python packages
-of requirements.txt where they are missing, checks that magic, yosys,
-openroad, klayout, iverilog, vvp and signoff are installed and that
-FLOW_HOME names the OpenROAD flow scripts, and runs `make test`. The
-sign-off figures above come from the run of f6e85ea, which took 126
-minutes on 8 cores (7561 s for .ci/run), nearly all of it in `signoff run
-signoff/ishquadosc.toml`. Since then the code_bits_swapped fault is caught
-by main_tt in one tran run instead of nine model runs, and the model and
-trim benches run their transistor decks side by side. With these, the run
-of 0c9d58d on a clean clone with an empty HOME took 79.4 minutes (532
-minutes of CPU): 70 minutes of spec and 8 of faults. That revision carried
-an ota that was withdrawn afterwards, and the run ended SIGNOFF FAIL on its
-rows (doc/failures.md); its benches are those of the present
-configuration. .ci/run has not been timed on the present revision. The aim of 30 minutes is not met.
-A whole-circuit run on the extracted core takes 4 to 12 minutes of CPU
-(the model bench prints its own), and the configuration holds about 50 of
-them: 27 for amp and tran, 3 for the model bench at code 32, one for the
-code_bits_swapped fault and the rest for span, agc, restart, powerup and
-centre. The model and trim benches take codes 0 and 63 from block runs of
-the core, under half a minute of CPU each. Each whole-circuit run has a
-time-out of 60 minutes, because span at ff_3v6_85 ran past 30 while the
-model and trim benches' decks ran beside it. doc/failures.md (Run time)
-gives where the time goes in one run and what was tried. `make budget`
-prints the runs and CPU time of each bench from a sign-off run's folder
-(doc/budget.py).
+CI (.ci/run) runs .ci/setup, checks that FLOW_HOME names the OpenROAD flow
+scripts, and runs `make test`. On a clean clone of 33f91fb with an empty
+HOME, .ci/run took 77 minutes on 8 cores (4626 s for `make test`, 499
+minutes of CPU), of which 68 minutes in the spec rows and 8 in the faults.
+For its last 30 minutes the machine also ran the crossings of
+doc/crossings.md, two and then six simulations beside it. The aim of 30
+minutes (about 240 CPU minutes) is not met, and on a 2-core machine the
+run would take about four and a half hours, past CI's limit of two.
+
+The budget below is printed by `make budget` (doc/budget.py) from that
+run's folder. CPU minutes are ngspice's own analysis time where the deck
+prints it (rusage), the command's figure for the model and trim benches,
+and wall clock for the short benches.
+
+| bench | runs | record, us | CPU min per run, mean | max | CPU min in all | timed by |
+|---|---|---|---|---|---|---|
+| agc | 3 | 85 | 12.0 | 14.1 | 35.9 | ngspice |
+| agc_offset | 9 | 65 | 4.4 | 5.1 | 39.8 | ngspice |
+| amp | 24 | 62 | 9.0 | 15.6 | 216.4 | ngspice |
+| bias | 3 | 20 | 0.0 | 0.0 | 0.1 | wall clock |
+| centre | 1 | 55+55 | 17.1 | 17.1 | 17.1 | ngspice |
+| flow | 1 | - | 3.3 | 3.3 | 3.3 | wall clock |
+| logic | 1 | - | 0.3 | 0.3 | 0.3 | wall clock |
+| model | 3 | 60+16+16 | 8.5 | 8.9 | 25.4 | command |
+| powerup | 3 | 94 | 15.8 | 17.6 | 47.4 | ngspice |
+| restart | 3 | 75 | 13.4 | 17.8 | 40.1 | ngspice |
+| span | 3 | 70+70 | 21.4 | 24.4 | 64.2 | ngspice |
+| stab | 3 | - | 0.0 | 0.0 | 0.1 | wall clock |
+| tran | 3 | 60 | 8.0 | 8.7 | 24.0 | ngspice |
+| trim | 3 | 16+16 | 0.8 | 0.9 | 2.3 | command |
+| logic (fault trim_neighbours) | 1 | - | 0.2 | 0.2 | 0.2 | wall clock |
+| stab (fault buf_miller_cap) | 3 | - | 0.0 | 0.0 | 0.1 | wall clock |
+| tran (fault code_bits_swapped) | 1 | 60 | 7.9 | 7.9 | 7.9 | ngspice |
+| total | 68 | | | | 524.5 | |
+
+amp's 24 records and the whole-circuit runs of span, powerup, restart and
+agc take most of it. Their records are set by the amplitude loop's
+settling (the envelope of code 63 at ss_3v0_m20 and the ring at code 0),
+and each run by the roughly 200 time points that every crossing of v2
+costs in the comparator's and the peak detector's logic edges. The model
+and trim benches fit the period line to block runs of the core, 16 us at
+codes 0 and 63, under a minute of CPU each. doc/failures.md (Run time)
+records what was tried on the solver. Each whole-circuit run has a
+time-out of 60 minutes.
 
 Documents
 ---------
 
-- doc/datasheet.md: the datasheet. Its curves are written by `make datasheet` (doc/datasheet_plots.py, after `pip install matplotlib`) from a sign-off run's folder.
+- doc/datasheet.md: the datasheet, whose curves `make datasheet` writes from a sign-off run's folder.
+- doc/model.md: the real-number model, its fit and the model and trim benches.
+- doc/trim.md: the trim logic, its bench and its flow.
 - doc/design_review.rst: the review findings and the runs that show them.
 - doc/failures.md: design failures met so far, with cause and fix.
-- doc/crossings.md: each block's shortest bench at the crossings of the ranges.
+- doc/crossings.md: each block's shortest bench, tran and span at the crossings of the ranges.
+
+The plot targets install matplotlib (doc/requirements.txt) where it is missing.
