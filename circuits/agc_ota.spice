@@ -45,8 +45,9 @@ xmnbo o b vss vss sg13_hv_nmos w=4u l=40u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * ib1 follows o at about 7 ua/v (a dc sweep at the three corners), so rz =
 * 2 mohm gives about 29 ua of ib1 per volt of amplitude error at 27 c, and
 * c_int of 4.5 pf puts the zero near 18 khz. The core's envelope reacts to
-* ib1 several times faster at ff_3v6_85 than at ss_3v0_m20, so rz is rhigh: its temperature coefficient lowers the gain
-* by a third at 85 c and raises it by a fifth at -20 c.
+* ib1 several times faster at ff_3v6_85 than at ss_3v0_m20, so rz is rhigh:
+* its temperature coefficient lowers the gain by a third at 85 c and raises
+* it by a fifth at -20 c.
 xrz1 o z1 vss rhigh w=0.5u l=184u
 xrz2 z1 z2 vss rhigh w=0.5u l=184u
 xrz3 z2 z3 vss rhigh w=0.5u l=184u
