@@ -49,18 +49,16 @@ source riding on vcm, and the supplies through 1 Ohm with 100 pF at vdd and
 Electrical characteristics
 --------------------------
 
-Every figure is from the sign-off run of revision f6e85ea on a clean
+Every figure is from the sign-off run of revision 33f91fb on a clean
 clone (`make test` under .ci/run). Min and max are taken over the three
 corners and, where a row has them, the eight fixed-seed mismatch samples of
 each corner. Typical is tt_3v3_27 without mismatch.
 
 The IP is not signed off. `signoff run signoff/osc_core.toml` passed.
-`signoff run signoff/ishquadosc.toml` failed span_high and amplitude_code0
-at tt_3v3_27 and ff_3v6_85 (no value, see note 1), met every other row,
-and caught the three planted faults. It ended with SIGNOFF FAIL because
-signoff/pending, written before the run, did not yet cover tt_3v3_27 and
-still listed model_agree, which the run met. signoff/pending has since
-been set to exactly the two rows that failed.
+`signoff run signoff/ishquadosc.toml` ended SIGNOFF OPEN: span_high and
+amplitude_code0 gave no value at tt_3v3_27 and ff_3v6_85 (see note 1) and
+stand in signoff/pending, every other row was met, and the three planted
+faults were caught.
 
 | corner | process | vdd | vddl | temperature | resistors, capacitors, HBT |
 |---|---|---|---|---|---|
@@ -74,7 +72,7 @@ carry junction areas and estimated wire loads. In the table, "extracted
 core" marks the rows that signoff ties to the extraction (cell = "osc_core"
 in signoff/ishquadosc.limits.toml) and "whole circuit" the other rows of
 the same benches. "schematic" marks block benches, and "model" the
-real-number model fitted at each corner to whole-circuit runs. Note that
+real-number model fitted at each corner to block runs of the extracted core. Note that
 the netlist column of the run's values.csv reads "schematic" for every
 simulated row of signoff/ishquadosc.toml, although each whole-circuit run
 included the extracted osc_core (the run's netlists/osc_core.spice).
@@ -84,47 +82,44 @@ included the extracted osc_core (the run's netlists/osc_core.spice).
 | frequency at code 32, untrimmed (MHz) | main_tt | 0.8622 | 0.9958 | 1.1483 | 0.97-1.03 at tt_3v3_27 | tran | whole circuit | met |
 | frequency at code 0 (MHz) | span_high | 1.4331 | no value | no value | at least 1.1 | span | extracted core | no value at tt_3v3_27 and ff_3v6_85 (1) |
 | frequency at code 63 (MHz) | span_low | 0.6340 | 0.7351 | 0.8520 | at most 0.9 | span | extracted core | met |
-| frequency after trim (MHz) | trim | 0.9951 | 0.9977 | 0.9992 | 0.99-1.01 | trim | model | met |
-| model against transistors at code 32 (%) | model_agree | 1.34 | 1.40 | 1.47 | at most 2 | model | model, whole circuit | met (2) |
-| v1 amplitude at code 32 (mV peak) | amplitude | 197.0 | 201.8 | 207.4 | 170-230 | amp (typ: tran) | whole circuit | met, 24 of 24 samples |
+| frequency after trim (MHz) | trim | 0.9945 | 0.9956 | 0.9960 | 0.99-1.01 | trim | model | met |
+| model against transistors at code 32 (%) | model_agree | 1.07 | 1.18 | 1.29 | at most 2 | model | model, whole circuit | met |
+| v1 amplitude at code 32 (mV peak) | amplitude | 195.4 | 201.8 | 206.2 | 170-230 | amp (typ: tran) | whole circuit | met, 24 of 24 samples |
 | v2 amplitude at code 32 (mV peak) | main_all | 205.3 | 207.1 | 208.0 | at least 100 | tran | whole circuit | met |
 | v1 amplitude at code 0 (mV peak) | amplitude_code0 | 204.2 | no value | no value | 170-230 | span | whole circuit | no value at tt_3v3_27 and ff_3v6_85 (1) |
 | v1 amplitude at code 63 (mV peak) | amplitude_code63 | 197.8 | 200.5 | 201.6 | 170-230 | span | whole circuit | met |
 | THD of v1 at code 32 (%) | thd, thd_stretch | 0.205 | 0.205 | 0.276 | at most 1 (stretch: 0.5) | tran | extracted core | met, stretch met |
 | phase of v2 behind v1 (deg) | phase | 90.39 | 90.70 | 90.97 | 86-94 | tran | extracted core | met |
-| start-up, en to v1 within 10% of its final amplitude (us) | startup | 11.7 | 20.7 | 20.9 | at most 60 | tran | whole circuit | met |
+| start-up, en to v1 within 10% of its final amplitude (us) | startup | 11.8 | 20.7 | 21.0 | at most 60 | tran | whole circuit | met |
 | power from vdd and vddl, settled (mW) | power | 2.371 | 2.677 | 3.000 | at most 3.5 at tt_3v3_27 | tran | whole circuit | met |
-| vcm, settled (V) | | 1.343 | 1.491 | 1.635 | | tran (3) | whole circuit | |
-| amplitude recovery after a code change from 32 to 31, within 5% (us) | | 10.5 | 17.4 | 17.4 | | powerup | whole circuit | |
-| amplitude loop: overshoot after a 10% step of aref (%) | agc_stability | 0.85 | 1.17 | 2.20 | at most 25 | agc | whole circuit | met |
+| vcm, settled (V) | | 1.343 | 1.491 | 1.635 | | tran (2) | whole circuit | |
+| amplitude recovery after a code change from 32 to 31, 36 us after en, within 5% (us) | | 11.5 | 13.6 | 21.2 | | powerup | whole circuit | |
+| amplitude loop: overshoot after a 10% step of aref (%) | agc_stability | 0.84 | 1.13 | 2.21 | at most 25 | agc | whole circuit | met |
 | output buffer phase margin into its load (deg) | buf_stability | 70.8 | 78.1 | 84.5 | at least 50 | stab | schematic | met |
 | vcm buffer phase margin with its loads (deg) | vcm_stability | 75.7 | 83.2 | 88.4 | at least 50 | stab | schematic | met |
 | conveyor bias start-up from a supply ramp (us) | bias_startup | 4.32 | 4.56 | 5.00 | at most 10 | bias | schematic | met |
-| restart: v2 amplitude after aref rises (mV) | restart_after_aref | 202.9 | 211.0 | 211.0 | at least 100 | restart | whole circuit | met |
+| restart: v2 amplitude after aref rises (mV) | restart_after_aref | 202.7 | 205.1 | 205.1 | at least 100 | restart | whole circuit | met |
 | restart: timer pulses before aref rises | restart_timer_fired | 1 | 2 | 2 | at least 1 | restart | whole circuit | met |
-| restart: smallest v2 swing before aref rises (mV) | restart_sine_stopped | 1.49 | 2.00 | 4.20 | at most 20 | restart | whole circuit | met |
+| restart: smallest v2 swing before aref rises (mV) | restart_sine_stopped | 1.50 | 1.76 | 4.19 | at most 20 | restart | whole circuit | met |
 | bottom plates, power-up until en (V) | plates_powerup | 0.162 | 0.212 | 0.284 | at most 1.32 | powerup | whole circuit | met |
-| bottom plates, running across a code change (V) | plates_running | 0.345 | 0.353 | 0.477 | at most 1.32 | powerup | whole circuit | met |
-| bottom plates, running at code 0 (V) | plates_code0 | 0.462 | 0.488 | 0.682 | at most 1.32 | span | whole circuit | met |
-| centre of node a moved by the bench (mV) | centre_moved | | 20.15 | | at least 15, tt_3v3_27 only | centre | whole circuit | met |
+| bottom plates, running across a code change (V) | plates_running | 0.355 | 0.355 | 0.477 | at most 1.32 | powerup | whole circuit | met |
+| bottom plates, running at code 0 (V) | plates_code0 | 0.463 | 0.490 | 0.683 | at most 1.32 | span | whole circuit | met |
+| centre of node a moved by the bench (mV) | centre_moved | | 20.16 | | at least 15, tt_3v3_27 only | centre | whole circuit | met |
 | v1 amplitude change for that move (mV) | centre_rejected | | 1.08 | | at most 2, tt_3v3_27 only | centre | whole circuit | met |
-| amplitude loop offset, sigma of 8 samples (mV) | agc_offset_sigma | | 2.75 | | at most 4, tt_3v3_27 only | agc_offset | schematic | met |
-| peak detector, gap between master and slave (ns) | sampling_gap | 1.56 | | | at least 1, ff_3v6_85 only | agc_offset | schematic | met |
+| amplitude loop offset, sigma of 8 samples (mV) | agc_offset_sigma | | 3.15 | | at most 4, tt_3v3_27 only | agc_offset | schematic | met |
+| peak detector, gap between master and slave (ns) | sampling_gap | 1.57 | | | at least 1, ff_3v6_85 only | agc_offset | schematic | met |
 | osc_core alone at code 32, buffers as loads (MHz) | core_f | 0.8665 | 0.9975 | 1.1463 | 0.8-1.2 | core (signoff/osc_core.toml) | extracted core | met |
 
 (1) The code 0 run of span did not settle at these corners, so neither
-figure was printed: the envelope still moved by 4.9% (tt_3v3_27) and 24.3%
+figure was printed: the envelope still moved by 5.0% (tt_3v3_27) and 24.6%
 (ff_3v6_85) over the last ten cycles of the record, against the 2% that
 the bench allows. signoff/pending gives the reason and doc/failures.md the
-four attempts. The bottom plates at code 0 were read in the same runs and
-are met. The model bench's own run at code 0, which judges the frequency
-alone, settled to 1.6434 MHz at tt_3v3_27 and 1.8781 MHz at ff_3v6_85, and
-the model lines of the frequency curve pass through these figures.
+five attempts. The bottom plates at code 0 were read in the same runs and
+are met. The model bench's block runs of the core at code 0, which judge
+the frequency alone, settled at 1.6369 MHz (tt_3v3_27) and 1.8657 MHz
+(ff_3v6_85), and the model lines of the frequency curve pass through them.
 
-(2) Met at every corner in this run; signoff/pending listed it as unmet
-at ff_3v6_85 before the run and no longer does.
-
-(3) The settled level of vcm over the last ten cycles of tran, printed by
+(2) The settled level of vcm over the last ten cycles of tran, printed by
 `make datasheet`. It is not a row of the sign-off run.
 
 In the same run, the trim bench chose codes 33, 22 and 46 at tt_3v3_27,
@@ -167,9 +162,9 @@ domain. It counts cycles of a 10 MHz bench clock over 256 periods of
 clk_osc, searches the code from bit 5 down, and keeps whichever of the
 result and its two neighbours gives the count nearest to the target (2560
 for 1 MHz). Its ports, its error cases and its flow are described in the
-README under Trim logic. In this run its bench around the model gave no
+doc/trim.md. In this run its bench around the model gave no
 failed check (logic_bench) and no unknown output after reset
-(logic_reset), and the routed block has 0.115 ns of worst slack (hold)
+(logic_reset), and the routed block has 0.104 ns of worst slack (hold)
 with no routing or DRC violation (flow_slack,
 flow_violations).
 

@@ -88,23 +88,20 @@ osc is the only input left untimed, because the synchroniser takes it.
 flow/report.py reads the worst setup and hold slack over both corners from
 the flow's final metrics, and the routing and DRC violations from its
 reports. The kit deck's global density and coverage rules (Activ, GatPoly,
-Metal1 to TopMetal2) apply to the whole chip after its fill, so the 15
+Metal1 to TopMetal2) apply to the whole chip after its fill, so the 14
 items that they give on the unfilled block are printed and not counted.
 
 | figure | value |
 |---|---|
-| slack_ns (worst of setup and hold, slow and fast) | 0.115 (hold, fast); setup 73.3 at slow |
+| slack_ns (worst of setup and hold, slow and fast) | 0.104 (hold, fast); setup 73.8 at slow |
 | violations (routing and DRC) | 0 |
-| cells after synthesis | 1392 (114 flip-flops), 18117 um2 |
-| hold buffers added | 102 |
-| die | 262.5 um square, 37% of the core filled by cells |
-| run time | 243 s on 2 cores, of which detailed routing 156 s |
+| run time | 196 s on 2 cores |
 
-These figures come from flow/run.sh at revision 08254fb; the sign-off run
-of f6e85ea gave the same slack (0.115 ns, hold at the fast corner; setup
-73.3 ns at the slow one), no routing or DRC violation, and 232 s for the
-flow. In that run the logic bench gave failures 0 and x_outputs 0 over 14
-cases. Before the model landed, a run limited to the logic rows and to the
+These figures come from the sign-off run of 33f91fb, the first with the
+50 us wait after a code change. The cell count, hold buffers and die
+recorded for revision 08254fb (1392 cells with 114 flip-flops, 102 hold
+buffers, a die of 262.5 um square) were not read again. In that run the
+logic bench gave failures 0 and x_outputs 0 over 14 cases. Before the model landed, a run limited to the logic rows and to the
 planted fault tests/faults/trim_neighbours.patch used a stand-in of the
 model with the same interface, kept outside the repository; the fault was
 caught there with 7 failed checks (the six cases on the tt and ss curves
