@@ -219,3 +219,14 @@ other blocks on their schematics.
        by the loop's settling (RV7).
      - model at tt_3v3_27: 478 s of CPU against 1383 s before. The CI
        time and the budget table are in the README.
+   * - RV11, lesser
+     - powerup's code step came 18 us after enable, inside start-up, so the
+       recovery that sets the trim logic's wait included the start-up tail;
+       the V-to-I's comment gave 5 uA/V against a measured 7.
+     - low
+     - The step comes 36 us after enable, and code_recovery_us fails unless
+       the envelope was steady before it. The slowest recovery (ff_3v6_85)
+       exceeded half the 40 us wait, so the trim logic waits 50 us. The
+       comment gives about 7 uA/V.
+     - powerup: code_recovery_us 13.6 / 11.5 / 21.2 us (33f91fb). logic:
+       failures 0, x_outputs 0. flow: slack_ns 0.104.
