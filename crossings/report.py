@@ -10,6 +10,8 @@ CONFIG = Path("crossings/crossings.toml")
 LIMITS = Path("signoff/ishquadosc.limits.toml")
 OWN = Path("signoff/ishquadosc.toml")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# the line of figures that signoff sim prints for a run that finished
+FIGURE_LIST = re.compile(r"^[A-Za-z_]\w*=\S+?(?:, [A-Za-z_]\w*=\S+?)*$")
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 PROCESS = {"ss": "slow", "ff": "fast", "tt": "typical", "sf": "slow n, fast p", "fs": "fast n, slow p"}
 PASSIVES = {"bcs": "best-case", "wcs": "worst-case"}
@@ -101,7 +103,7 @@ def read_complaint(log, bench, corner):
     """What signoff sim said about a run that it could not finish, if anything."""
     head = f"{bench} {corner}: "
     for line in log.read_text(errors="replace").splitlines():
-        if line.startswith(head) and "=" not in line:
+        if line.startswith(head) and not FIGURE_LIST.match(line[len(head):]):
             return line[len(head):].split("; see ")[0]
     return None
 

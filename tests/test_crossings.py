@@ -93,3 +93,21 @@ def test_figures_left_out_give_the_post_script_reason(tmp_path):
     assert statement == ("row span_high not measured; no value for fmax_mhz, v1_amp_code0_mv "
                          "(not measured at code 0: the envelope moves by 60.1% in the window)")
     assert not complete
+
+
+def test_stop_whose_message_holds_an_equals_sign(tmp_path):
+    write_run(tmp_path, "span", "sf_3v6_m20_vddl1v08", {"fmin_mhz": 0.66}, 1,
+              ["span sf_3v6_m20_vddl1v08: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.58381e-05, "
+               "timestep = 6.25e-21: trouble with node \"vdd\"; see build/crossings/span",
+               "row span_high, not measured: 1 of 1 runs gave no value"])
+    _, statement, complete = report.run_result(tmp_path, "span", corner("sf_3v6_m20_vddl1v08"), report.rows())
+    assert statement.startswith("signoff sim exited with 1: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.58381e-05")
+    assert not complete
+
+
+def test_figure_line_is_no_complaint(tmp_path):
+    write_run(tmp_path, "span", "ff_3v0_85", SPAN, 1,
+              ["span ff_3v0_85: fmin_mhz=0.83444, v1_amp_code63_mv=200.58",
+               "row span_high, not measured: 1 of 1 runs gave no value"])
+    _, statement, _ = report.run_result(tmp_path, "span", corner("ff_3v0_85"), report.rows())
+    assert not statement.startswith("signoff sim exited")

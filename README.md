@@ -124,6 +124,13 @@ The block benches core, cccii_window, cccii_hd and loop are not tied to a
 row of signoff/ishquadosc.toml, so its sign-off run does not run them;
 `make sim BENCH=...` and `make crossings` do.
 
+At the five crossings of crossings/crossings.toml (make crossings on
+33f91fb, doc/crossings.md), tran ran through and met every row it holds
+there, and the block benches kept their budgets. span met its rows at two
+crossings. Code 0 rang at ff_3v0_85 and ss_3v0_m20_bcs, and at
+sf_3v6_m20_vddl1v08 the run stopped with 'Timestep too small' in its
+code 63 half (doc/failures.md).
+
 Pins
 ----
 

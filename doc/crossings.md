@@ -16,7 +16,7 @@ these corners to the sign-off configuration, and CI never runs them.
 
 ## Results
 
-Every figure below was made by make crossings at revision eb884c0: core and tran on the extracted osc_core (make layout), every other block on its schematic.
+Every figure below was made by make crossings at revision 33f91fb: core, tran and span on the extracted osc_core (make layout), every other block on its schematic.
 The statement of a run names each row that signoff sim found missed, each figure that the run
 did not give, and each of these signs that a block stops working or leaves its budget:
 
@@ -54,15 +54,23 @@ did not give, and each of these signs that a block stops working or leaves its b
 | bias | bias | ss_3v0_m20_bcs | start_us 4.7, ib2_ua 6.129, ib3_ua 6.129, ib1_preset_ua 5.675, en_h_on_v 3, dis_l_off_v 1.08 | works, bias_startup met |
 | bias | bias | ff_3v6_85_wcs | start_us 4.526, ib2_ua 6.253, ib3_ua 6.253, ib1_preset_ua 5.973, en_h_on_v 3.6, dis_l_off_v 1.32 | works, bias_startup met |
 | bias | bias | sf_3v6_m20_vddl1v08 | start_us 4.687, ib2_ua 6.246, ib3_ua 6.246, ib1_preset_ua 5.279, en_h_on_v 3.6, dis_l_off_v 1.08 | works, bias_startup met |
-| zcd, peak_det, agc_ota | loop | ss_3v6_m20 | zcd_delay_rise_ns 16.64, zcd_delay_fall_ns 14.95, pk_err_mv -5.845, pk_pref_mv -6.275, ib1_max_ua 12.29, ib1_min_ua 1.423, restart_count 2, restart_count_after_resume 0 | works |
-| zcd, peak_det, agc_ota | loop | ff_3v0_85 | zcd_delay_rise_ns 18.22, zcd_delay_fall_ns 16.65, pk_err_mv -2.545, pk_pref_mv -2.765, ib1_max_ua 12.28, ib1_min_ua 1.556, restart_count 5, restart_count_after_resume 0 | works |
+| zcd, peak_det, agc_ota | loop | ss_3v6_m20 | zcd_delay_rise_ns 16.64, zcd_delay_fall_ns 14.95, pk_err_mv -5.849, pk_pref_mv -6.281, ib1_max_ua 12.29, ib1_min_ua 1.423, restart_count 2, restart_count_after_resume 0 | works |
+| zcd, peak_det, agc_ota | loop | ff_3v0_85 | zcd_delay_rise_ns 18.22, zcd_delay_fall_ns 16.65, pk_err_mv -2.574, pk_pref_mv -2.779, ib1_max_ua 12.28, ib1_min_ua 1.556, restart_count 4, restart_count_after_resume 0 | works |
 | zcd, peak_det, agc_ota | loop | ss_3v0_m20_bcs | zcd_delay_rise_ns 15.82, zcd_delay_fall_ns 14.77, pk_err_mv -2.385, pk_pref_mv -2.493, ib1_max_ua 12.13, ib1_min_ua 1.416, restart_count 4, restart_count_after_resume 0 | works |
-| zcd, peak_det, agc_ota | loop | ff_3v6_85_wcs | zcd_delay_rise_ns 19.1, zcd_delay_fall_ns 16.92, pk_err_mv -6.053, pk_pref_mv -6.608, ib1_max_ua 12.41, ib1_min_ua 1.568, restart_count 2, restart_count_after_resume 0 | works |
+| zcd, peak_det, agc_ota | loop | ff_3v6_85_wcs | zcd_delay_rise_ns 19.1, zcd_delay_fall_ns 16.92, pk_err_mv -6.076, pk_pref_mv -6.617, ib1_max_ua 12.41, ib1_min_ua 1.568, restart_count 2, restart_count_after_resume 0 | works |
 | zcd, peak_det, agc_ota | loop | sf_3v6_m20_vddl1v08 | zcd_delay_rise_ns 16.88, zcd_delay_fall_ns 14.77, pk_err_mv -5.599, pk_pref_mv -6.167, ib1_max_ua 12.33, ib1_min_ua 1.432, restart_count 2, restart_count_after_resume 0 | works |
-| peak_det, agc_ota | agc_offset | ss_3v6_m20 | offset_mv 3.507, pd_gap_ns 1.211 | works, sampling_gap met |
-| peak_det, agc_ota | agc_offset | ff_3v0_85 | offset_mv 2.498, pd_gap_ns 1.913 | works, sampling_gap met |
-| peak_det, agc_ota | agc_offset | ss_3v0_m20_bcs | offset_mv 2.4, pd_gap_ns 1.528 | works, sampling_gap met |
-| peak_det, agc_ota | agc_offset | ff_3v6_85_wcs | offset_mv 3.911, pd_gap_ns 1.54 | works, sampling_gap met |
-| peak_det, agc_ota | agc_offset | sf_3v6_m20_vddl1v08 | offset_mv 3.443, pd_gap_ns 1.168 | works, sampling_gap met |
-
-Not run at this revision: tran.
+| peak_det, agc_ota | agc_offset | ss_3v6_m20 | offset_mv 3.51, pd_gap_ns 1.21 | works, sampling_gap met |
+| peak_det, agc_ota | agc_offset | ff_3v0_85 | offset_mv 2.5, pd_gap_ns 1.912 | works, sampling_gap met |
+| peak_det, agc_ota | agc_offset | ss_3v0_m20_bcs | offset_mv 2.402, pd_gap_ns 1.541 | works, sampling_gap met |
+| peak_det, agc_ota | agc_offset | ff_3v6_85_wcs | offset_mv 3.908, pd_gap_ns 1.567 | works, sampling_gap met |
+| peak_det, agc_ota | agc_offset | sf_3v6_m20_vddl1v08 | offset_mv 3.445, pd_gap_ns 1.185 | works, sampling_gap met |
+| ishquadosc | tran | ss_3v6_m20 | startup_us 17.96, thd_pct 0.1636, phase_deg 90.52, f_mhz 0.883, v1_amp_mv 201.4, v2_amp_mv 205.2, power_mw 2.957 | works, startup, thd, phase, power, thd_stretch and main_all met; main_tt, a row of tt_3v3_27 only, reads 0.882987 MHz |
+| ishquadosc | tran | ff_3v0_85 | startup_us 21.77, thd_pct 0.2997, phase_deg 90.9, f_mhz 1.124, v1_amp_mv 201.1, v2_amp_mv 207.7, power_mw 2.415 | works, startup, thd, phase, power, thd_stretch and main_all met; main_tt, a row of tt_3v3_27 only, reads 1.12449 MHz |
+| ishquadosc | tran | ss_3v0_m20_bcs | startup_us 20.34, thd_pct 0.3054, phase_deg 90.72, f_mhz 1.185, v1_amp_mv 201, v2_amp_mv 206.4, power_mw 2.361 | works, startup, thd, phase, power, thd_stretch and main_all met; main_tt, a row of tt_3v3_27 only, reads 1.18541 MHz |
+| ishquadosc | tran | ff_3v6_85_wcs | startup_us 17.14, thd_pct 0.1902, phase_deg 90.67, f_mhz 0.8373, v1_amp_mv 203.1, v2_amp_mv 208.2, power_mw 3.005 | works, startup, thd, phase, power, thd_stretch and main_all met; main_tt, a row of tt_3v3_27 only, reads 0.837258 MHz |
+| ishquadosc | tran | sf_3v6_m20_vddl1v08 | startup_us 17.74, thd_pct 0.1253, phase_deg 90.5, f_mhz 0.8934, v1_amp_mv 200.5, v2_amp_mv 204.1, power_mw 2.992 | works, startup, thd, phase, power, thd_stretch and main_all met; main_tt, a row of tt_3v3_27 only, reads 0.89342 MHz |
+| ishquadosc | span | ss_3v6_m20 | fmax_mhz 1.468, fmin_mhz 0.6491, v1_amp_code0_mv 205.1, v1_amp_code63_mv 198.9, bp_max_code0_v 0.5154 | works, span_high, span_low, plates_code0, amplitude_code0 and amplitude_code63 met |
+| ishquadosc | span | ff_3v0_85 | fmin_mhz 0.8344, v1_amp_code63_mv 200.6, bp_max_code0_v 0.6857 | row span_high not measured; row amplitude_code0 not measured; no value for fmax_mhz, v1_amp_code0_mv (not measured at code 0: the envelope moves by 60.1% in the window) |
+| ishquadosc | span | ss_3v0_m20_bcs | fmin_mhz 0.8794, v1_amp_code63_mv 200.4, bp_max_code0_v 0.454 | row span_high not measured; row amplitude_code0 not measured; no value for fmax_mhz, v1_amp_code0_mv (not measured at code 0: the envelope moves by 110.1% in the window) |
+| ishquadosc | span | ff_3v6_85_wcs | fmax_mhz 1.39, fmin_mhz 0.6156, v1_amp_code0_mv 204.2, v1_amp_code63_mv 201.1, bp_max_code0_v 0.6139 | works, span_high, span_low, plates_code0, amplitude_code0 and amplitude_code63 met |
+| ishquadosc | span | sf_3v6_m20_vddl1v08 | none | signoff sim exited with 1: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.58381e-05, timestep = 6.25e-21: trouble with node "vdd", tran simulation(s) aborted and 1 more; row span_high not measured; row span_low not measured; row plates_code0 not measured; row amplitude_code0 not measured; row amplitude_code63 not measured; no value for fmax_mhz, fmin_mhz, v1_amp_code0_mv, v1_amp_code63_mv, bp_max_code0_v |

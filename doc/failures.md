@@ -408,6 +408,16 @@ followed in steps of 0.05 to 0.7 ns. Either f0's capacitor or the slower
 fire alone carried sample 6 past the pulse. Runs: development copies of
 the two amp decks with the new zcd, and restart at the three corners.
 
+### Time step too small at the sf_3v6_m20_vddl1v08 crossing
+
+With the timer's nodes mended, span at the crossing sf_3v6_m20_vddl1v08
+(make crossings on 33f91fb) still stopped with 'Timestep too small' at node
+vdd at 25.84 us, in its code 63 half, about 14 us after enable and well
+after the first timer pulse, while the sine was growing. Its code 0 half
+ran through. tran at the same crossing and span at the other four ran
+through. The stop was not located: the run saved only the pins. Not fixed.
+Run: make crossings on 33f91fb.
+
 ### Comparator chatter while the core is clamped
 
 In the deck of ff_3v6_85 sample 8, v2 sat 4 to 8 mV above vcm while the
