@@ -208,8 +208,10 @@ other blocks on their schematics.
        node and a slower fire inverter let the solver follow them. Both
        stopped amp samples then ran through (199.9 mV each, development
        copies with the ota of 0c9d58d).
-     - amp (33f91fb): 24 of 24 samples ran through. tran and span at the
-       crossings in doc/crossings.md.
+     - amp (33f91fb): 24 of 24 samples ran through. At the crossings
+       (doc/crossings.md) tran ran through at all five and span at four;
+       at sf_3v6_m20_vddl1v08 span still stopped in its code 63 half,
+       14 us after enable, which is open.
    * - RV11
      - The sign-off run took 94 minutes on 8 cores.
      - medium
