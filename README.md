@@ -28,8 +28,9 @@ set-up:
 where they are missing and the Python packages of requirements.txt, and
 stops with a message when a design tool or the kit is missing. `make tran`
 draws the core into build/gds, extracts it and simulates the whole circuit
-at one corner, printing the figures of the tran bench. .ci/run calls
-.ci/setup and then `make test`.
+at one corner, printing the figures of the tran bench, in about 8 minutes
+of CPU. .ci/run calls .ci/setup and then `make test`, which took 77
+minutes on 8 cores (see Sign-off).
 
 ```
  ibias   en                                          aref  vcm
