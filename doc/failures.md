@@ -530,6 +530,40 @@ too small' at the release of its code 63 half. Runs: span and tran at the
 three corners, amp at ss_3v0_m20 with eight samples, about 30 development
 copies of span and tran.
 
+### Code 0, sixth attempt: rz scheduled with the code, not adopted
+
+On the fifth attempt's copies, rz was made of eight rhigh segments of
+262 kOhm, two of them bypassed by transmission gates from code4 and code5
+through level shifters, so that rz is 1.05, 1.31, 1.84 and 2.1 MOhm over
+the four code quarters, and the preset came from vr (about 6 uA) at codes
+32-63. The top of ib1 went to 14.8 uA. Development copies of span, one
+code a run: code 0 settled at every corner (202.1 / 199.7 / 203.5 mV at
+1.653 / 1.442 / 1.887 MHz, start-up overshoot 15.5 / 0.0 / 21.1%, damping
+0.46 / 1.0 / 1.0), and so did code 63 (201.5 / 197.0 / 201.8 mV,
+overshoot 10.1 / 0.1 / 28.3%, damping 0.54 / 1.0 / 1.0). Not adopted,
+because amp sample 4 at ss_3v0_m20 held near 40 mV, as in the fifth
+attempt (next note). Runs: dspan copies at tt_3v3_27, ss_3v0_m20 and
+ff_3v6_85, amp at ss_3v0_m20 with five samples.
+
+### A weak core at ss_3v0_m20 under the clean start
+
+The die of amp sample 4 at ss_3v0_m20 (with the fifth attempt's vcm_gen,
+whose devices precede the core's in the draw) starts near 110 mV from the
+clean tap and sinks during the arm delay, because the preset lies below its
+balance. With the loop opened and ib1 held at 7, 9.8 and 12.2 uA, its sine
+decayed from 110 mV at every value; from about 50 mV it grew only with ib1
+between about 15 and 22 uA, by about 2 mV/us. The core gains with swing
+(expands) there, so a small sine cannot recover in time. Sample 4 of the
+circuit on main, another die because vcm_gen's devices differ, starts from
+the clamp's kick near 440 mV, falls to 98 mV and recovers with o near the
+top of its range, settling at 199.3 mV. A V-to-I top of 18.5 uA and a
+tap 240 mV above vcmi started it near 130 mV and let it grow from 78 to
+92 mV in 8 us, before the run stopped with 'Timestep too small' at node
+vdd at 29.78 us (not located). A start at or above the amplitude, with a
+preset at or above the slow corner's balance, is the next lever. Runs: amp
+at ss_3v0_m20 (eight samples), three open-loop copies of sample 4, and
+sample 4 of the circuit on main with its loop's nodes saved.
+
 ### Start-up overshoot from the preset and the arm delay
 
 The ota holds its preset for about 2.5 cycles after release, while the
