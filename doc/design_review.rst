@@ -164,13 +164,17 @@ other blocks on their schematics.
        envelope answers ib1 4.5 times faster than at code 63, so code 0
        rings with a period of about 6 us.
      - high
-     - Open. Five attempts are recorded in doc/failures.md. The fifth, a
+     - Open. Six attempts are recorded in doc/failures.md. The fifth, a
        one-mirror ota at half the gain with a second V-to-I pair that adds
        gain above about 9 uA of ib1 and a preset near 4 uA, settled code 0
        at every corner in development runs (span: 202.3 / 199.9 /
-       203.6 mV, damping 0.47 / 0.42 / 1.0 against 0.48 for 50 degrees),
-       but one amp sample at ss_3v0_m20 held near 55 mV, so it was not
-       adopted.
+       203.6 mV, damping 0.47 / 0.42 / 1.0 against 0.48 for 50 degrees).
+       The sixth added rz scheduled with code4 and code5 (1.05 to
+       2.1 MOhm) and settled codes 0 and 63 at every corner (code 0
+       overshoot 15.5 / 0.0 / 21.1%). Neither was adopted: from the clean
+       start near 120 mV one amp sample's core at ss_3v0_m20 sank during
+       the arm delay and grew again only with ib1 between about 15 and
+       22 uA, too slowly for its record.
      - span (sign-off run of 33f91fb): v1_amp_code0_mv no value / 204 / no
        value, the envelope moving by 5.0% and 24.6% over its last ten
        cycles at tt_3v3_27 and ff_3v6_85; signoff/pending.
@@ -202,16 +206,19 @@ other blocks on their schematics.
      - Whole-circuit runs stopped with 'Timestep too small', in two of 24
        amp samples of 0c9d58d and at a crossing.
      - high
-     - The first pulse of zcd's missing-edge timer switched f0, fire and
+     - Fixed. The first pulse of zcd's missing-edge timer switched f0, fire and
        the start latch, of about 5 fF each, inside one time step, below
        the solver's charge tolerance. 54 fF on f0, fire and each latch
        node and a slower fire inverter let the solver follow them. Both
        stopped amp samples then ran through (199.9 mV each, development
        copies with the ota of 0c9d58d).
      - amp (33f91fb): 24 of 24 samples ran through. At the crossings
-       (doc/crossings.md) tran ran through at all five and span at four;
-       at sf_3v6_m20_vddl1v08 span still stopped in its code 63 half,
-       14 us after enable, which is open.
+       (doc/crossings.md, 33f91fb) tran ran through at all five and span
+       at four. At sf_3v6_m20_vddl1v08 span stopped where the level
+       shifter's dummy output in zcd, loaded by its own drains alone,
+       flipped within two or three time points; with 54 fF on it span ran
+       through there (signoff sim of span at that crossing on c8d0509:
+       1.486 / 0.657 MHz, 204.6 / 198.6 mV).
    * - RV11
      - The sign-off run took 94 minutes on 8 cores.
      - medium
