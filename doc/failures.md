@@ -587,9 +587,27 @@ from 1 us after enable 28.8 / 29.2 / 34.8 mV at the three corners). Each
 bleeder of the disabled divider held until its source is up, with a
 0.2 pF kick on nn, cut ctr's jump at enable from 0.9 to 0.2 V. The step of
 vcm of up to 0.9 V for about 0.2 us that remains comes from the output
-buffers, whose output pmos turns on before their nmos. Not adopted with
-the fifth attempt. Run: a development bench of bias, vcm_gen and the
+buffers and vcm_gen's own start (next note but one). Not adopted with the
+fifth attempt. Run: a development bench of bias, vcm_gen and the
 buffers, then tran.
+
+### vcm's step at enable
+
+At enable vcm_gen does not yet drive the vcm pin, and each output buffer's
+pmos (biased from the tail's mirror) conducted about 0.2 us before n1 was
+released, so both outputs and vcm rose together through the 10 kOhm loads
+(up to 2.85 V on a bench of bias, vcm_gen and the buffers). Once n1 was
+released, the first stage charged cc through the floating outputs and
+lifted them again. A development buffer held out at inp until xm5
+conducts, brought xm6 up through 600 kOhm (shorted once running) and
+weakened the n1 hold: vcm's first-microsecond departure fell from 830 /
+817 / 748 to 301 / 428 / 411 mV with THD, phase, frequency and the stab
+rows unmoved (tran with the sixth attempt's loop). That is the floor an
+ideal follower reaches there; the rest is vcm_gen's own amplifiers, built
+the same way. Not adopted: it was not run through the whole sign-off, and
+it ties the outputs to the core's nodes while disabled, which powerup and
+restart have not seen. Runs: the bench above, tran and stab at the three
+corners.
 
 ### Powered-down preamble
 
