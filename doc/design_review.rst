@@ -196,9 +196,12 @@ other blocks on their schematics.
      - medium
      - Open. With atap taken from vcmi through 15 kOhm fed by 10 uA (fifth
        attempt of RV7), vcm stayed within 35 mV of its settled value from
-       1 us after enable and the sine started near 120 mV; the 0.9 V step
-       of vcm in the first 0.2 us comes from the output buffers' start.
-       Not adopted with that attempt.
+       1 us after enable and the sine started near 120 mV. Not adopted
+       with that attempt. The 0.9 V step of vcm in the first 0.2 us comes
+       from the output buffers' start and vcm_gen's own; a development
+       buffer that holds its output at its input until the output nmos
+       conducts cut it to 301 / 428 / 411 mV, the floor left by vcm_gen,
+       and is not adopted yet (doc/failures.md).
      - tran: startup_overshoot_pct 56 / 35 / 79 (33f91fb). Development
        copies of tran with the fifth attempt: vcm departure 28.8 / 29.2 /
        34.8 mV, overshoot at code 32 3.5 / 0.4 / 16.5%.

@@ -587,7 +587,7 @@ from 1 us after enable 28.8 / 29.2 / 34.8 mV at the three corners). Each
 bleeder of the disabled divider held until its source is up, with a
 0.2 pF kick on nn, cut ctr's jump at enable from 0.9 to 0.2 V. The step of
 vcm of up to 0.9 V for about 0.2 us that remains comes from the output
-buffers and vcm_gen's own start (next note but one). Not adopted with the
+buffers and vcm_gen's own start (next note). Not adopted with the
 fifth attempt. Run: a development bench of bias, vcm_gen and the
 buffers, then tran.
 
