@@ -540,9 +540,11 @@ the four code quarters, and the preset came from vr (about 6 uA) at codes
 code a run: code 0 settled at every corner (202.1 / 199.7 / 203.5 mV at
 1.653 / 1.442 / 1.887 MHz, start-up overshoot 15.5 / 0.0 / 21.1%, damping
 0.46 / 1.0 / 1.0), and so did code 63 (201.5 / 197.0 / 201.8 mV,
-overshoot 10.1 / 0.1 / 28.3%, damping 0.54 / 1.0 / 1.0). Not adopted,
-because amp sample 4 at ss_3v0_m20 held near 40 mV, as in the fifth
-attempt (next note). Runs: dspan copies at tt_3v3_27, ss_3v0_m20 and
+overshoot 10.1 / 0.1 / 28.3%, damping 0.54 / 1.0 / 1.0). tran at code 32
+read THD 0.340 / 0.402 / 0.340% (0.21% on main at tt_3v3_27), overshoot
+19.5 / 5.1 / 37.9% and damping 0.52 / 0.47 / 1.0. Not adopted, because
+amp sample 4 at ss_3v0_m20 held near 40 mV, as in the fifth attempt (next
+note). Runs: dspan copies at tt_3v3_27, ss_3v0_m20 and
 ff_3v6_85, amp at ss_3v0_m20 with five samples.
 
 ### A weak core at ss_3v0_m20 under the clean start
