@@ -78,9 +78,6 @@ xmlop clk_osc l1 vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=
 * equal load on l2
 xmldn ldum l2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmldp ldum l2 vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* 54 ff on the dummy: unloaded it flipped in about 0.1 ns, and at
-* sf_3v6_m20_vddl1v08 the step that took in that flip did not converge
-xcldum ldum vss cap_cmim w=6u l=6u
 
 * edge delay
 * long channels, about 10 ns a stage

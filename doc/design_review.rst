@@ -209,7 +209,7 @@ other blocks on their schematics.
      - Whole-circuit runs stopped with 'Timestep too small', in two of 24
        amp samples of 0c9d58d and at a crossing.
      - high
-     - Fixed. The first pulse of zcd's missing-edge timer switched f0, fire and
+     - Partly fixed. The first pulse of zcd's missing-edge timer switched f0, fire and
        the start latch, of about 5 fF each, inside one time step, below
        the solver's charge tolerance. 54 fF on f0, fire and each latch
        node and a slower fire inverter let the solver follow them. Both
@@ -219,9 +219,11 @@ other blocks on their schematics.
        (doc/crossings.md, 33f91fb) tran ran through at all five and span
        at four. At sf_3v6_m20_vddl1v08 span stopped where the level
        shifter's dummy output in zcd, loaded by its own drains alone,
-       flipped within two or three time points; with 54 fF on it span ran
-       through there (signoff sim of span at that crossing on c8d0509:
-       1.486 / 0.657 MHz, 204.6 / 198.6 mV).
+       flipped within two or three time points. With 54 fF on it span ran
+       through there (1.486 / 0.657 MHz, 204.6 / 198.6 mV), but the
+       sign-off run of c91f6fb then found restart at ff_3v6_85 stopped by
+       the solver and one amp sample unsettled, so it is not adopted and
+       the stop at the crossing stays open.
    * - RV11
      - The sign-off run took 94 minutes on 8 cores.
      - medium

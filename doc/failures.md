@@ -411,20 +411,19 @@ the two amp decks with the new zcd, and restart at the three corners.
 ### Time step too small at the sf_3v6_m20_vddl1v08 crossing
 
 span at sf_3v6_m20_vddl1v08 (make crossings on 33f91fb) stopped with
-'Timestep too small' at node vdd at 25.84 us in its code 63 half, while the
-envelope fell back from its start-up overshoot. A development copy of that
-half with every node saved stopped at the same point, a falling edge of
-zcd's comparator with n1 just leaving vss. At each fall of l2 before it,
-the output ldum of the level shifter's dummy inverter, loaded by its own
-drains alone, moved by up to 63% of its swing in one step, where no other
-node moved by more than 30%. As v2's crossings slowed, the steps into the
-edge grew from 1.7-1.9 to 2.1-2.4 ns, and the step that took in l2's fall
-and ldum's flip did not converge. Fix: 54 fF on ldum, which now rises in
-about 0.5 ns over 13 to 27 points (0.1 ns and 2 or 3 before). The copy then
-ran to 28 us, and span at the crossing ran through: fmax 1.486, fmin 0.657
-MHz, v1 204.6 / 198.6 mV at codes 0 / 63, plates 0.516 V. tran at tt_3v3_27
-was unmoved (thd 0.2054%, 90.70 deg, 0.9958 MHz, v1 201.8 mV). Run: the
-development copy before and after, span at the crossing, tran at tt_3v3_27.
+'Timestep too small' at node vdd at 25.84 us in its code 63 half. A copy
+with every node saved stopped at the same point, a falling edge of zcd's
+comparator. At each fall of l2 before it, the output ldum of the level
+shifter's dummy inverter, loaded by its own drains alone, moved by up to
+63% of its swing in one step, where no other node moved by more than 30%.
+With 54 fF on ldum span ran through at the crossing (fmax 1.486, fmin
+0.657 MHz, 204.6 / 198.6 mV) and tran at tt_3v3_27 was unmoved. Not
+adopted: the sign-off run of c91f6fb with it found amp sample 8 at
+tt_3v3_27 still moving by 3.3% and restart at ff_3v6_85 stopped by the
+solver at 41.5 us. The added device shifts the mismatch draws of zcd and
+the blocks after it, and the restart stop was not located. Runs: the copy
+before and after, span at the crossing, tran at tt_3v3_27, the sign-off
+run of c91f6fb.
 
 ### Comparator chatter while the core is clamped
 
