@@ -209,9 +209,9 @@ other blocks on their schematics.
      - Whole-circuit runs stopped with 'Timestep too small', in two of 24
        amp samples of 0c9d58d and at a crossing.
      - high
-     - Partly fixed. The first pulse of zcd's missing-edge timer switched f0, fire and
-       the start latch, of about 5 fF each, inside one time step, below
-       the solver's charge tolerance. 54 fF on f0, fire and each latch
+     - Partly fixed. The first pulse of zcd's missing-edge timer switched
+       f0, fire and the start latch, of about 5 fF each, inside one time
+       step, below the solver's charge tolerance. 54 fF on f0, fire and each latch
        node and a slower fire inverter let the solver follow them. Both
        stopped amp samples then ran through (199.9 mV each, development
        copies with the ota of 0c9d58d).

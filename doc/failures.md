@@ -423,7 +423,7 @@ tt_3v3_27 still moving by 3.3% and restart at ff_3v6_85 stopped by the
 solver at 41.5 us. The added device shifts the mismatch draws of zcd and
 the blocks after it, and the restart stop was not located. Runs: the copy
 before and after, span at the crossing, tran at tt_3v3_27, the sign-off
-run of c91f6fb.
+run of c91f6fb, all on the extracted core.
 
 ### Comparator chatter while the core is clamped
 
@@ -543,8 +543,10 @@ overshoot 10.1 / 0.1 / 28.3%, damping 0.54 / 1.0 / 1.0). tran at code 32
 read THD 0.340 / 0.402 / 0.340% (0.21% on main at tt_3v3_27), overshoot
 19.5 / 5.1 / 37.9% and damping 0.52 / 0.47 / 1.0. Not adopted, because
 amp sample 4 at ss_3v0_m20 held near 40 mV, as in the fifth attempt (next
-note). Runs: dspan copies at tt_3v3_27, ss_3v0_m20 and
-ff_3v6_85, amp at ss_3v0_m20 with five samples.
+note). Runs: development copies of span at tt_3v3_27, ss_3v0_m20 and
+ff_3v6_85, tran at the three corners and amp at ss_3v0_m20 with eight
+samples, all on the extracted core with the other blocks from their
+schematics.
 
 ### A weak core at ss_3v0_m20 under the clean start
 
@@ -563,7 +565,8 @@ tap 240 mV above vcmi started it near 130 mV and let it grow from 78 to
 vdd at 29.78 us (not located). A start at or above the amplitude, with a
 preset at or above the slow corner's balance, is the next lever. Runs: amp
 at ss_3v0_m20 (eight samples), three open-loop copies of sample 4, and
-sample 4 of the circuit on main with its loop's nodes saved.
+sample 4 of the circuit on main with its loop's nodes saved, all on the
+extracted core.
 
 ### Start-up overshoot from the preset and the arm delay
 
@@ -603,7 +606,7 @@ lifted them again. A development buffer held out at inp until xm5
 conducts, brought xm6 up through 600 kOhm (shorted once running) and
 weakened the n1 hold: vcm's first-microsecond departure fell from 830 /
 817 / 748 to 301 / 428 / 411 mV with THD, phase, frequency and the stab
-rows unmoved (tran with the sixth attempt's loop). That is the floor an
+rows unmoved (tran with the sixth attempt's loop, extracted core). That is the floor an
 ideal follower reaches there; the rest is vcm_gen's own amplifiers, built
 the same way. Not adopted: it was not run through the whole sign-off, and
 it ties the outputs to the core's nodes while disabled, which powerup and
