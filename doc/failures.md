@@ -2,7 +2,9 @@
 
 Each entry gives what was seen, its cause, the fix and the run that showed
 it. Runs named development copies were made outside the configuration on
-copies of the circuits; all others are benches of signoff/ishquadosc.toml.
+copies of the circuits, and all others are benches of
+signoff/ishquadosc.toml. Three figures written a / b / c are at tt_3v3_27,
+ss_3v0_m20 and ff_3v6_85.
 
 ## Oscillator core
 
@@ -219,37 +221,37 @@ stay in the configuration. Run: development copies of span at tt_3v3_27.
 
 ### Amplitude with mismatch outside the row
 
-The amp bench's eight mismatch samples gave 125 to 243 mV at tt_3v3_27
-and 85 to 207 mV at ss_3v0_m20 (sign-off run recorded in the README),
-against 170 to 230 mV. In the low and high samples the envelope is still
-moving at the end of the run: sample 4 at tt_3v3_27 undershot to 128 mV
-and was recovering at about 0.5 mV per us, and sample 2 was still falling
-from an overshoot. Its centre also sat 20 mV above vcm, which the loop
-turns into amplitude error because it regulates v1's value at v2's
-crossing. Fixed by the second loop design below: the loop regulates half
-of v1's peak-to-peak, and settles in about 20 us at every corner.
+The amp bench's eight mismatch samples gave 125 to 243 mV at tt_3v3_27 and
+85 to 207 mV at ss_3v0_m20 (sign-off run of fd181d4), against 170 to
+230 mV. In the low and high samples the envelope is still moving at the
+end of the run: sample 4 at tt_3v3_27 undershot to 128 mV and was
+recovering at about 0.5 mV per us, and sample 2 was still falling from an
+overshoot. Its centre also sat 20 mV above vcm, which the loop turns into
+amplitude error because it regulates v1's value at v2's crossing. Fixed by
+the second loop design below: the loop regulates half of v1's
+peak-to-peak, and settles in about 20 us at every corner.
 
 ### Start-up at ff_3v6_85 over the row
 
-tran at ff_3v6_85 gives startup_us 63.7 against 60. The preset of ib1
-sits further above the core's balance at ff, the envelope overshoots to
-twice its final size (startup_overshoot_pct 108), and the integrator,
-limited to about 0.09 uA into 10 pF, needs tens of microseconds to bring it
-back, with an undershoot on the way.
-Fixed by the second loop design below: degenerated input pairs whose
-linear range covers the start-up error, so the integrator is not
-slew-limited.
+tran at ff_3v6_85 gave startup_us 63.7 against 60 (sign-off run of
+fd181d4). The preset of ib1 sits further above the core's balance at ff,
+the envelope overshoots to twice its final size (startup_overshoot_pct
+108), and the integrator, limited to about 0.09 uA into 10 pF, needs tens
+of microseconds to bring it back, with an undershoot on the way. Fixed by
+the second loop design below: degenerated input pairs whose linear range
+covers the start-up error, so the integrator is not slew-limited.
 
 ### A dead sine read as a live one
 
 A development copy of the restart bench without the timer's effect left
 the sine dead after aref rose, yet its post printed a v2 amplitude of
-217 mV: the last ten whole cycles it found lay before the sine died, so the
-fit ran over a live part of the record. Fix: the measurement fails when the
-last cycle it uses ends more than two periods before the record does, with
-a test of a sine that stops. Re-applied to the sign-off run's tables, this
-turned two ff_3v6_85 amp samples, whose sine stopped before the end, into
-runs without a value; every other figure was unchanged.
+217 mV: the last ten whole cycles it found lay before the sine died, so
+the fit ran over a live part of the record. Fix: the measurement fails
+when the last cycle it uses ends more than two periods before the record
+does, with a test of a sine that stops. Re-applied to the tables of the
+sign-off run of fd181d4, this turned two ff_3v6_85 amp samples, whose sine
+stopped before the end, into runs without a value; every other figure was
+unchanged.
 
 ### Amplitude not held at code 0
 
@@ -446,15 +448,15 @@ corner.
 
 In the sign-off run of a56c58f, four of the eight amp samples at
 ss_3v0_m20 and one at ff_3v6_85 gave no value: their envelope still moved
-by 2.0 to 3.2% over the last ten cycles of the 55 us record, against the 2%
-that the bench allows. The other samples at every corner lay between 194
-and 208 mV. At ss_3v0_m20 the first swing after release dips to about
+by 2.0 to 3.2% over the last ten cycles of the 55 us record, against the
+2% that the bench allows. The other samples at every corner lay between
+194 and 208 mV. At ss_3v0_m20 the first swing after release dips to about
 100 mV before the loop recovers, and the last few mV settle with the
 integrator's slow tail. With ib1's floor at 1.5 uA and its preset at
-6.75 uA (the code 0 entry below), amp at ss_3v0_m20 left one sample of
-eight moving (2.7%) at 55 us; a development copy with a 62 us record
-settled both of the first two samples (198 and 204 mV). Fix: the amp record
-is 62 us, 50 us after enable.
+6.75 uA ("Code 0, first attempt" below), amp at ss_3v0_m20 left one sample
+of eight moving (2.7%) at 55 us; a development copy with a 62 us record
+settled both of the first two samples (198 and 204 mV). Fix: the amp
+record is 62 us, 50 us after enable.
 
 ### Code 0, first attempt: ib1 at its floor
 
@@ -793,13 +795,14 @@ Fix: the switch 36 us after enable and 36 us of record after it, giving
 
 The model bench at ff_3v6_85 gave 1.0561 MHz at code 32 against 1.1483 MHz
 on transistors (f_err_pct 8.0). The fit's run at code 0 is the case of
-"Amplitude not held at code 0 at ff_3v6_85": v1 starts near 1.89 MHz and
+"Code 0, first attempt: ib1 at its floor": v1 starts near 1.89 MHz and
 slows to 1.403 MHz as its envelope grows towards 805 mV, so a_s comes out
 35% long and b_s 28% short. The frequency at code 0 settles to 0.1% only
-54 us into the run, which sets the code-0 record at 60 us. Fix: ib1's floor
-at 1.5 uA, given under that entry, holds the sine near 200 mV at code 0, and
-the sign-off run of f6e85ea gave 1.878 MHz at code 0 and f_err_pct 1.47 at
-ff_3v6_85. Run: make model CORNER=ff_3v6_85, then the sign-off run.
+54 us into the run, which sets the code-0 record at 60 us. Fix: ib1's
+floor at 1.5 uA, given under that entry, holds the sine near 200 mV at
+code 0, and the sign-off run of f6e85ea gave 1.878 MHz at code 0 and
+f_err_pct 1.47 at ff_3v6_85. Run: make model CORNER=ff_3v6_85, then the
+sign-off run.
 
 ### Model 1.4% fast at code 32
 
