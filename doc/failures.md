@@ -205,19 +205,17 @@ development copies of agc at tt_3v3_27.
 
 ### Time step too small 5 us after enable
 
-The same stop came back with the default solver: span at tt_3v3_27 (in the
-code 63 run) and restart at tt_3v3_27 stopped at 17.26 us, about when the
-start latch releases the core, with the time step collapsing at node vdd.
-A development copy of the code 63 run repeated it, also with gmin raised
-to 1e-10, and passed with a 2 ns step limit or with 1 TOhm shunts on every
-node. The configuration added the 1 TOhm shunts (rshunt), which leak
-1.5 pA at mid supply, but two of the first amp mismatch samples at
-tt_3v3_27 still stopped the same way. A development run saved every node
-up to the stop: the output f0 of the comparator timer's Schmitt trigger was
-in mid transition at the end of the first timer pulse, on a slow ramp of
-its input. Fix: 54 fF on f0 slows that regenerative edge to a few ns, and
-the failing development run (without the shunts) then passed. The shunts
-stay in the configuration. Run: development copies of span at tt_3v3_27.
+The same stop came back with the default solver. span (its code 63 run)
+and restart at tt_3v3_27 stopped at 17.26 us, about when the start latch
+releases the core, with the time step collapsing at node vdd. A copy of
+the code 63 run repeated the stop with gmin raised to 1e-10 and passed
+with a 2 ns step limit or with 1 TOhm shunts on every node. The
+configuration took the shunts (rshunt, 1.5 pA at mid supply), yet two of
+the first amp samples at tt_3v3_27 still stopped. With every node saved,
+the timer's Schmitt trigger output f0 was in mid transition at the end of
+the first timer pulse. Fix: 54 fF on f0 slows that edge to a few ns, and
+the failing run then passed without the shunts, which stay. Run:
+development copies of span at tt_3v3_27.
 
 ### Amplitude with mismatch outside the row
 
@@ -395,54 +393,45 @@ after.
 
 ### Time step too small at the first timer pulse
 
-Two amp samples of 0c9d58d stopped with 'Timestep too small' at node vdd.
-Their decks, rerun with every node of zcd and peak_det saved, stopped at
-the same points, 15.88 us (ss_3v0_m20, sample 6) and 18.75 us (ff_3v6_85,
-sample 8), where t reached the trigger's upper threshold. In the last
-accepted steps of 1 to 1.3 ns, f0 fell by 0.3 V a step and fire had just
-left vss. fire and the start latch behind it, with about 5 fF each, would
-have flipped inside the next step. Their charge lies below the solver's
-charge tolerance, so the step was not cut ahead of them, and the Newton
-iteration failed there without recovering. Fix: 54 fF on f0, a fire
-inverter of 4 um channels with 54 fF, and 54 fF on each node of the start
-latch. f0, fire and the latch now take about 25, 12 and 3 ns and are
-followed in steps of 0.05 to 0.7 ns. Either f0's capacitor or the slower
-fire alone carried sample 6 past the pulse. Runs: development copies of
-the two amp decks with the new zcd, and restart at the three corners.
+Two amp samples of 0c9d58d stopped with 'Timestep too small' at node vdd
+at 15.88 us (ss_3v0_m20, sample 6) and 18.75 us (ff_3v6_85, sample 8),
+where t reached the trigger's upper threshold. In the last accepted steps
+of 1 to 1.3 ns, f0 fell by 0.3 V a step, and fire and the start latch, of
+about 5 fF each, would have flipped inside the next. Their charge lies
+below the solver's charge tolerance, so the step was not cut ahead of them
+and the Newton iteration did not recover. Fix: 54 fF on f0, on fire
+(driven by an inverter of 4 um channels) and on each latch node, which now
+take about 25, 12 and 3 ns. Runs: development copies of the two amp decks
+with every node of zcd and peak_det saved, then with the new zcd, and
+restart at the three corners.
 
 ### Time step too small at the sf_3v6_m20_vddl1v08 crossing
 
 span at sf_3v6_m20_vddl1v08 (make crossings on 33f91fb) stopped with
-'Timestep too small' at node vdd at 25.84 us in its code 63 half. A copy
-with every node saved stopped at the same point, a falling edge of zcd's
-comparator. At each fall of l2 before it, the output ldum of the level
-shifter's dummy inverter, loaded by its own drains alone, moved by up to
-63% of its swing in one step, where no other node moved by more than 30%.
-With 54 fF on ldum span ran through at the crossing (fmax 1.486, fmin
-0.657 MHz, 204.6 / 198.6 mV) and tran at tt_3v3_27 was unmoved. Not
-adopted: the sign-off run of c91f6fb with it found amp sample 8 at
-tt_3v3_27 still moving by 3.3% and restart at ff_3v6_85 stopped by the
-solver at 41.5 us. The added device shifts the mismatch draws of zcd and
-the blocks after it, and the restart stop was not located. Runs: the copy
-before and after, span at the crossing, tran at tt_3v3_27, the sign-off
-run of c91f6fb, all on the extracted core.
+'Timestep too small' at node vdd at 25.84 us in its code 63 half, at a
+falling edge of zcd's comparator. At each fall of l2 before it, the level
+shifter's dummy output ldum, loaded by its own drains alone, moved by up
+to 63% of its swing in one step, and no other node by more than 30%. With
+54 fF on ldum span ran through there (fmax 1.486, fmin 0.657 MHz, 204.6 /
+198.6 mV) and tran at tt_3v3_27 was unmoved. Not adopted: the capacitor
+shifts the mismatch draws of zcd and the blocks after it, and the sign-off
+run of c91f6fb with it found amp sample 8 at tt_3v3_27 still moving by
+3.3% and restart at ff_3v6_85 stopped at 41.5 us (not located). Runs: a
+copy with every node saved, span, tran and the sign-off run of c91f6fb.
 
 ### Comparator chatter while the core is clamped
 
-In the deck of ff_3v6_85 sample 8, v2 sat 4 to 8 mV above vcm while the
-core was clamped, within the comparator's hysteresis once its offset is
-counted, and samp toggled about every 11 ns in bursts between 14.45 and
-15.9 us, some 100 edges. Each swap of the hysteresis steering, 9 ns after
-an edge at that corner, kicked da and db by about 100 mV through the
-switches' gates, against the 18 mV that the steered current holds, and
-flipped the output back. The bursts took 18900 points in 2 us, and every
-edge reset the timer, so the first pulse came 6.8 us after enable instead
-of about 3.9 us. A bench of zcd and peak_det alone, its input ramped
-through the threshold at 0.5 mV/us, showed one bounce (three edges) at
-each of four seeds, and half-width dummies on da and db driven by the
-opposite phases did not remove it. Not fixed. Runs: a development copy of
-the amp deck at ff_3v6_85, sample 8, and the bench of zcd alone at that
-corner.
+In the amp deck of ff_3v6_85 sample 8, v2 sat 4 to 8 mV above vcm while
+the core was clamped, inside the comparator's hysteresis with its offset,
+and samp toggled about every 11 ns in bursts between 14.45 and 15.9 us.
+Each swap of the hysteresis steering, 9 ns after an edge, kicked da and db
+by about 100 mV through the switches' gates, against the 18 mV that the
+steered current holds, and flipped the output back. The bursts took
+18900 points in 2 us and reset the timer at each edge, so the first pulse
+came 6.8 us after enable instead of about 3.9 us. zcd and peak_det alone,
+ramped through the threshold at 0.5 mV/us, bounced once at each of four
+seeds, also with half-width dummies on da and db. Not fixed. Runs: a
+development copy of that amp deck and a bench of zcd alone, at ff_3v6_85.
 
 ### Amplitude samples at ss_3v0_m20 still settling at 55 us
 
