@@ -417,7 +417,8 @@ to 63% of its swing in one step, and no other node by more than 30%. With
 shifts the mismatch draws of zcd and the blocks after it, and the sign-off
 run of c91f6fb with it found amp sample 8 at tt_3v3_27 still moving by
 3.3% and restart at ff_3v6_85 stopped at 41.5 us (not located). Runs: a
-copy with every node saved, span, tran and the sign-off run of c91f6fb.
+copy with every node saved, span, tran and the sign-off run of c91f6fb,
+all on the extracted core.
 
 ### Comparator chatter while the core is clamped
 
@@ -504,60 +505,48 @@ CROSSING_BENCHES="tran span" CROSSINGS=ff_3v0_85 at revision 13eaef0.
 
 ### Code 0, fifth attempt: a gain that rises with ib1, not adopted
 
-A development set of agc_ota, peak_det and vcm_gen copies, run on the
-extracted core: the one-mirror ota at half the gain (625 kOhm input legs,
-rz 1.05 MOhm, c_int 9 pF), a second V-to-I pair on 0.6 vdd with 25 kOhm
-legs that adds its current above about 9 uA of ib1 (gain from about 9 to
-25 uA/V, so code 63 keeps its speed while code 0 keeps the low gain), ib1
-preset near 4 uA, pref's slave at 2 pF, and atap from vcmi (below). Code 0
-then settled at every corner (span: 202.3 / 199.9 / 203.6 mV, 1.653 /
-1.442 / 1.887 MHz at tt / ss / ff), with damping 0.47 / 0.42 / 1.0 and
-start-up overshoot 25.7 / 2.3 / 32.7%. Not adopted, because amp sample 4
-at ss_3v0_m20 fell to 32 mV during the arm delay and then held near 55 mV
-(cause not found; the loop's nodes were not saved), sample 5 still moved
-by 2.1% 50 us after enable, and span at ss_3v0_m20 stopped with 'Timestep
-too small' at the release of its code 63 half. Runs: span and tran at the
-three corners, amp at ss_3v0_m20 with eight samples, about 30 development
-copies of span and tran.
+Copies of agc_ota, peak_det and vcm_gen on the extracted core took the
+one-mirror ota at half the gain (625 kOhm input legs, rz 1.05 MOhm, c_int
+9 pF), a second V-to-I pair (0.6 vdd, 25 kOhm legs) that raises the gain
+from about 9 to 25 uA/V above about 9 uA of ib1 so that code 63 keeps its
+speed, an ib1 preset near 4 uA, pref's slave at 2 pF and atap from vcmi.
+Code 0 settled at every corner (span: 202.3 / 199.9 / 203.6 mV, 1.653 /
+1.442 / 1.887 MHz, damping 0.47 / 0.42 / 1.0, overshoot 25.7 / 2.3 /
+32.7%). Not adopted: amp sample 4 at ss_3v0_m20 fell to 32 mV during the
+arm delay and held near 55 mV (cause not found), sample 5 still moved by
+2.1% 50 us after enable, and span at ss_3v0_m20 stopped with 'Timestep too
+small' at the release of its code 63 half. Runs: about 30 development
+copies of span and tran, then span, tran and amp (eight samples).
 
 ### Code 0, sixth attempt: rz scheduled with the code, not adopted
 
 On the fifth attempt's copies, rz was made of eight rhigh segments of
-262 kOhm, two of them bypassed by transmission gates from code4 and code5
-through level shifters, so that rz is 1.05, 1.31, 1.84 and 2.1 MOhm over
-the four code quarters, and the preset came from vr (about 6 uA) at codes
-32-63. The top of ib1 went to 14.8 uA. Development copies of span, one
-code a run: code 0 settled at every corner (202.1 / 199.7 / 203.5 mV at
-1.653 / 1.442 / 1.887 MHz, start-up overshoot 15.5 / 0.0 / 21.1%, damping
-0.46 / 1.0 / 1.0), and so did code 63 (201.5 / 197.0 / 201.8 mV,
-overshoot 10.1 / 0.1 / 28.3%, damping 0.54 / 1.0 / 1.0). tran at code 32
-read THD 0.340 / 0.402 / 0.340% (0.21% on main at tt_3v3_27), overshoot
-19.5 / 5.1 / 37.9% and damping 0.52 / 0.47 / 1.0. Not adopted, because
-amp sample 4 at ss_3v0_m20 held near 40 mV, as in the fifth attempt (next
-note). Runs: development copies of span at tt_3v3_27, ss_3v0_m20 and
-ff_3v6_85, tran at the three corners and amp at ss_3v0_m20 with eight
-samples, all on the extracted core with the other blocks from their
-schematics.
+262 kOhm, two of them bypassed by transmission gates from code4 and code5,
+so that rz is 1.05, 1.31, 1.84 and 2.1 MOhm over the four code quarters.
+The preset came from vr (about 6 uA) at codes 32-63, and ib1's top went to
+14.8 uA. span settled code 0 at every corner (202.1 / 199.7 / 203.5 mV at
+1.653 / 1.442 / 1.887 MHz, overshoot 15.5 / 0.0 / 21.1%, damping 0.46 /
+1.0 / 1.0) and code 63 (201.5 / 197.0 / 201.8 mV, overshoot 10.1 / 0.1 /
+28.3%). tran at code 32 read THD 0.340 / 0.402 / 0.340% (0.21% on main at
+tt_3v3_27) and overshoot 19.5 / 5.1 / 37.9%. Not adopted, because amp
+sample 4 at ss_3v0_m20 held near 40 mV, as in the fifth attempt (next
+note). Runs: development copies of span, one code a run, tran and amp, on
+the extracted core.
 
 ### A weak core at ss_3v0_m20 under the clean start
 
-The die of amp sample 4 at ss_3v0_m20 (with the fifth attempt's vcm_gen,
-whose devices precede the core's in the draw) starts near 110 mV from the
-clean tap and sinks during the arm delay, because the preset lies below its
-balance. With the loop opened and ib1 held at 7, 9.8 and 12.2 uA, its sine
-decayed from 110 mV at every value; from about 50 mV it grew only with ib1
-between about 15 and 22 uA, by about 2 mV/us. The core gains with swing
-(expands) there, so a small sine cannot recover in time. Sample 4 of the
-circuit on main, another die because vcm_gen's devices differ, starts from
-the clamp's kick near 440 mV, falls to 98 mV and recovers with o near the
-top of its range, settling at 199.3 mV. A V-to-I top of 18.5 uA and a
-tap 240 mV above vcmi started it near 130 mV and let it grow from 78 to
-92 mV in 8 us, before the run stopped with 'Timestep too small' at node
-vdd at 29.78 us (not located). A start at or above the amplitude, with a
-preset at or above the slow corner's balance, is the next lever. Runs: amp
-at ss_3v0_m20 (eight samples), three open-loop copies of sample 4, and
-sample 4 of the circuit on main with its loop's nodes saved, all on the
-extracted core.
+Amp sample 4 at ss_3v0_m20, with the fifth attempt's vcm_gen, starts near
+110 mV from the clean tap and sinks during the arm delay, because the
+preset lies below its balance. With the loop opened its sine decayed from
+110 mV with ib1 at 7, 9.8 or 12.2 uA and grew from about 50 mV only with
+ib1 between about 15 and 22 uA, because the core gains with swing
+(expands) there. A V-to-I top of 18.5 uA and a tap 240 mV above vcmi
+started it near 130 mV and grew it from 78 to 92 mV in 8 us, until
+'Timestep too small' at 29.78 us. On main, whose vcm_gen draws another
+die, sample 4 falls from the clamp's kick near 440 mV to 98 mV and settles
+at 199.3 mV. Next to try is a start at or above the amplitude from a
+preset at or above the slow corner's balance. Runs: amp, three open-loop
+copies of sample 4 and sample 4 on main, on the extracted core.
 
 ### Start-up overshoot from the preset and the arm delay
 
@@ -572,37 +561,32 @@ next lever. Run: development copies of span at codes 0 and 63, then span.
 
 ### Clamp tap on the replica divider
 
-With node a clamped to atap, a tap of the replica divider of about
-280 kOhm, the conveyors' currents into a move ctr, and vcm sags by up to
-0.3 V until release, when it kicks the core to a start near 345 mV. In the
-fifth attempt atap came from vcmi plus 10 uA through 15 kOhm rppd: the
-sine started near 120 mV and vcm stayed within 1 mV of its settled value
-from 2 us after enable until release (tran at tt_3v3_27, vcm's departure
-from 1 us after enable 28.8 / 29.2 / 34.8 mV at the three corners). Each
-bleeder of the disabled divider held until its source is up, with a
-0.2 pF kick on nn, cut ctr's jump at enable from 0.9 to 0.2 V. The step of
-vcm of up to 0.9 V for about 0.2 us that remains comes from the output
-buffers and vcm_gen's own start (next note). Not adopted with the
-fifth attempt. Run: a development bench of bias, vcm_gen and the
-buffers, then tran.
+With node a clamped to atap, a tap of about 280 kOhm on the replica
+divider, the conveyors' currents into a move ctr, and vcm sags by up to
+0.3 V until release, when it kicks the core to a start near 345 mV. With
+atap from vcmi plus 10 uA through 15 kOhm rppd (fifth attempt), the sine
+started near 120 mV and vcm's departure from 1 us after enable was 28.8 /
+29.2 / 34.8 mV (tran). Holding each bleeder of the disabled divider until
+its source is up, with a 0.2 pF kick on nn, cut ctr's jump at enable from
+0.9 to 0.2 V. The step of vcm of up to 0.9 V for about 0.2 us that remains
+comes from the output buffers and vcm_gen's own start (next note). Not
+adopted with the fifth attempt. Run: a development bench of bias, vcm_gen
+and the buffers, then tran.
 
 ### vcm's step at enable
 
 At enable vcm_gen does not yet drive the vcm pin, and each output buffer's
-pmos (biased from the tail's mirror) conducted about 0.2 us before n1 was
-released, so both outputs and vcm rose together through the 10 kOhm loads
-(up to 2.85 V on a bench of bias, vcm_gen and the buffers). Once n1 was
-released, the first stage charged cc through the floating outputs and
-lifted them again. A development buffer held out at inp until xm5
-conducts, brought xm6 up through 600 kOhm (shorted once running) and
-weakened the n1 hold: vcm's first-microsecond departure fell from 830 /
-817 / 748 to 301 / 428 / 411 mV with THD, phase, frequency and the stab
-rows unmoved (tran with the sixth attempt's loop, extracted core). That is the floor an
-ideal follower reaches there; the rest is vcm_gen's own amplifiers, built
-the same way. Not adopted: it was not run through the whole sign-off, and
-it ties the outputs to the core's nodes while disabled, which powerup and
-restart have not seen. Runs: the bench above, tran and stab at the three
-corners.
+pmos conducted about 0.2 us before n1 was released, so both outputs and
+vcm rose together through the 10 kOhm loads (to 2.85 V). After n1's
+release the first stage charged cc through the floating outputs and lifted
+them again. A development buffer that holds out at inp until xm5 conducts,
+brings xm6 up through 600 kOhm and weakens the n1 hold cut vcm's
+first-microsecond departure from 830 / 817 / 748 to 301 / 428 / 411 mV, an
+ideal follower's floor there, left by vcm_gen's own amplifiers. THD,
+phase, frequency and the stab rows were unmoved. Not adopted: the sign-off
+has not run it, and powerup and restart have not seen its tie of the
+outputs to the core's nodes while disabled. Runs: a bench of bias, vcm_gen
+and the buffers, tran (sixth attempt, extracted core) and stab.
 
 ### Powered-down preamble
 
