@@ -653,39 +653,26 @@ With reltol 1e-3, tran at tt_3v3_27 stopped 0.79 us after enable with
 'Timestep too small' at node vdd, also with a 10 ns step limit. Every stop
 sits at a comparator edge or the enable edge, in the first step that holds
 a whole chain of logic edges, where the step stays at 5 ns and the Newton
-iteration fails and does not recover, likely because ngspice evaluates the
+iteration fails without recovering, likely because ngspice evaluates the
 OSDI devices at the failed iterate on each retry (read in its source, not
 tested apart). Capacitance on single nodes of zcd and peak_det only moved
-the stop. chgtol 1e-16 lets reltol 1e-3 run through, but without a gain:
-
-| options | analysis time, s | points accepted | rejected | thd_pct | f_mhz | v2_amp_mv | pk ripple, mV |
-|---|---|---|---|---|---|---|---|
-| reltol 1e-4, 5 ns (the configuration) | 416 | 28261 | 8087 | 0.2055 | 0.9958 | 207.10 | 13.0 |
-| reltol 1e-3, chgtol 1e-16, 5 ns | 445 | 30493 | 9218 | 0.2057 | 0.9958 | 207.09 | 13.0 |
-| reltol 1e-3, chgtol 1e-16, 10 ns | 416 | 25259 | 9612 | 0.2011 | 0.9950 | 207.03 | 8.5 |
-
-Not fixed. Run: development copies of tran at tt_3v3_27 and a bench of zcd alone.
+the stop. chgtol 1e-16 lets reltol 1e-3 run through but gains nothing. Its
+analysis took 445 s against the configuration's 416 s at the 5 ns limit,
+and 416 s again at 10 ns, where thd_pct read 0.2011 against 0.2055. Not
+fixed. Run: development copies of tran at tt_3v3_27 and a bench of zcd.
 
 ### Other solver options at tt_3v3_27
 
-Four option sets were tried on copies of the tran deck at tt_3v3_27, each
-against the configuration's method=gear, reltol=1e-4 and rshunt=1e12.
-method=trap stopped with 'Timestep too small' at node vdd at 17.38 us and
-reltol 2e-4 at 12.47 us, both at the first logic edges after enable. The
-KLU solver ran through 14% faster with the rows' figures unmoved, short of
-the 20% that would pay for a change; abstol 1e-10 with vntol 1e-5 saved 8%
-and moved thd from 0.2055 to 0.2059%, and abstol 1e-10 added nothing to KLU. Not
-changed:
-
-| options added | CPU, s | points | thd_pct | phase_deg | f_mhz | v1_amp_mv | v2_amp_mv |
-|---|---|---|---|---|---|---|---|
-| none (signoff sim of tran) | 452 | 28260 | 0.2055 | 90.70 | 0.9958 | 201.8 | 207.1 |
-| klu | 389 | 28242 | 0.2055 | 90.70 | 0.9958 | 201.8 | 207.1 |
-| abstol=1e-10 vntol=1e-5 | 415 | 28243 | 0.2059 | 90.70 | 0.9958 | 201.8 | 207.1 |
-| klu abstol=1e-10 | 397 | 28240 | 0.2058 | 90.70 | 0.9958 | 201.8 | 207.1 |
-
-Run: tran at tt_3v3_27 and development copies of its deck, one ngspice
-each. CPU is the user time of the process (with the post for the first row).
+Development copies of the tran deck at tt_3v3_27 tried other options
+against the configuration's method=gear, reltol=1e-4 and rshunt=1e12
+(452 s of CPU with the post, 28260 points). method=trap stopped with
+'Timestep too small' at node vdd at 17.38 us and reltol 2e-4 at 12.47 us,
+both at the first logic edges after enable. KLU ran through in 389 s, 14%
+faster with the rows' figures unmoved, short of the 20% that would pay for
+a change. abstol 1e-10 with vntol 1e-5 took 415 s (8% less) and moved thd
+from 0.2055 to 0.2059%, and abstol 1e-10 added nothing to KLU (397 s). Not
+changed. Run: tran at tt_3v3_27 and the copies, one ngspice each, with the
+user time of the process as CPU.
 
 ## Drawn core
 
@@ -794,17 +781,16 @@ again. Run: make model at tt_3v3_27 and ss_3v0_m20.
 
 The first block runs of osc_core for the model took ib2 and ib3 from 6 uA
 bench sources and vcmi from an ideal source, as benches/core.sp does.
-Against the whole circuit's 0.73515 MHz at code 63 and tt_3v3_27, they ran
+Against the whole circuit's 0.73515 MHz at code 63 and tt_3v3_27 they ran
 0.01% fast with the ideal vcmi but 0.69% slow with vcm_gen, whose vcmi
-carries 4 to 7 mV of ripple from the resistors' currents. 6.2 uA in ib2
-and ib3, as the bias block gives, raised the frequency by 0.54%: it follows
-the conveyors' bias by about 0.16% for each 1% of current. A 10 mV higher
-amplitude moved code 0 by only 0.016%. Fix: the block run takes its bias
-from the bias block and its common mode from vcm_gen, fed from the bench's
-10 uA, so both follow the corner as in the IP. Code 0 still runs 0.40% and
-code 63 0.14% below the whole circuit at tt_3v3_27, which lowers the model
-at code 32 by about 0.2%; the cause was not isolated. Run: development
-decks of the block at tt_3v3_27, then model at tt_3v3_27.
+carries 4 to 7 mV of ripple from the resistors' currents. The frequency
+follows the conveyors' bias by about 0.16% for each 1% of current (6.2 uA
+in ib2 and ib3, as the bias block gives, raised it by 0.54%). Fix: the
+block run takes its bias from the bias block and vcmi from vcm_gen, fed
+from the bench's 10 uA, so both follow the corner as in the IP. Code 0
+still runs 0.40% and code 63 0.14% below the whole circuit, which lowers
+the model at code 32 by about 0.2%, for a cause not isolated. Run:
+development decks of the block, then model, at tt_3v3_27.
 
 ### Block run's integrator without a DC path
 
