@@ -51,15 +51,8 @@ minutes on 8 cores (see Sign-off).
                  v1             v2        vcm_gen: vcm (pin), vcmi (core)
 ```
 
-The amplitude loop samples v1 where v2 crosses vcm: at v2's rising
-crossing (v1's peak, pk) and at its falling crossing (v1's trough, pn),
-each through a master and a slave on non-overlapping phases. aref and vcm
-are sampled at the peak (pref, pcm). agc_ota sums three equal degenerated
-pairs into (pk - pn) - 2 (pref - pcm), twice the amplitude error, so the
-centre of v1 does not enter. pref's slave is 3 pF, so a change of aref
-reaches the loop through an 11 us lag. R1 is 10% longer than R, which sets
-ib1's balance at 3.5 to 9 uA over codes and corners on the extracted core,
-inside the V-to-I's range of 1.5 to 12 uA.
+doc/design.md describes the amplitude loop, the start sequence with its
+restart timer and the layout of osc_core.
 
 Results
 -------
@@ -147,16 +140,6 @@ Pins
 | vcm | vdd | common mode of the outputs, for the loads and aref |
 | clk_osc | vddl | comparator output, a square wave in phase with v2 |
 
-Inside the top, the comparator (zcd) also drives run_h and run_hb, which
-follow en_h while sampling edges arrive. When no edge has come for about
-3 us, they fall for a short pulse, which repeats the start sequence: the
-core is clamped, ib1 returns to its preset and the samplers are refreshed.
-The amplitude loop leaves its preset about two cycles after the core is
-released (arm_h from peak_det). With aref held below vcm the loop stops
-the sine, and the timer restarts it once aref has risen; with aref at vcm
-the sampler's own offset may leave a sine of a few tens of mV running,
-which the loop then grows when aref rises.
-
 Use
 ---
 
@@ -171,28 +154,13 @@ centre of node A by a few mV. The bottom plates of the bits that switch on
 are pulled from a few hundred mV to vss at once, which moves node A by up
 to about 100 mV: a switch from code 32 to 31 at a peak of the sine took v1
 from 202 to 42 mV at ff_3v6_85. The amplitude recovers within the time
-printed as code_recovery_us by the powerup bench.
+printed as code_recovery_us by the powerup bench. doc/design.md describes
+the restart after aref has been held below vcm.
 
 ![v1 from enable and the settled quadrature pair at tt_3v3_27](doc/tran_tt.png)
 
 The plot is written by `make plots` (doc/plots.py, which needs matplotlib)
 from the tran table of the sign-off run named under Results.
-
-Layout
-------
-
-osc_core is drawn by layout/osc_core.tcl (Magic, from the kit's device
-generators): the three conveyors as one interdigitated cell placed three
-times, R, R1 and R3 as one rppd row with dummies, and C1 and C2 as one
-common-centroid array of 16 x 14 cap_cmim units in alternating column pairs
-with a ring of shorted dummies; the seven places of each array that C0 and
-the bits leave are shorted spares in the bottom row. The lv switches and
-their gates sit below the array. The core is 331 x 309 um.
-signoff/osc_core.toml holds it to zero DRC errors, an LVS match and its own
-frequency row, and plants one layout fault. layout/rules.py measures LU.b
-and the spaces beside wide metal on the GDS, beside the kit's DRC.
-
-![osc_core as drawn](doc/osc_core_layout.png)
 
 Make targets
 ------------
@@ -277,6 +245,7 @@ Documents
 ---------
 
 - doc/datasheet.md: the datasheet, whose curves `make datasheet` writes from a sign-off run's folder.
+- doc/design.md: the amplitude loop, the start sequence and the layout.
 - doc/model.md: the real-number model, its fit and the model and trim benches.
 - doc/trim.md: the trim logic, its bench and its flow.
 - doc/design_review.rst: the review findings and the runs that show them.
