@@ -29,8 +29,9 @@ where they are missing and the Python packages of requirements.txt, and
 stops with a message when a design tool or the kit is missing. `make tran`
 draws the core into build/gds, extracts it and simulates the whole circuit
 at one corner, printing the figures of the tran bench, in about 8 minutes
-of CPU. .ci/run calls .ci/setup and then `make test`, which took 77
-minutes on 8 cores (see Sign-off).
+of CPU. .ci/run calls .ci/setup, checks that FLOW_HOME names the OpenROAD
+flow scripts and runs `make test`, which took 77 minutes on 8 cores (see
+Sign-off).
 
 ```
  ibias   en                                          aref  vcm
@@ -196,10 +197,9 @@ figure to the specification's locked limits. The last line of each is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending, which CI prints.
 
-CI (.ci/run) runs .ci/setup, checks that FLOW_HOME names the OpenROAD flow
-scripts, and runs `make test`. On a clean clone of 33f91fb with an empty
-HOME, .ci/run took 77 minutes on 8 cores (4626 s for `make test`, 499
-minutes of CPU), of which 68 minutes in the spec rows and 8 in the faults.
+On a clean clone of 33f91fb with an empty HOME, `make test` took 4626 s
+on 8 cores (499 minutes of CPU), of which 68 minutes in the spec rows and
+8 in the faults.
 For its last 30 minutes the machine also ran the crossings of
 doc/crossings.md, two and then six simulations beside it. The aim of 30
 minutes (about 240 CPU minutes) is not met, and on a 2-core machine the
@@ -235,11 +235,9 @@ amp's 24 records and the whole-circuit runs of span, powerup, restart and
 agc take most of it. Their records are set by the amplitude loop's
 settling (the envelope of code 63 at ss_3v0_m20 and the ring at code 0),
 and each run by the roughly 200 time points that every crossing of v2
-costs in the comparator's and the peak detector's logic edges. The model
-and trim benches fit the period line to block runs of the core, 16 us at
-codes 0 and 63, under a minute of CPU each. doc/failures.md (Run time)
-records what was tried on the solver. Each whole-circuit run has a
-time-out of 60 minutes.
+costs in the comparator's and the peak detector's logic edges. Each
+whole-circuit run has a time-out of 60 minutes, and doc/failures.md (Run
+time) records what was tried on the solver.
 
 Documents
 ---------
