@@ -111,12 +111,11 @@ amplitude loop has too little phase margin at code 0, and five attempts at
 it are in doc/failures.md. The model bench's block runs of the core found
 code 0 steady at 1.637 and 1.866 MHz there.
 
-Other figures of the same run at tt_3v3_27 / ss_3v0_m20 / ff_3v6_85: f at
-code 32 0.996 / 0.862 / 1.148 MHz (tran), start-up overshoot of the
-envelope 56 / 35 / 79% (tran), amplitude recovery after a switch from
-code 32 to 31 made 36 us after enable 13.6 / 11.5 / 21.2 us (powerup).
-The block benches core, cccii_window, cccii_hd and loop are not tied to a
-row of signoff/ishquadosc.toml, so its sign-off run does not run them;
+doc/datasheet.md also gives the figures of the same run that no row
+judges, such as the frequency at code 32 away from tt_3v3_27, the start-up
+overshoot and the recovery after a code change. The block benches core,
+cccii_window, cccii_hd and loop are not tied to a row of
+signoff/ishquadosc.toml, so its sign-off run does not run them, but
 `make sim BENCH=...` and `make crossings` do.
 
 At the five crossings of crossings/crossings.toml (make crossings on

@@ -91,6 +91,7 @@ included the extracted osc_core (the run's netlists/osc_core.spice).
 | THD of v1 at code 32 (%) | thd, thd_stretch | 0.205 | 0.205 | 0.276 | at most 1 (stretch: 0.5) | tran | extracted core | met, stretch met |
 | phase of v2 behind v1 (deg) | phase | 90.39 | 90.70 | 90.97 | 86-94 | tran | extracted core | met |
 | start-up, en to v1 within 10% of its final amplitude (us) | startup | 11.8 | 20.7 | 21.0 | at most 60 | tran | whole circuit | met |
+| start-up overshoot of the envelope (%) | | 35 | 56 | 79 | | tran | whole circuit | |
 | power from vdd and vddl, settled (mW) | power | 2.371 | 2.677 | 3.000 | at most 3.5 at tt_3v3_27 | tran | whole circuit | met |
 | vcm, settled (V) | | 1.343 | 1.491 | 1.635 | | tran (2) | whole circuit | |
 | amplitude recovery after a code change from 32 to 31, 36 us after en, within 5% (us) | | 11.5 | 13.6 | 21.2 | | powerup | whole circuit | |
