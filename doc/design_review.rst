@@ -4,9 +4,9 @@ Design review
 The table holds each finding of the design reviews and each later case: the
 failing case, its severity, the fix, and the run that covers it with that
 run's figure. Unless a run is named otherwise, figures come from the
-sign-off run recorded in the README (revision f6e85ea), at tt_3v3_27 /
-ss_3v0_m20 / ff_3v6_85, with osc_core extracted from its layout and the
-other blocks on their schematics.
+sign-off run of revision f6e85ea, at tt_3v3_27 / ss_3v0_m20 / ff_3v6_85,
+with osc_core extracted from its layout and the other blocks on their
+schematics.
 
 .. list-table::
    :header-rows: 1

@@ -100,10 +100,11 @@ items that they give on the unfilled block are printed and not counted.
 These figures come from the sign-off run of 33f91fb, the first with the
 50 us wait after a code change. The cell count, hold buffers and die
 recorded for revision 08254fb (1392 cells with 114 flip-flops, 102 hold
-buffers, a die of 262.5 um square) were not read again. In that run the
-logic bench gave failures 0 and x_outputs 0 over 14 cases. Before the model landed, a run limited to the logic rows and to the
+buffers, a die of 262.5 um square) were not read again. In the sign-off
+run of f6e85ea the logic bench gave failures 0 and x_outputs 0 over 14
+cases. Before the model landed, a run limited to the logic rows and to the
 planted fault tests/faults/trim_neighbours.patch used a stand-in of the
-model with the same interface, kept outside the repository; the fault was
+model with the same interface, kept outside the repository. The fault was
 caught there with 7 failed checks (the six cases on the tt and ss curves
-and the reset case), and `make logic` on the model of revision 4d4030e gave
-the same.
+and the reset case), and `make logic` on the model of revision 4d4030e
+gave the same.
