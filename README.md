@@ -111,12 +111,10 @@ amplitude loop has too little phase margin at code 0, and six attempts at
 it are in doc/failures.md. The model bench's block runs of the core found
 code 0 steady at 1.637 and 1.866 MHz there.
 
-doc/datasheet.md also gives the figures of the same run that no row
-judges, such as the frequency at code 32 away from tt_3v3_27, the start-up
-overshoot and the recovery after a code change. The block benches core,
-cccii_window, cccii_hd and loop are not tied to a row of
-signoff/ishquadosc.toml, so its sign-off run does not run them, but
-`make sim BENCH=...` and `make crossings` do.
+doc/datasheet.md orders the same run by parameter and adds the figures
+that no row judges. The block benches core, cccii_window, cccii_hd and
+loop belong to no row of signoff/ishquadosc.toml, so its sign-off run
+leaves them to `make sim BENCH=...` and `make crossings`.
 
 At the five crossings of crossings/crossings.toml (make crossings on
 33f91fb, doc/crossings.md), tran ran through and met every row it holds
