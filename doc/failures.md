@@ -210,12 +210,12 @@ and restart at tt_3v3_27 stopped at 17.26 us, about when the start latch
 releases the core, with the time step collapsing at node vdd. A copy of
 the code 63 run repeated the stop with gmin raised to 1e-10 and passed
 with a 2 ns step limit or with 1 TOhm shunts on every node. The
-configuration took the shunts (rshunt, 1.5 pA at mid supply), yet two of
-the first amp samples at tt_3v3_27 still stopped. With every node saved,
-the timer's Schmitt trigger output f0 was in mid transition at the end of
-the first timer pulse. Fix: 54 fF on f0 slows that edge to a few ns, and
-the failing run then passed without the shunts, which stay. Run:
-development copies of span at tt_3v3_27.
+configuration took the shunts (rshunt, which leak 1.5 pA at mid supply),
+yet two of the first amp samples at tt_3v3_27 still stopped. With every
+node saved, the timer's Schmitt trigger output f0 was in mid transition at
+the end of the first timer pulse. Fix: 54 fF on f0 slows that edge to a
+few ns, and the failing run then passed without the shunts, which stay.
+Run: development copies of span at tt_3v3_27.
 
 ### Amplitude with mismatch outside the row
 
