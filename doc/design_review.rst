@@ -174,7 +174,11 @@ schematics.
        overshoot 15.5 / 0.0 / 21.1%). Neither was adopted: from the clean
        start near 120 mV one amp sample's core at ss_3v0_m20 sank during
        the arm delay and grew again only with ib1 between about 15 and
-       22 uA, too slowly for its record.
+       22 uA, too slowly for its record. The seventh put the sixth's ota
+       on main's start: a whole .ci/run (0058622) met every row of the
+       specification, span_high 1.644 / 1.434 / 1.879 MHz, but restart at
+       ff_3v6_85 was still settling at the end of its record and the run
+       took 116 minutes, so it was not adopted either.
      - span (sign-off run of 33f91fb): v1_amp_code0_mv no value / 204 / no
        value, the envelope moving by 5.0% and 24.6% over its last ten
        cycles at tt_3v3_27 and ff_3v6_85; signoff/pending.

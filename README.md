@@ -196,9 +196,11 @@ everything that failed stands in signoff/pending, which CI prints.
 
 On a clean clone of 33f91fb with an empty HOME, `make test` took 4626 s
 on 8 cores (499 minutes of CPU), of which 68 minutes in the spec rows and
-8 in the faults.
-For its last 30 minutes the machine also ran the crossings of
-doc/crossings.md, two and then six simulations beside it. The aim of 30
+8 in the faults. For its last 30 minutes the machine also ran the
+crossings of doc/crossings.md, two and then six simulations beside it.
+The landing CI of 1a6a238, whose circuits, benches and checks are those
+of this revision, passed in 5440 s. The same runs cost up to 1.75 times
+more CPU on a busier machine (doc/failures.md, Run time). The aim of 30
 minutes (about 240 CPU minutes) is not met, and on a 2-core machine the
 run would take about four and a half hours, past CI's limit of two.
 

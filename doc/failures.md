@@ -533,6 +533,19 @@ sample 4 at ss_3v0_m20 held near 40 mV, as in the fifth attempt (next
 note). Runs: development copies of span, one code a run, tran and amp, on
 the extracted core.
 
+### Code 0, seventh attempt: the scheduled loop from the clamp's kick
+
+The sixth attempt's agc_ota, with ib1's top near 19 uA, was put on
+main's vcm_gen, so the sine starts from the clamp's kick and every block
+ahead of agc_ota draws main's dies. In a whole .ci/run on a clean clone
+(0058622 of branch loop3) every row of the specification was met: span
+gave 1.644 / 1.434 / 1.879 MHz and amplitude_code0 201.1 / 198.3 / 202.6
+mV, and amp's 24 samples lay between 192.7 and 208.1 mV. THD at code 32
+rose to 0.352 / 0.437 / 0.352%. Not adopted, because restart at ff_3v6_85
+still moved by 2.9% at the end of its 75 us record, and the run took
+116 minutes against CI's 120 (next note). The envelope there falls from
+310 mV with a time constant near 11 us, that of rz and c_int.
+
 ### A weak core at ss_3v0_m20 under the clean start
 
 Amp sample 4 at ss_3v0_m20, with the fifth attempt's vcm_gen, starts near
@@ -634,6 +647,19 @@ with 'Timestep too small' at the first comparator edges. code_bits_swapped
 is caught by main_tt in one tran run (faults 45 to 8 minutes). Not fixed:
 the records are set by the loop's settling. Run: development copies of
 tran at tt_3v3_27, and the two sign-off runs.
+
+### Cost per run moves with the machine
+
+The whole .ci/run of 0058622 (branch loop3) took 6982 s on 8 cores,
+815 CPU minutes in ngspice's own count, the last 11 minutes (the faults)
+beside seven development runs. That branch had lengthened span
+to 80 us, agc to 115 us and agc_offset to 85 us, about 50 CPU minutes
+more. The rest came from the cost per run. tran at tt_3v3_27 took 887 s
+of analysis for 28306 points, against 507 s for 28269 points in an
+unfinished run of 1a6a238, and the first amp sample of each corner took
+1.0, 1.6 and 1.2 times its analysis time in the run of c91f6fb, for about
+the same points. The landing CI of 1a6a238 passed in 5440 s. A plan that
+fits 30 minutes has to cut CPU minutes, not count on an idle machine.
 
 ### Model and trim benches in parallel decks
 
