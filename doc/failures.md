@@ -546,6 +546,18 @@ still moved by 2.9% at the end of its 75 us record, and the run took
 116 minutes against CI's 120 (next note). The envelope there falls from
 310 mV with a time constant near 11 us, that of rz and c_int.
 
+### Code 0, eighth attempt: c_int halved
+
+On the seventh attempt, c_int was cut from 9 to 4.5 pF, to speed up the
+tail that rz and c_int leave. restart at ff_3v6_85 then settled within
+its 75 us (203.1 mV, and 70 us was the shortest record that passed when
+its table was cut), code 0 at ff_3v6_85 was flat from 26 us, and code 63
+at ss_3v0_m20 moved by 0.57% over its last ten cycles against 1.02%. The
+damping read after the kick stayed below 0.48 (0.43 at code 0 and
+ff_3v6_85, 0.36 / 0.39 at code 32 and ff_3v6_85 / ss_3v0_m20), and agc
+at ss_3v0_m20 still needed 100 us. Not run through a whole sign-off.
+Runs: development copies of tran, restart, agc and span, one code a run.
+
 ### A weak core at ss_3v0_m20 under the clean start
 
 Amp sample 4 at ss_3v0_m20, with the fifth attempt's vcm_gen, starts near
