@@ -164,7 +164,7 @@ schematics.
        envelope answers ib1 4.5 times faster than at code 63, so code 0
        rings with a period of about 6 us.
      - high
-     - Open. Six attempts are recorded in doc/failures.md. The fifth, a
+     - Open. Eight attempts are recorded in doc/failures.md. The fifth, a
        one-mirror ota at half the gain with a second V-to-I pair that adds
        gain above about 9 uA of ib1 and a preset near 4 uA, settled code 0
        at every corner in development runs (span: 202.3 / 199.9 /

@@ -107,7 +107,7 @@ with its reason.
 span_high and amplitude_code0 have no value at tt_3v3_27 and ff_3v6_85
 because span's code 0 run ends with its envelope still ringing (5.0% and
 24.6% over the last ten cycles), which the bench does not accept. The
-amplitude loop has too little phase margin at code 0, and six attempts at
+amplitude loop has too little phase margin at code 0, and eight attempts at
 it are in doc/failures.md. The model bench's block runs of the core found
 code 0 steady at 1.637 and 1.866 MHz there.
 

@@ -115,7 +115,7 @@ included the extracted osc_core (the run's netlists/osc_core.spice).
 figure was printed: the envelope still moved by 5.0% (tt_3v3_27) and 24.6%
 (ff_3v6_85) over the last ten cycles of the record, against the 2% that
 the bench allows. signoff/pending gives the reason and doc/failures.md the
-six attempts. The bottom plates at code 0 were read in the same runs and
+eight attempts. The bottom plates at code 0 were read in the same runs and
 are met. The model bench's block runs of the core at code 0, which judge
 the frequency alone, settled at 1.6369 MHz (tt_3v3_27) and 1.8657 MHz
 (ff_3v6_85), and the model lines of the frequency curve pass through them.
