@@ -555,8 +555,11 @@ its table was cut), code 0 at ff_3v6_85 was flat from 26 us, and code 63
 at ss_3v0_m20 moved by 0.57% over its last ten cycles against 1.02%. The
 damping read after the kick stayed below 0.48 (0.43 at code 0 and
 ff_3v6_85, 0.36 / 0.39 at code 32 and ff_3v6_85 / ss_3v0_m20), and agc
-at ss_3v0_m20 still needed 100 us. Not run through a whole sign-off.
-Runs: development copies of tran, restart, agc and span, one code a run.
+at ss_3v0_m20 still needed 100 us. Not adopted: amp sample 1 at
+ss_3v0_m20 fell from 433 to about 70 mV after the kick, and its run
+stopped with 'Timestep too small' at node vdd 25.07 us into the record,
+at a falling crossing of v2 (samples 2 to 7 gave 195.8 to 201.8 mV). Runs:
+development copies of tran, restart, agc, amp and span, one code a run.
 
 ### A weak core at ss_3v0_m20 under the clean start
 
