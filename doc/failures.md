@@ -538,13 +538,14 @@ the extracted core.
 The sixth attempt's agc_ota, with ib1's top near 19 uA, was put on
 main's vcm_gen, so the sine starts from the clamp's kick and every block
 ahead of agc_ota draws main's dies. In a whole .ci/run on a clean clone
-(0058622 of branch loop3) every row of the specification was met: span
-gave 1.644 / 1.434 / 1.879 MHz and amplitude_code0 201.1 / 198.3 / 202.6
-mV, and amp's 24 samples lay between 192.7 and 208.1 mV. THD at code 32
-rose to 0.352 / 0.437 / 0.352%. Not adopted, because restart at ff_3v6_85
-still moved by 2.9% at the end of its 75 us record, and the run took
-116 minutes against CI's 120 (next note). The envelope there falls from
-310 mV with a time constant near 11 us, that of rz and c_int.
+(0058622 of branch loop3, extracted core) every row of the specification
+was met: span gave 1.644 / 1.434 / 1.879 MHz and amplitude_code0 201.1 /
+198.3 / 202.6 mV, and amp's 24 samples lay between 192.7 and 208.1 mV.
+THD at code 32 rose to 0.352 / 0.437 / 0.352%. Not adopted, because
+restart at ff_3v6_85 still moved by 2.9% at the end of its 75 us record,
+and the run took 116 minutes against CI's 120 (Run time, below). The
+envelope there falls from 310 mV with a time constant near 11 us, that of
+rz and c_int.
 
 ### Code 0, eighth attempt: c_int halved
 
@@ -558,8 +559,9 @@ ff_3v6_85, 0.36 / 0.39 at code 32 and ff_3v6_85 / ss_3v0_m20), and agc
 at ss_3v0_m20 still needed 100 us. Not adopted: amp sample 1 at
 ss_3v0_m20 fell from 433 to about 70 mV after the kick, and its run
 stopped with 'Timestep too small' at node vdd 25.07 us into the record,
-at a falling crossing of v2 (samples 2 to 7 gave 195.8 to 201.8 mV). Runs:
-development copies of tran, restart, agc, amp and span, one code a run.
+at a falling crossing of v2 (samples 2 to 8 gave 195.8 to 201.8 mV). Runs:
+development copies of tran, restart, agc, amp and span, one code a run,
+on the extracted core.
 
 ### A weak core at ss_3v0_m20 under the clean start
 
