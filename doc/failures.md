@@ -545,7 +545,9 @@ THD at code 32 rose to 0.352 / 0.437 / 0.352%. Not adopted, because
 restart at ff_3v6_85 still moved by 2.9% at the end of its 75 us record,
 and the run took 116 minutes against CI's 120 (Run time, below). The
 envelope there falls from 310 mV with a time constant near 11 us, that of
-rz and c_int.
+rz and c_int. The same tail had left agc at ff_3v6_85 and ss_3v0_m20
+moving by 2.9% and 2.3% of its step at 85 and 100 us, so agc's record
+went to 115 us on that branch.
 
 ### Code 0, eighth attempt: c_int halved
 
