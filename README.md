@@ -71,8 +71,8 @@ with its reason.
 | row | limit | tt_3v3_27 | ss_3v0_m20 | ff_3v6_85 | bench |
 |---|---|---|---|---|---|
 | startup | at most 60 us | 20.7 | 11.8 | 21.0 | tran |
-| thd | at most 1% | 0.205 | 0.276 | 0.223 | tran |
-| thd_stretch | at most 0.5% (stretch) | 0.205 | 0.276 | 0.223 | tran |
+| thd (THD of v1 at code 32, harmonics 2 to 10) | at most 1% | 0.205 | 0.276 | 0.223 | tran |
+| thd_stretch (THD of v1 at code 32, harmonics 2 to 10) | at most 0.5% (stretch) | 0.205 | 0.276 | 0.223 | tran |
 | amplitude | 170-230 mV, 8 mismatch samples | 199.8-206.2 | 195.4-205.2 | 201.2-205.9 | amp |
 | phase | 86-94 deg | 90.7 | 90.4 | 91.0 | tran |
 | span_high | at least 1.1 MHz | no value (unmet) | 1.433 | no value (unmet) | span |
@@ -144,10 +144,11 @@ Use
 The supplies ramp with en low, in either order. en must then stay low for
 about 10 us so that the powered-down divider brings the clamped core nodes
 to vcm; the benches raise en 12 us after the supplies. After en rises, the
-core stays clamped for about 4 us while the bias settles, and v1 carries a
-glitch of up to 0.5 V for less than 0.5 us while the output buffers start.
-vcm sags by up to 0.3 V during that clamp and returns when the core is
-released (see doc/failures.md). A code change while running moves the
+core stays clamped for about 4 us while the bias settles. In the first
+0.2 us after en rises, vcm steps up by up to about 0.9 V while the output
+buffers and vcm_gen start, and v1 and v2 move with it and further. vcm then
+sags by up to about 0.35 V while the core is clamped, and returns when the
+core is released. A code change while running moves the
 centre of node A by a few mV. The bottom plates of the bits that switch on
 are pulled from a few hundred mV to vss at once, which moves node A by up
 to about 100 mV: a switch from code 32 to 31 at a peak of the sine took v1

@@ -88,7 +88,7 @@ included the extracted osc_core (the run's netlists/osc_core.spice).
 | v2 amplitude at code 32 (mV peak) | main_all | 205.3 | 207.1 | 208.0 | at least 100 | tran | whole circuit | met |
 | v1 amplitude at code 0 (mV peak) | amplitude_code0 | 204.2 | no value | no value | 170-230 | span | whole circuit | no value at tt_3v3_27 and ff_3v6_85 (1) |
 | v1 amplitude at code 63 (mV peak) | amplitude_code63 | 197.8 | 200.5 | 201.6 | 170-230 | span | whole circuit | met |
-| THD of v1 at code 32 (%) | thd, thd_stretch | 0.205 | 0.205 | 0.276 | at most 1 (stretch: 0.5) | tran | extracted core | met, stretch met |
+| THD of v1 at code 32, harmonics 2 to 10 (%) | thd, thd_stretch | 0.205 | 0.205 | 0.276 | at most 1 (stretch: 0.5) | tran | extracted core | met, stretch met |
 | phase of v2 behind v1 (deg) | phase | 90.39 | 90.70 | 90.97 | 86-94 | tran | extracted core | met |
 | start-up, en to v1 within 10% of its final amplitude (us) | startup | 11.8 | 20.7 | 21.0 | at most 60 | tran | whole circuit | met |
 | start-up overshoot of the envelope (%) | | 35 | 56 | 79 | | tran | whole circuit | |
@@ -162,7 +162,9 @@ The capacitor code can be set by the trim logic, rtl/trim.sv, in the vddl
 domain. It counts cycles of a 10 MHz bench clock over 256 periods of
 clk_osc, searches the code from bit 5 down, and keeps whichever of the
 result and its two neighbours gives the count nearest to the target (2560
-for 1 MHz). Its ports, its error cases and its flow are described in the
+for 1 MHz). The code holds the frequency within 1% only at the temperature and
+supply at which it was found, so start is given again after either has
+moved. Its ports, its error cases and its flow are described in the
 doc/trim.md. In this run its bench around the model gave no
 failed check (logic_bench) and no unknown output after reset
 (logic_reset), and the routed block has 0.104 ns of worst slack (hold)

@@ -25,13 +25,15 @@ searches from bit 5 down to bit 0: a bit stays set when the count is at
 most target. It then counts the neighbours of the result (and the result
 itself where the search never counted it), and keeps whichever of the
 three counts lies nearest to target, because a plain binary search can
-leave the frequency a whole step (about 1.7%) from the target. Every code
+leave the frequency a whole step from the target. Every code
 change is followed by a 50 us wait, about twice the slowest amplitude
 recovery after a switch from code 32 to 31 on transistors, made 36 us after
 enable once the envelope has settled (14.5, 11.5 and 23.7 us at tt_3v3_27,
 ss_3v0_m20 and ff_3v6_85, `signoff sim` of the powerup bench of revision
 c0e066a at each corner). A search takes 7 or 8
-counts, about 2.6 ms at 1 MHz.
+counts, about 2.6 ms at 1 MHz. The code holds the frequency within 1% only at the
+temperature and supply at which it was found, so start is given again after
+either has moved.
 
 Every wait and every count is bounded in clk cycles, and no counter
 wraps. An osc period is accepted between 4 and 64 clk cycles (2.5 MHz down
