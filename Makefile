@@ -2,6 +2,7 @@ CONFIG := signoff/ishquadosc.toml
 CORNER ?= tt_3v3_27
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: test meas sim tran model trim corners signoff plot-deps plots model-plot datasheet budget rules crossings clean layout lvs pex layout-plot logic flow

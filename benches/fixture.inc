@@ -8,11 +8,13 @@ cvddl vddl 0 20p
 iibias sup ibias 10u
 ribias ibias 0 10meg
 
-* enable through 1 kohm
+* enable and code from vddl logic cells, each through 1 kohm
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 ven enable 0 pwl(0 0 {ten} 0 {ten+1n} {vddl})
-ren enable en 1k
+xden end enable vddl 0 sg13g2_buf_1
+ren end en 1k
 
-* code through 1 kohm, changing from code to next at tcode
+* code, changing from code to next at tcode
 .param bit0 = {floor(code/1) - 2*floor(code/2)}
 .param next0 = {floor(next/1) - 2*floor(next/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
@@ -31,12 +33,18 @@ vcode2 cs2 0 pwl(0 {vddl*bit2} {tcode} {vddl*bit2} {tcode+1n} {vddl*next2})
 vcode3 cs3 0 pwl(0 {vddl*bit3} {tcode} {vddl*bit3} {tcode+1n} {vddl*next3})
 vcode4 cs4 0 pwl(0 {vddl*bit4} {tcode} {vddl*bit4} {tcode+1n} {vddl*next4})
 vcode5 cs5 0 pwl(0 {vddl*bit5} {tcode} {vddl*bit5} {tcode+1n} {vddl*next5})
-rcode0 cs0 code0 1k
-rcode1 cs1 code1 1k
-rcode2 cs2 code2 1k
-rcode3 cs3 code3 1k
-rcode4 cs4 code4 1k
-rcode5 cs5 code5 1k
+xdcode0 cd0 cs0 vddl 0 sg13g2_buf_1
+xdcode1 cd1 cs1 vddl 0 sg13g2_buf_1
+xdcode2 cd2 cs2 vddl 0 sg13g2_buf_1
+xdcode3 cd3 cs3 vddl 0 sg13g2_buf_1
+xdcode4 cd4 cs4 vddl 0 sg13g2_buf_1
+xdcode5 cd5 cs5 vddl 0 sg13g2_buf_1
+rcode0 cd0 code0 1k
+rcode1 cd1 code1 1k
+rcode2 cd2 code2 1k
+rcode3 cd3 code3 1k
+rcode4 cd4 code4 1k
+rcode5 cd5 code5 1k
 
 * amplitude reference riding on vcm
 varef arefs vcm pwl(0 {aref0} {tref} {aref0} {tref+1n} {aref1})

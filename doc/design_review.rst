@@ -248,3 +248,8 @@ schematics.
        comment gives about 7 uA/V.
      - powerup: code_recovery_us 13.6 / 11.5 / 21.2 us (33f91fb). logic:
        failures 0, x_outputs 0. flow: slack_ns 0.104.
+   * - Weak start
+     - amp sample 2, ss_3v0_m20, en and code from logic cells: the core decays from its preset, zcd gives no edge, restarts repeat.
+     - high
+     - Open. Five attempts at a higher or lagged ib1 are in doc/failures.md.
+     - amp, grow: rows in signoff/pending.

@@ -50,13 +50,20 @@ def power_mw(table, t0, t1):
     return 1e3 * float(np.mean(total[inside]))
 
 
-def tran_figures(table):
-    time, v1, v2, first, second = settled(table)
+def startup(table, time, v1, first):
+    """Time from enable until v1 stays within 10% of its final amplitude, and
+    the envelope's cycle sizes from enable."""
     enable = edge_time(column(table, "time"), column(table, "v(enable)"))
     centre = float(np.mean(v1[(time >= first["t0"]) & (time <= first["t1"])]))
     ends, sizes = envelope.cycles(time, v1, centre, start=enable)
+    return envelope.settle_time(ends, sizes, enable), sizes
+
+
+def tran_figures(table):
+    time, v1, v2, first, second = settled(table)
+    start, sizes = startup(table, time, v1, first)
     figures = {
-        "startup_us": 1e6 * envelope.settle_time(ends, sizes, enable),
+        "startup_us": 1e6 * start,
         "thd_pct": first["thd_pct"],
         "phase_deg": sine.lag_deg(time, v1, v2, CYCLES),
         "f_mhz": 1e-6 * first["f"],

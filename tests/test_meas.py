@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas import envelope, ip, offset, powerup, restart, sine
+from meas import amp, envelope, ip, offset, powerup, restart, sine
 from meas.wave import MeasureError, load
 from tests.cases import signals
 
@@ -56,6 +56,14 @@ def test_startup_counts_from_enable(tmp_path):
     a = ip.tran_figures(load(signals.write(tmp_path / "a.dat", early)))["startup_us"]
     b = ip.tran_figures(load(signals.write(tmp_path / "b.dat", late)))["startup_us"]
     assert b == pytest.approx(a + 0.5, abs=0.01)
+
+
+def test_amp_figures(tmp_path):
+    result = amp.figures(load(signals.write(tmp_path / "amp.dat", signals.table(tau=5e-6, amplitude=0.18))))
+    assert result["amp_mv"] == pytest.approx(180, rel=2e-3)
+    assert 5 * np.log(5) <= result["startup_us"] <= 5 * np.log(5) + 1.0
+    with pytest.raises(MeasureError):
+        amp.figures(load(signals.write(tmp_path / "slow.dat", signals.table(tau=50e-6, stop=30e-6))))
 
 
 def test_unsettled_envelope_fails(tmp_path):

@@ -652,6 +652,41 @@ its preset at 6.75 uA the same bench met every row at the three corners
 4.2 mV left of the sine before it; restart at each corner, one run each).
 The earlier stop at ss_3v0_m20 was not located, so it may come back.
 
+### No start for a weak core at ss_3v0_m20
+
+With en and the code driven by sg13g2_buf_1 cells, amp sample 2 at
+ss_3v0_m20 never starts: node a relaxes from its release without swinging,
+v2 stays 10-25 mV above vcm, zcd gives no edge, the loop stays preset, and
+the timer repeats the same start every 3.4 us. Sample 4 grows from 80 to
+224 mV in 40 us with ib1 at the V-to-I's 12 uA top. Open-loop runs of the
+extracted core at code 32 (a development bench, ib1 from the bench) put
+the small-signal balance of eight samples between about 6 and 11.5 uA
+against the 6.75 uA preset. In grow three of eight samples decay and a
+fourth run stops with 'Timestep too small'.
+Cause: the preset lies below a weak core's balance, and only the clamp's
+kick starts it. Not fixed (next note). Runs: amp and grow at ss_3v0_m20.
+
+### Start from a higher ib1: attempts, not adopted
+
+Each variant ran as amp at ss_3v0_m20 (8 samples), with the V-to-I spanning
+1.5-22.5 uA through a 1:4 mirror, rz and c_int scaled so that the loop is
+unchanged in ib1. o and ci preset to 16 uA: all started, none settled by
+62 us (4.1-10.8% over the last ten cycles). 12 uA with ci clamped near
+14 uA: 7 of 8 unsettled (2.9-5.6%). 6.75 uA raised to 12 uA at a restart of
+a never-armed core: sample 2 started but was unsettled (5.6%), and in grow
+the timer clamped a 20 mV sine again every 3.4 us. o at 15 uA for the first
+release with the timer held until the first arm: 3 of 8 unsettled
+(2.1-4.6%). Best, branch start23: from the first release until the held
+amplitude first reaches aref - vcm the timer is held and o follows the ota
+through a 4 us lag. Seven of eight settled at ss_3v0_m20 (19-24 us), eight
+at tt_3v3_27 and seven at ff_3v6_85 (one stopped with 'Timestep too
+small'), grow gave 147-271 mV, and span's code 0 settled at tt_3v3_27
+(1.643 MHz, 202.6 mV) and moved 4.7% at ff_3v6_85. Sample 2 still moved
+5.1% at 62 us, and restart at ff_3v6_85 (2.3%) and four of agc_offset's
+eight samples (0.67-0.83 mV in 10 us) did not settle, so it was not
+adopted. Runs: amp, grow, span, restart and agc_offset on development
+copies of agc_ota and zcd, extracted core.
+
 ## Run time
 
 ### Sign-off run above its 30 minutes
