@@ -73,7 +73,7 @@ with its reason.
 | startup | at most 60 us | 20.7 | 11.8 | 21.0 | tran |
 | thd (THD of v1 at code 32, harmonics 2 to 10) | at most 1% | 0.205 | 0.276 | 0.223 | tran |
 | thd_stretch (THD of v1 at code 32, harmonics 2 to 10) | at most 0.5% (stretch) | 0.205 | 0.276 | 0.223 | tran |
-| amplitude | 170-230 mV, 8 mismatch samples | 199.8-206.2 | 195.4-205.2 | 201.2-205.9 | amp |
+| amplitude | 170-230 mV, 8 mismatch samples | 199.8-206.2 | unmet (see below) | 201.2-205.9 | amp |
 | phase | 86-94 deg | 90.7 | 90.4 | 91.0 | tran |
 | span_high | at least 1.1 MHz | no value (unmet) | 1.433 | no value (unmet) | span |
 | span_low | at most 0.9 MHz | 0.735 | 0.634 | 0.852 | span |
@@ -109,7 +109,9 @@ because span's code 0 run ends with its envelope still ringing (5.0% and
 24.6% over the last ten cycles), which the bench does not accept. The
 amplitude loop has too little phase margin at code 0, and eight attempts at
 it are in doc/failures.md. The model bench's block runs of the core found
-code 0 steady at 1.637 and 1.866 MHz there.
+code 0 steady at 1.637 and 1.866 MHz there. amplitude is unmet at
+ss_3v0_m20, where a mismatch sample never starts and another is still
+settling at 62 us (signoff/pending).
 
 doc/datasheet.md orders the same run by parameter and adds the figures
 that no row judges. The block benches core, cccii_window, cccii_hd and

@@ -58,7 +58,10 @@ The IP is not signed off. `signoff run signoff/osc_core.toml` passed.
 `signoff run signoff/ishquadosc.toml` ended SIGNOFF OPEN: span_high and
 amplitude_code0 gave no value at tt_3v3_27 and ff_3v6_85 (see note 1) and
 stand in signoff/pending, every other row was met, and the three planted
-faults were caught.
+faults were caught. The amp bench with en and the code from logic cells,
+and the grow bench, find a mismatch sample at ss_3v0_m20 that never starts,
+so amplitude, startup_mismatch and grow_small_start stand unmet in
+signoff/pending.
 
 | corner | process | vdd | vddl | temperature | resistors, capacitors, HBT |
 |---|---|---|---|---|---|
@@ -84,7 +87,7 @@ included the extracted osc_core (the run's netlists/osc_core.spice).
 | frequency at code 63 (MHz) | span_low | 0.6340 | 0.7351 | 0.8520 | at most 0.9 | span | extracted core | met |
 | frequency after trim (MHz) | trim | 0.9945 | 0.9956 | 0.9960 | 0.99-1.01 | trim | model | met |
 | model against transistors at code 32 (%) | model_agree | 1.07 | 1.18 | 1.29 | at most 2 | model | model, whole circuit | met |
-| v1 amplitude at code 32 (mV peak) | amplitude | 195.4 | 201.8 | 206.2 | 170-230 | amp (typ: tran) | whole circuit | met, 24 of 24 samples |
+| v1 amplitude at code 32 (mV peak) | amplitude | 195.4 | 201.8 | 206.2 | 170-230 | amp (typ: tran) | whole circuit | unmet at ss_3v0_m20: one of eight samples never starts and one is unsettled at 62 us (signoff/pending) |
 | v2 amplitude at code 32 (mV peak) | main_all | 205.3 | 207.1 | 208.0 | at least 100 | tran | whole circuit | met |
 | v1 amplitude at code 0 (mV peak) | amplitude_code0 | 204.2 | no value | no value | 170-230 | span | whole circuit | no value at tt_3v3_27 and ff_3v6_85 (1) |
 | v1 amplitude at code 63 (mV peak) | amplitude_code63 | 197.8 | 200.5 | 201.6 | 170-230 | span | whole circuit | met |
