@@ -64,6 +64,35 @@ def period_line(f_low, f_high, low=0, high=63):
     return a, b
 
 
+def array_steps(text):
+    """The arrays' capacitance at each code from the capacitance run's cap_a and
+    cap_b lines, as steps of (C(63) - C(0))/63 above code 0, with C the geometric
+    mean of a and b, since the period goes as the root of their product. Also the
+    largest and smallest step between neighbouring codes, in those units."""
+    found = {"a": {}, "b": {}}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] in ("cap_a", "cap_b"):
+            try:
+                found[fields[0][-1]][int(float(fields[1]))] = float(fields[2])
+            except ValueError as error:
+                raise MeasureError(f"unparsed capacitance line: {line.strip()}") from error
+    for node, values in found.items():
+        if sorted(values) != list(range(64)):
+            raise MeasureError(f"the capacitance run gave node {node} at {len(values)} of the 64 codes")
+    c = np.sqrt(np.array([found["a"][k] * found["b"][k] for k in range(64)]))
+    if not np.all(c > 0):
+        raise MeasureError("a capacitance is not positive")
+    lsb = (c[63] - c[0]) / 63
+    steps = (c - c[0]) / lsb
+    rises = np.diff(steps)
+    if lsb <= 0 or np.any(rises <= 0):
+        raise MeasureError(f"the capacitance does not rise with the code at code {int(np.argmin(rises)) + 1}")
+    figures = {"c_code0_pf": 1e12 * c[0], "c_code63_pf": 1e12 * c[63], "step_max_lsb": float(np.max(rises)),
+               "step_max_code": int(np.argmax(rises)) + 1, "step_min_lsb": float(np.min(rises))}
+    return steps, figures
+
+
 def model_parameters(table):
     """Model parameters of a run from enable to a settled sine: the settled v1
     amplitude, its second and third harmonics relative to the fundamental,

@@ -11,7 +11,7 @@ module ishquadosc_model (
   localparam real PI = 3.14159265358979323846;
 
   // fitted at the corner, every one required
-  real a_s;         // 1/f = a_s + b_s*code
+  real a_s;         // 1/f = a_s + b_s*steps[code]
   real b_s;
   real amp_v;       // settled amplitude of v1
   real h2;          // second and third harmonics of v1, relative to its fundamental
@@ -19,6 +19,10 @@ module ishquadosc_model (
   real v2_ratio;    // |V2/V1|
   real phase_deg;   // lag of v2 behind v1
   real tstart_s;    // enable to within 10% of amp_v
+
+  // capacitance of the arrays at each code above code 0, in units of
+  // (C(63) - C(0))/63; ideal binary arrays unless +steps=<file> gives one line a code
+  real steps [0:63];
 
   // v1 and v2 are sampled every step_s; clk_osc edges are scheduled at their exact times
   real step_s = 10e-9;
@@ -39,7 +43,7 @@ module ishquadosc_model (
   endfunction
 
   function automatic real omega(input logic [5:0] c);
-    return 2.0 * PI / (a_s + b_s * c);
+    return 2.0 * PI / (a_s + b_s * steps[c]);
   endfunction
 
   function automatic real theta(input real t);
@@ -76,6 +80,27 @@ module ishquadosc_model (
     end
   endtask
 
+  task automatic read_steps();
+    string path;
+    integer file, count;
+    for (int c = 0; c < 64; c++)
+      steps[c] = c;
+    if (!$value$plusargs("steps=%s", path))
+      return;
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "ishquadosc_model: can't open the step table %s", path);
+    for (int c = 0; c < 64; c++) begin
+      count = $fscanf(file, "%f", steps[c]);
+      if (count != 1)
+        $fatal(1, "ishquadosc_model: the step table %s ends before code %0d", path, c);
+    end
+    $fclose(file);
+    for (int c = 1; c < 64; c++)
+      if (steps[c] <= steps[c - 1])
+        $fatal(1, "ishquadosc_model: the step table %s does not rise at code %0d", path, c);
+  endtask
+
   task automatic require(input string name, output real value);
     string format;
     format = {name, "=%f"};
@@ -99,8 +124,9 @@ module ishquadosc_model (
     require("phase_deg", phase_deg);
     require("tstart_s", tstart_s);
     void'($value$plusargs("step_s=%f", step_s));
-    if (a_s <= 0.0 || a_s + 63.0 * b_s <= 0.0)
-      $fatal(1, "ishquadosc_model: period a_s + b_s*code not positive over the codes");
+    read_steps();
+    if (a_s <= 0.0 || a_s + b_s * steps[0] <= 0.0 || a_s + b_s * steps[63] <= 0.0)
+      $fatal(1, "ishquadosc_model: period a_s + b_s*steps[code] not positive over the codes");
     if (amp_v < 0.0 || v2_ratio < 0.0 || tstart_s <= 0.0 || step_s <= 0.0)
       $fatal(1, "ishquadosc_model: amp_v, v2_ratio, tstart_s or step_s out of range");
 

@@ -5,7 +5,7 @@ import re
 import subprocess
 
 from meas.ip import outputs
-from meas.model import cycle_frequency, period_line
+from meas.model import array_steps, cycle_frequency, period_line
 from meas.wave import MeasureError, load
 
 # block runs of osc_core at codes 0 and 63
@@ -86,6 +86,81 @@ rusage time
 .end
 """
 
+CAPS = """\
+* osc_core's capacitance at a and b at every code, small signal at 1 mhz
+.include {header}
+.include {netlist}
+
+.param vcm0 = {{0.452*vdd}}
+vvdd vdd 0 {{vdd}}
+vvddl vddl 0 {{vddl}}
+
+* ideal bias and common mode, because an operating point with the bias block
+* takes minutes at some corners; with it, C rose by 0.55-0.71% over codes 0-16 at tt_3v3_27
+iib1 vdd ib1 7u
+iib2 vdd ib2 6u
+iib3 vdd ib3 6u
+iibuf1 vdd ibuf1 5u
+iibuf2 vdd ibuf2 5u
+vvcmi vcmi 0 {{vcm0}}
+vvcm vcm 0 {{vcm0}}
+vatap atap 0 {{vcm0+0.2}}
+ven en_h 0 {{vdd}}
+vdis dis_l 0 0
+
+* code bits, each vddl times its 0 or 1
+vs0 s0 0 0
+bc0 code0 0 v = v(vddl)*v(s0)
+vs1 s1 0 0
+bc1 code1 0 v = v(vddl)*v(s1)
+vs2 s2 0 0
+bc2 code2 0 v = v(vddl)*v(s2)
+vs3 s3 0 0
+bc3 code3 0 v = v(vddl)*v(s3)
+vs4 s4 0 0
+bc4 code4 0 v = v(vddl)*v(s4)
+vs5 s5 0 0
+bc5 code5 0 v = v(vddl)*v(s5)
+
+* a and b held at the common mode; the one driven gives its node's admittance,
+* and the other, held, takes the conveyors' transfer out of it
+va a vcmi dc 0 ac 0
+vb b vcmi dc 0 ac 0
+xcore a b vcmi atap ib1 ib2 ib3 en_h dis_l code0 code1 code2 code3 code4 code5 vdd vddl 0 osc_core
+xbufa a v1 ibuf1 vdd 0 buf
+xbufb b v2 ibuf2 vdd 0 buf
+rl1 v1 vcm 10k
+cl1 v1 vcm 10p
+rl2 v2 vcm 10k
+cl2 v2 vcm 10p
+
+.control
+let code = 0
+while code < 64
+  alter vs0 dc = floor(code/1) - 2*floor(code/2)
+  alter vs1 dc = floor(code/2) - 2*floor(code/4)
+  alter vs2 dc = floor(code/4) - 2*floor(code/8)
+  alter vs3 dc = floor(code/8) - 2*floor(code/16)
+  alter vs4 dc = floor(code/16) - 2*floor(code/32)
+  alter vs5 dc = floor(code/32) - 2*floor(code/64)
+  set n = "$&code"
+  alter va acmag = 1
+  alter vb acmag = 0
+  ac lin 1 1meg 1meg
+  let c = -imag(va#branch)/(2*pi*1e6)
+  echo "cap_a $n $&c"
+  alter va acmag = 0
+  alter vb acmag = 1
+  ac lin 1 1meg 1meg
+  let c = -imag(vb#branch)/(2*pi*1e6)
+  echo "cap_b $n $&c"
+  let code = code + 1
+end
+rusage time
+.endc
+.end
+"""
+
 WHOLE = """\
 * ishquadosc at code {code}, for the model's comparison
 .include {header}
@@ -129,6 +204,12 @@ def block(code):
                               netlist=environment("SIGNOFF_NETLIST")), BLOCK_RECORD_S
 
 
+def capacitance():
+    """The small-signal run of osc_core's capacitance at every code: (name, deck, None)."""
+    name = "caps"
+    return name, CAPS.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST")), None
+
+
 def whole(code):
     """A whole-circuit run at code from rest to WHOLE_RECORD_S: (name, deck, record)."""
     name = f"code{code}"
@@ -161,6 +242,9 @@ def finish(started):
         failed = [line.strip() for line in log if FAILURE.search(line)]
     if process.returncode != 0 or failed:
         raise MeasureError(f"ngspice run {name} failed (exit {process.returncode}): {'; '.join(failed[:3])}")
+    if record is None:
+        with open(os.path.join(folder, f"{name}.log")) as log:
+            return log.read()
     table = load(os.path.join(folder, f"{name}.dat"))
     if table["time"][-1] < record - 1e-9:
         raise MeasureError(f"run {name} stopped at {1e6 * table['time'][-1]:.3f} us")
@@ -168,7 +252,8 @@ def finish(started):
 
 
 def simulate(runs):
-    """Runs side by side, each a single-threaded ngspice; returns their tables by name.
+    """Runs side by side, each a single-threaded ngspice; returns their tables by name,
+    or the log of a run without a record.
 
     They are independent, so the bench takes as long as its longest run."""
     started = [start(run) for run in runs]
@@ -196,6 +281,16 @@ def fit_line(figures, tables):
     figures["a_s"] = a
     figures["b_s"] = b
     return a, b
+
+
+def write_steps(figures, text):
+    """The arrays' step table from the capacitance run, written for the model; its path."""
+    steps, found = array_steps(text)
+    figures.update(found)
+    path = os.path.join(environment("SIGNOFF_DIR"), "steps.txt")
+    with open(path, "w") as handle:
+        handle.writelines(f"{step:.6f}\n" for step in steps)
+    return path, steps
 
 
 def icarus(sources, plusargs, name):

@@ -172,3 +172,55 @@ def test_model_parameters_need_every_vector(tmp_path):
         del columns[name]
         with pytest.raises(MeasureError):
             model.model_parameters(load(signals.write(tmp_path / "a.dat", columns)))
+
+
+def capacitance_log(c_a, c_b):
+    lines = ["noise"]
+    for code, (a, b) in enumerate(zip(c_a, c_b)):
+        lines += [f"cap_a {code} {a:.6e}", f"cap_b {code}.0 {b:.6e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_array_steps():
+    # binary arrays with a 0.3 LSB excess at the carry into bit 4
+    c = 6e-12 + 0.14e-12 * (np.arange(64) + 0.3 * (np.arange(64) >= 16))
+    steps, figures = model.array_steps(capacitance_log(c, c))
+    assert steps[0] == 0 and steps[63] == pytest.approx(63)
+    lsb = 63 / (63 + 0.3)
+    assert steps[16] - steps[15] == pytest.approx(1.3 * lsb)
+    assert figures["step_max_code"] == 16
+    assert figures["step_max_lsb"] == pytest.approx(1.3 * lsb)
+    assert figures["c_code63_pf"] == pytest.approx(1e12 * c[63])
+
+
+def test_array_steps_need_every_code_and_a_rise():
+    c = 6e-12 + 0.14e-12 * np.arange(64)
+    text = capacitance_log(c, c)
+    with pytest.raises(MeasureError):
+        model.array_steps(text.replace("cap_b 40.0", "cap_x 40.0"))
+    with pytest.raises(MeasureError):
+        model.array_steps(text.replace("cap_a 12 ", "cap_a 12 x"))
+    falling = c.copy()
+    falling[20] = falling[18]
+    with pytest.raises(MeasureError):
+        model.array_steps(capacitance_log(falling, falling))
+
+
+def test_model_edges_with_steps(tmp_path):
+    steps = np.arange(64, dtype=float)
+    steps[16:] += 0.5
+    table = tmp_path / "steps.txt"
+    table.write_text("".join(f"{s:.6f}\n" for s in steps))
+    period = PARAMETERS["a_s"] + PARAMETERS["b_s"] * steps[16]
+    run = run_model(tmp_path, 16, 1e-6 + 300 * period, steps=table)
+    assert run.returncode == 0
+    assert model.edge_frequency(model.edge_times(run.stdout)) == pytest.approx(1 / period, rel=1e-9)
+
+
+def test_model_needs_a_whole_rising_step_table(tmp_path):
+    table = tmp_path / "steps.txt"
+    table.write_text("".join(f"{s}\n" for s in range(40)))
+    assert run_model(tmp_path, 16, 100e-6, steps=table).returncode != 0
+    table.write_text("".join(f"{s}\n" for s in [0, 2, 1] + list(range(3, 64))))
+    assert run_model(tmp_path, 16, 100e-6, steps=table).returncode != 0
+    assert run_model(tmp_path, 16, 100e-6, steps=tmp_path / "none.txt").returncode != 0

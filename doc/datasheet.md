@@ -63,6 +63,13 @@ and the grow bench, find a mismatch sample at ss_3v0_m20 that never starts,
 so amplitude, startup_mismatch and grow_small_start stand unmet in
 signoff/pending.
 
+Two rows that the three corners above do not reach are unmet on this
+revision, and stand in signoff/pending. With slow MOS at 3.0 V and 85 C
+the trim finds code 15 at 1.0102 MHz and code 16 at 0.9822 MHz, so no code
+lies within 1% of 1 MHz (trim_ss_3v0_85), and with fast MOS at 3.6 V and
+-20 C code 63 runs at 0.9294 MHz (span_low_ff_3v6_m20). Both are signoff
+sim runs of the trim and span benches on the extracted core.
+
 | corner | process | vdd | vddl | temperature | resistors, capacitors, HBT |
 |---|---|---|---|---|---|
 | tt_3v3_27 | tt | 3.3 V | 1.2 V | 27 C | typical |

@@ -16,13 +16,16 @@ is missing.
 
 With t_en the time at which en rose and theta the phase of v1:
 
-    d(theta)/dt = 2 pi / (a_s + b_s code),   theta(t_en) = 0, continuous across a code change
+    d(theta)/dt = 2 pi / (a_s + b_s n(code)),   theta(t_en) = 0, continuous across a code change
     A(t)        = amp_v (1 - exp(-(t - t_en) ln(10) / tstart_s))
     v1          = A(t) (cos theta + h2 cos 2 theta + h3 cos 3 theta)
     v2          = v2_ratio A(t) sin(theta - (phase_deg - 90 deg))
 
-The period is linear in the code because C1 = C2 = C0 + code Cu, and A(t)
-comes within 10% of amp_v at tstart_s, as the startup row counts it.
+The period is linear in the capacitance of the arrays, and n(code) is that
+capacitance above code 0 in units of (C(63) - C(0))/63, so n(0) = 0 and
+n(63) = 63. n(code) is read from a table of 64 lines (+steps), and is the
+code itself without one. A(t) comes within 10% of amp_v at tstart_s, as
+the startup row counts it.
 clk_osc's edges are scheduled at the zero crossings of v2 computed from
 theta, to 1 fs, whatever the step at which v1 and v2 are sampled (10 ns,
 or +step_s). tests/test_model.py checks 300 periods of edges against the
@@ -32,7 +35,8 @@ half the amplitude, the phases of the harmonics and noise.
 
 | plusarg | meaning | fitted from |
 |---|---|---|
-| a_s, b_s | 1/f = a_s + b_s code, in s | settled frequency of v1 in block runs of osc_core at codes 0 and 63 |
+| a_s, b_s | 1/f = a_s + b_s n(code), in s | settled frequency of v1 in block runs of osc_core at codes 0 and 63 |
+| steps | file of n(code), codes 0 to 63 (optional) | small-signal capacitance at a and b of the extracted core |
 | amp_v | settled amplitude of v1, V | code 32, harmonic fit over the last ten cycles |
 | h2, h3 | second and third harmonic of v1 relative to its fundamental | code 32, the same fit |
 | v2_ratio | amplitude of v2 over that of v1 | code 32 |
@@ -40,8 +44,15 @@ half the amplitude, the phases of the harmonics and noise.
 | tstart_s | enable to v1 within 10% of amp_v, s | code 32 |
 | step_s | sampling step of v1 and v2 (optional) | not fitted |
 
-The model bench (model/fit.py, `make model CORNER=...`) fits a_s and b_s to
-block runs of osc_core at codes 0 and 63 (model/runs.py). A block run holds
+The model bench (model/fit.py, `make model CORNER=...`) fits a_s and b_s
+to block runs of osc_core at codes 0 and 63 (model/runs.py), and n(code)
+to the capacitance of the extracted core at every code. That run holds a
+and b at the common mode with ideal bias, drives each in turn with a small
+signal at 1 MHz, and takes C from the imaginary part of its current.
+n(code) uses the geometric mean of a's and b's capacitance, since the
+period goes as the root of their product. It prints the capacitance at
+codes 0 and 63 and the largest and smallest step between neighbouring
+codes (step_max_lsb at step_max_code, step_min_lsb). A block run holds
 the extracted core with its two output buffers and the read-out loads,
 biased by the bias block and vcm_gen from the bench's 10 uA, with the
 amplitude loop replaced by a bench-side proportional and integral control
@@ -51,15 +62,18 @@ as settled when the last four cycles agree with the four before them
 within 0.1%, and the bench fails otherwise or when the sine has stopped.
 The other parameters come from a whole-circuit run at code 32 around the
 corner's header and netlist with the sources and loads of
-benches/fixture.inc, en at 12 us and a 60 us record, which starts once the
-block runs have ended. The model then runs in Icarus at code 32
+benches/fixture.inc, en at 12 us and a 60 us record, which runs beside
+the block runs. The model then runs in Icarus at code 32
 (model/model_bench.sv), and its frequency over 256 periods of clk_osc is
 compared with the transistors' at code 32, which the fit never saw. Every
 transistor run prints its CPU time as cpu_<run>_s.
 
-The trim bench (model/trim.py, `make trim CORNER=...`) fits a_s and b_s
-from its own block runs at codes 0 and 63, side by side, and runs
-rtl/trim.sv on the model in Icarus (model/trim_bench.sv) with a 10 MHz
+The trim bench (model/trim.py, `make trim CORNER=...`) takes n(code) and a
+first line from its own capacitance run and block runs at codes 0 and 63,
+side by side. 1/f is not quite linear in the capacitance over the whole
+span, so a_s and b_s are then fitted again through block runs at the two
+codes that the first line puts on either side of 1 MHz (fit_code and the
+code above it). The bench runs rtl/trim.sv on that model in Icarus (model/trim_bench.sv) with a 10 MHz
 clock and a target of 2560. It prints f_mhz, the model's frequency at the
 code that the logic chose, with code, done and err, and fails when the
 search has not ended with done and without err after 10 ms. The search
