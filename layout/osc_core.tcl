@@ -57,12 +57,28 @@ set res_l {x2 77 x1 84.7 x3 77}
 set res_order {x1 x2 x3 x1 x2 x3 x1 x2 x3 x1 x2 x3 x1 x2 x3 x1 x2 x3 x1 x2 x3 x1}
 
 # cap_cmim units of the arrays: c0, then bits 5 down to 0 of the code, then the fraction
-set cap_unit 9.315
-set cap_fraction 7.9
-set cap_counts {c0 41 bp5 32 bp4 16 bp3 8 bp2 4 bp1 2 bp0 1}
+set cap_unit 9.77
+set cap_fraction 6.8
+set cap_counts {c0 37 bp5 32 bp4 16 bp3 8 bp2 4 bp1 2 bp0 1}
 set cap_columns 16
-set cap_rows 14
-set cap_pitch 11.2
+set cap_rows 13
+set cap_pitch 11.66
+
+# places of the bits and the fraction, {column first_row units} in each array's own
+# columns. Bits 5 and 4 share the middle rows of columns placed about the centre.
+# Bits 3 to 0 and the fraction sit at the bottom of an edge column near their
+# switches, so that no bottom-plate line passes under another bit's plate and the
+# short bits' buses stay short.
+set cap_places {
+    a {bp5 {{4 3 8} {7 3 8} {8 3 8} {11 3 8}} bp4 {{3 3 8} {12 3 8}} bp3 {{15 0 8}}
+       bp0 {{0 0 1}} bp1 {{0 1 2}} bp2 {{0 3 4}} frac {{0 7 1}}}
+    b {bp5 {{5 3 8} {6 3 8} {9 3 8} {10 3 8}} bp4 {{2 3 8} {13 3 8}} bp3 {{1 0 8}}
+       bp0 {{14 0 1}} bp1 {{14 1 2}} bp2 {{14 3 4}} frac {{14 7 1}}}
+}
+
+# column whose right-hand gap takes each bit's switch
+set cap_switches {a.bp0 -1 a.bp1 0 a.bp2 1 b.bp3 2 a.bp4 4 a.bp5 6 b.bp5 8 b.bp4 9
+                  b.bp2 11 b.bp1 12 b.bp0 13 a.bp3 15}
 
 # finger order of each row, bottom row first; | starts a new group
 set cccii_rows {
@@ -405,7 +421,7 @@ proc resistors {} {
 # dummies; bottom plates go down metal4 lines to metal2 buses, top plates up each column
 # to one bus for each array
 proc capacitors {} {
-    global cap_unit cap_fraction cap_counts cap_columns cap_rows cap_pitch bus
+    global cap_unit cap_fraction cap_counts cap_columns cap_rows cap_pitch cap_places cap_switches bus
     load caps -force
     set unit [generated cap_cmim w $cap_unit l $cap_unit]
     set part [generated cap_cmim w $cap_fraction l $cap_fraction]
@@ -413,57 +429,46 @@ proc capacitors {} {
     set nc $cap_columns
     set nr $cap_rows
     set lines {vss bp0 bp1 bp2 bp3 bp4 bp5}
-    set buses {vss a.bp0 a.bp1 a.bp2 a.bp3 a.bp4 a.bp5 b.bp0 b.bp1 b.bp2 b.bp3 b.bp4 b.bp5}
+
+    # bus rows ordered so that the buses of bits 4 and 5, which run under the middle
+    # of the array, have a short bus from an edge column between them
+    set buses {vss a.bp4 a.bp0 a.bp5 b.bp3 b.bp4 a.bp1 b.bp5 a.bp2 a.bp3 b.bp0 b.bp1 b.bp2}
     set ya [expr {[llength $buses] * $bus + 2.0}]
 
-    # columns of c2 (top plate a) and c1 (b); the places that c0 and the bits leave
-    # are shorted spares in row 0, the same columns of each array's side
+    # columns of c2 (top plate a) and c1 (b)
     for {set c 0} {$c < $nc} {incr c} {
         dict set side $c [expr {($c % 4 == 0 || $c % 4 == 3) ? "a" : "b"}]
     }
-    set used 1
-    foreach {net n} $cap_counts {incr used $n}
-    set nspare [expr {$nc * $nr / 2 - $used}]
-    set spare [dict create a {} b {}]
-    foreach c [list [expr {$nc / 2}] [expr {$nc / 2 - 2}] [expr {$nc / 2 + 3}] [expr {$nc / 2 - 5}] \
-                   [expr {$nc / 2 + 4}] [expr {$nc / 2 - 6}] [expr {$nc / 2 + 7}] [expr {$nc / 2 - 1}] \
-                   [expr {$nc / 2 - 3}] [expr {$nc / 2 + 2}] [expr {$nc / 2 - 4}] [expr {$nc / 2 + 1}] \
-                   [expr {$nc / 2 - 7}] [expr {$nc / 2 + 6}] [expr {$nc / 2 - 8}] [expr {$nc / 2 + 5}]] {
-        set arr [dict get $side $c]
-        if {[llength [dict get $spare $arr]] < $nspare} {dict lappend spare $arr [list $c 0]}
-    }
 
-    # units in point-symmetric pairs, nearest the centre first
+    # bits and the fraction where cap_places puts them, shorted spares in row 0
+    # for what c0 leaves, nearest the centre first, and c0 in the rest
+    set what {}
+    foreach {arr nets} $cap_places {
+        foreach {net runs} $nets {
+            foreach run $runs {
+                lassign $run c r0 n
+                for {set r $r0} {$r < $r0 + $n} {incr r} {dict set what [list $c $r] [list $arr $net]}
+            }
+        }
+    }
+    set nc0 [lindex $cap_counts 1]
     foreach arr {a b} {
-        set places {}
+        set free {}
+        set bottom {}
         for {set c 0} {$c < $nc} {incr c} {
             if {[dict get $side $c] ne $arr} continue
             for {set r 0} {$r < $nr} {incr r} {
-                if {[lsearch -exact [dict get $spare $arr] [list $c $r]] >= 0} continue
-                set d [expr {hypot($c - ($nc - 1) / 2.0, $r - ($nr - 1) / 2.0)}]
-                lappend places [list [format %08.3f $d] $c $r]
+                if {[dict exists $what [list $c $r]]} continue
+                lappend free [list $c $r]
+                if {$r == 0} {lappend bottom [list [format %08.3f [expr {abs($c - ($nc - 1) / 2.0)}]] $c]}
             }
         }
-        set queue {}
-        set seen {}
-        foreach q [lsort $places] {
-            lassign $q d c r
-            if {[dict exists $seen "$c $r"]} continue
-            set mate [list [expr {$nc - 1 - $c}] [expr {$nr - 1 - $r}]]
-            dict set seen "$c $r" 1
-            if {[lsearch -exact $places "[format %08.3f $d] $mate"] >= 0 && ![dict exists $seen $mate]} {
-                dict set seen $mate 1
-                lappend queue [list $c $r] $mate
-            } else {
-                lappend queue [list $c $r]
-            }
+        set nspare [expr {[llength $free] - $nc0}]
+        if {$nspare < 0 || $nspare > [llength $bottom]} {error "array $arr: $nspare spares for [llength $bottom] places in row 0"}
+        foreach q [lrange [lsort $bottom] 0 [expr {$nspare - 1}]] {dict set what [list [lindex $q 1] 0] [list $arr spare]}
+        foreach q $free {
+            if {![dict exists $what $q]} {dict set what $q [list $arr c0]}
         }
-        set k 0
-        foreach {net n} [concat [lrange $cap_counts 2 end] frac 1] {
-            for {set j 0} {$j < $n} {incr j} {dict set what [lindex $queue $k] [list $arr $net]; incr k}
-        }
-        foreach q [lrange $queue $k end] {dict set what $q [list $arr c0]}
-        foreach q [dict get $spare $arr] {dict set what $q [list $arr spare]}
     }
 
     # units and their bottom-plate vias
@@ -540,14 +545,24 @@ proc capacitors {} {
     wire metal6 [expr {0.5 * $p}] $yabus [expr {($nc + 1.5) * $p}] $yabus 1.5
     wire metal7 [expr {0.5 * $p}] $ybbus [expr {($nc + 1.5) * $p}] $ybbus 1.5
 
-    # bottom-plate buses
+    # bottom-plate buses, each bit's from its switch's riser to its farthest line
     dict for {net xs} $busx {
         set k [lsearch $buses $net]
         set by [expr {1.0 + $k * $bus}]
-        set x1 [expr {$net eq "vss" ? 0 : 0.5 * $p}]
-        wire metal2 $x1 $by [expr {($nc + 1.5) * $p + 2.0}] $by
+        if {$net eq "vss"} {
+            wire metal2 0 $by [expr {($nc + 1.5) * $p + 2.0}] $by
+        } else {
+            lappend xs [riser $net]
+            wire metal2 [tcl::mathfunc::min {*}$xs] $by [tcl::mathfunc::max {*}$xs] $by
+        }
     }
     return [list caps $buses $yabus $ybbus [expr {($nc + 2) * $p}] [expr {$ybbus + 1.5}]]
+}
+
+# x of the metal3 riser from a bit's switch, in the gap right of its slot's column
+proc riser {net} {
+    global cap_pitch cap_switches
+    return [expr {([dict get $cap_switches $net] + 1.5) * $cap_pitch + 5.6}]
 }
 
 # a port spine of a block run on metal3 to its bus, with the via on the bus
@@ -585,11 +600,10 @@ proc osc_core {} {
     set ycaps [expr {$ybit + $hbit + 1.5}]
     place $caps 0 $ycaps
 
-    foreach arr {a b} j0 {0 6} {
+    foreach arr {a b} {
         for {set k 0} {$k < 6} {incr k} {
             lassign $bit($k) cell spx top
-            set c [expr {$j0 + $k + 2}]
-            set xb [expr {($c + 1.5) * $cap_pitch + 5.6 - [dict get $spx bp]}]
+            set xb [expr {[riser $arr.bp$k] - [dict get $spx bp]}]
             place $cell $xb $ybit
             set ybus [expr {$ycaps + 1.0 + [lsearch $capbuses $arr.bp$k] * $bus}]
             wire metal3 [expr {$xb + [dict get $spx bp]}] [expr {$ybit + $top}] [expr {$xb + [dict get $spx bp]}] $ybus
@@ -656,7 +670,7 @@ proc osc_core {} {
 
     # buses, the supply links at the left edge, port labels
     foreach net $logic k [lsort -integer [lsearch -all $logic *]] {
-        wire metal4 -6.0 [expr {1.0 + $k * $bus}] [expr {$capw - 2.0 * $cap_pitch}] [expr {1.0 + $k * $bus}]
+        wire metal4 -6.0 [expr {1.0 + $k * $bus}] $capw [expr {1.0 + $k * $bus}]
         label_port $net -5.8 [expr {1.0 + $k * $bus}] metal4
     }
     dict lappend mainx vss -3.0

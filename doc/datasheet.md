@@ -63,13 +63,6 @@ and the grow bench, find a mismatch sample at ss_3v0_m20 that never starts,
 so amplitude, startup_mismatch and grow_small_start stand unmet in
 signoff/pending.
 
-Two rows that the three corners above do not reach are unmet on this
-revision, and stand in signoff/pending. With slow MOS at 3.0 V and 85 C
-the trim finds code 15 at 1.0102 MHz and code 16 at 0.9822 MHz, so no code
-lies within 1% of 1 MHz (trim_ss_3v0_85), and with fast MOS at 3.6 V and
--20 C code 63 runs at 0.9294 MHz (span_low_ff_3v6_m20). Both are signoff
-sim runs of the trim and span benches on the extracted core.
-
 | corner | process | vdd | vddl | temperature | resistors, capacitors, HBT |
 |---|---|---|---|---|---|
 | tt_3v3_27 | tt | 3.3 V | 1.2 V | 27 C | typical |
@@ -159,7 +152,7 @@ Layout
 ------
 
 osc_core (the three conveyors, R, R1, R3 and both capacitor arrays) is
-drawn in Magic from the kit's device generators and measures 331 x 309 um.
+drawn in Magic from the kit's device generators and measures 340 x 304 um.
 The other blocks have no layout yet. The picture is written by `make
 layout-plot`.
 

@@ -787,6 +787,32 @@ trimmed from 47 to 41 units, the seven places left in each array's bottom
 row becoming shorted spares. The extracted core gives 0.997 MHz at code 32
 and tt_3v3_27 (signoff run of signoff/osc_core.toml).
 
+### Arrays that did not step in binary
+
+The bottom-plate lines of every bit ran down each column side by side and
+the bits' buses ran the whole width, so an off bit's plate coupled to its
+neighbours' (up to 103 fF between bits 4 and 5) and to vss out of
+proportion to its weight. Steps between neighbouring codes ran from 0.74 to
+1.95 LSB, largest at the carries into bits 3, 4 and 5, and trim at ss MOS,
+3.0 V, 85 C found code 15 at 1.0102 and code 16 at 0.9822 MHz (block runs).
+Code 63 also ran at 0.932 MHz with fast MOS at 3.6 V and -20 C. Fix: bits 3
+to 0 at the bottom of edge columns over their own switches, bits 4 and 5 in
+whole columns about the centre, buses only as long as their lines, and a
+unit 10% larger with C0 and code 32 nearly where they were. Steps now run
+0.94 to 1.14 LSB. Run: trim at ss_3v0_m20 with temp 85 and span at ff_3v6_85
+with temp -20, before and after (signoff sim).
+
+### Time step too small in span with fast MOS in the cold
+
+With the new arrays, span at ff_3v6_85 with temp -20 stopped with
+'Timestep too small' at node vdd 31.8 us into its code 63 half, as
+zcd's comparator output began to fall. This is the stop met at the
+sf_3v6_m20_vddl1v08 crossing: ldum, the level shifter's dummy output, is
+loaded by its own drains alone and flips within two time points. Fix: 54
+fF on ldum, which also shifts the mismatch draws of zcd and the blocks
+after it. Run: a copy of the run with every node saved, which stopped at
+the same time point, then with the capacitor, which ran to 40 us.
+
 ## Trim logic
 
 ### Hold repair out of buffers
