@@ -136,8 +136,10 @@ def frequency_against_code(run):
         model = printed(run_folder(run, "model", corner))
         a_s = figure_or_none(model, "a_s", f"model at {corner}")
         b_s = figure_or_none(model, "b_s", f"model at {corner}")
-        if a_s is not None and b_s is not None:
-            axes.plot(codes, 1e-6 / (a_s + b_s * codes), color=colour, lw=1, label=f"{corner} model")
+        steps_path = os.path.join(run_folder(run, "model", corner), "steps.txt")
+        if a_s is not None and b_s is not None and os.path.isfile(steps_path):
+            steps = np.loadtxt(steps_path)
+            axes.plot(codes, 1e-6 / (a_s + b_s * steps), color=colour, lw=1, label=f"{corner} model")
         else:
             axes.plot([], [], color=colour, lw=1, label=f"{corner} model: no fit")
 

@@ -40,7 +40,8 @@ def main(folder, out="doc/model_tt.png"):
 
     figure, (line, wave) = plt.subplots(1, 2, figsize=(10, 4))
     codes = np.arange(64)
-    line.plot(codes, 1e6 * (figures["a_s"] + figures["b_s"] * codes), label="model, 1/f = a + b*code")
+    steps = np.loadtxt(os.path.join(folder, "steps.txt"))
+    line.plot(codes, 1e6 * (figures["a_s"] + figures["b_s"] * steps), label="model, 1/f = a + b*n(code)")
     line.plot([0, 63], [1 / figures["f_code0_mhz"], 1 / figures["f_code63_mhz"]], "o", label="transistors, fitted")
     line.plot([32], [1 / figures["f_code32_mhz"]], "s", label="transistors, not fitted")
     line.set_xlabel("code")

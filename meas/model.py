@@ -65,18 +65,25 @@ def period_line(f_low, f_high, low=0, high=63):
 
 
 def array_steps(text):
-    """The arrays' capacitance at each code from the capacitance run's cap_a and
-    cap_b lines, as steps of (C(63) - C(0))/63 above code 0, with C the geometric
-    mean of a and b, since the period goes as the root of their product. Also the
-    largest and smallest step between neighbouring codes, in those units."""
+    """The arrays' capacitance at each code from the lines that the capacitance
+    run writes (cap_a or cap_b, the code, C in F), as steps of (C(63) - C(0))/63
+    above code 0, with C the geometric mean of a and b, since the period goes as
+    the root of their product. Also the largest and smallest step between
+    neighbouring codes, in those units."""
     found = {"a": {}, "b": {}}
     for line in text.splitlines():
         fields = line.split()
-        if len(fields) == 3 and fields[0] in ("cap_a", "cap_b"):
-            try:
-                found[fields[0][-1]][int(float(fields[1]))] = float(fields[2])
-            except ValueError as error:
-                raise MeasureError(f"unparsed capacitance line: {line.strip()}") from error
+        if not fields or fields[0].startswith("*"):
+            continue
+        try:
+            if len(fields) != 3 or fields[0] not in ("cap_a", "cap_b"):
+                raise ValueError
+            code = int(float(fields[1]))
+            if code in found[fields[0][-1]]:
+                raise ValueError
+            found[fields[0][-1]][code] = float(fields[2])
+        except ValueError as error:
+            raise MeasureError(f"unparsed capacitance line: {line.strip()}") from error
     for node, values in found.items():
         if sorted(values) != list(range(64)):
             raise MeasureError(f"the capacitance run gave node {node} at {len(values)} of the 64 codes")

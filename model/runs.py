@@ -135,6 +135,7 @@ rl2 v2 vcm 10k
 cl2 v2 vcm 10p
 
 .control
+echo "* code, capacitance in F" > caps.txt
 let code = 0
 while code < 64
   alter vs0 dc = floor(code/1) - 2*floor(code/2)
@@ -148,12 +149,12 @@ while code < 64
   alter vb acmag = 0
   ac lin 1 1meg 1meg
   let c = -imag(va#branch)/(2*pi*1e6)
-  echo "cap_a $n $&c"
+  echo "cap_a $n $&c" >> caps.txt
   alter va acmag = 0
   alter vb acmag = 1
   ac lin 1 1meg 1meg
   let c = -imag(vb#branch)/(2*pi*1e6)
-  echo "cap_b $n $&c"
+  echo "cap_b $n $&c" >> caps.txt
   let code = code + 1
 end
 rusage time
@@ -243,8 +244,8 @@ def finish(started):
     if process.returncode != 0 or failed:
         raise MeasureError(f"ngspice run {name} failed (exit {process.returncode}): {'; '.join(failed[:3])}")
     if record is None:
-        with open(os.path.join(folder, f"{name}.log")) as log:
-            return log.read()
+        with open(os.path.join(folder, f"{name}.txt")) as values:
+            return values.read()
     table = load(os.path.join(folder, f"{name}.dat"))
     if table["time"][-1] < record - 1e-9:
         raise MeasureError(f"run {name} stopped at {1e6 * table['time'][-1]:.3f} us")

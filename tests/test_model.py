@@ -175,7 +175,7 @@ def test_model_parameters_need_every_vector(tmp_path):
 
 
 def capacitance_log(c_a, c_b):
-    lines = ["noise"]
+    lines = ["* code, capacitance in F"]
     for code, (a, b) in enumerate(zip(c_a, c_b)):
         lines += [f"cap_a {code} {a:.6e}", f"cap_b {code}.0 {b:.6e}"]
     return "\n".join(lines) + "\n"
@@ -200,6 +200,11 @@ def test_array_steps_need_every_code_and_a_rise():
         model.array_steps(text.replace("cap_b 40.0", "cap_x 40.0"))
     with pytest.raises(MeasureError):
         model.array_steps(text.replace("cap_a 12 ", "cap_a 12 x"))
+    # a note from the solver written into a line, or a line twice
+    with pytest.raises(MeasureError):
+        model.array_steps(text.replace("cap_a 28 ", "cap_a 28 1.1E-1Note: Starting dynamic gmin stepping\n"))
+    with pytest.raises(MeasureError):
+        model.array_steps(text + "cap_b 3 6.4e-12\n")
     falling = c.copy()
     falling[20] = falling[18]
     with pytest.raises(MeasureError):
