@@ -1,19 +1,17 @@
 .subckt cap_array top code0 code1 code2 code3 code4 code5 dis_l vddl vss
 
-* fixed part, set on the extracted core with the buffer inputs on a and b: code 32
-* runs at 0.98 mhz at tt, and 31 units above it take code 63 below 0.9 mhz with
-* fast mos at -20 c
-xc0 top vss cap_cmim w=9.77u l=9.77u m=37
+* fixed part, set on the extracted core so that code 32 runs at 1 mhz at tt
+* with the buffer inputs on a and b
+xc0 top vss cap_cmim w=9.29u l=9.29u m=42
 xc0t top vss cap_cmim w=6.8u l=6.8u $ fraction of a unit
 
-* binary bits, 0.145 pf unit. The unit sets the step at 1 mhz with slow mos at 85 c,
-* where 1 mhz lies lowest in the code: 1.7% of 8.3 pf
-xcb0 top bp0 cap_cmim w=9.77u l=9.77u m=1
-xcb1 top bp1 cap_cmim w=9.77u l=9.77u m=2
-xcb2 top bp2 cap_cmim w=9.77u l=9.77u m=4
-xcb3 top bp3 cap_cmim w=9.77u l=9.77u m=8
-xcb4 top bp4 cap_cmim w=9.77u l=9.77u m=16
-xcb5 top bp5 cap_cmim w=9.77u l=9.77u m=32
+* binary bits, 0.131 pf unit
+xcb0 top bp0 cap_cmim w=9.29u l=9.29u m=1
+xcb1 top bp1 cap_cmim w=9.29u l=9.29u m=2
+xcb2 top bp2 cap_cmim w=9.29u l=9.29u m=4
+xcb3 top bp3 cap_cmim w=9.29u l=9.29u m=8
+xcb4 top bp4 cap_cmim w=9.29u l=9.29u m=16
+xcb5 top bp5 cap_cmim w=9.29u l=9.29u m=32
 xms0 bp0 g0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ width at the floor
 xms1 bp1 g1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ width at the floor
 xms2 bp2 g2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u

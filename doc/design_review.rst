@@ -254,7 +254,7 @@ schematics.
      - Open. Five attempts at a higher or lagged ib1 are in doc/failures.md.
      - amp, grow: rows in signoff/pending.
    * - Array steps
-     - Steps of 0.74-1.95 LSB left no code within 1% at ss, 3.0 V, 85 C; code 63 ran 0.932 MHz at ff, 3.6 V, -20 C.
+     - Steps of 0.74-1.95 LSB left no code within 1% at ss, 3.0 V, 85 C; code 63 ran 0.93 MHz at ff, 3.6 V, -20 C.
      - high
-     - Bit wiring without coupling, 10% larger unit.
-     - trim_ss_3v0_85, span_low_ff_3v6_m20.
+     - Bit wiring without coupling. Span open: a larger unit lengthened code 0's ring.
+     - trim_ss_3v0_85; span_low_ff_3v6_m20 pending.

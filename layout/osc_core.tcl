@@ -57,12 +57,12 @@ set res_l {x2 77 x1 84.7 x3 77}
 set res_order {x1 x2 x3 x1 x2 x3 x1 x2 x3 x1 x2 x3 x1 x2 x3 x1 x2 x3 x1 x2 x3 x1}
 
 # cap_cmim units of the arrays: c0, then bits 5 down to 0 of the code, then the fraction
-set cap_unit 9.77
+set cap_unit 9.29
 set cap_fraction 6.8
-set cap_counts {c0 37 bp5 32 bp4 16 bp3 8 bp2 4 bp1 2 bp0 1}
+set cap_counts {c0 42 bp5 32 bp4 16 bp3 8 bp2 4 bp1 2 bp0 1}
 set cap_columns 16
-set cap_rows 13
-set cap_pitch 11.66
+set cap_rows 14
+set cap_pitch 11.2
 
 # places of the bits and the fraction, {column first_row units} in each array's own
 # columns. Bits 5 and 4 share the middle rows of columns placed about the centre.

@@ -152,7 +152,7 @@ Layout
 ------
 
 osc_core (the three conveyors, R, R1, R3 and both capacitor arrays) is
-drawn in Magic from the kit's device generators and measures 340 x 304 um.
+drawn in Magic from the kit's device generators and measures 331 x 309 um.
 The other blocks have no layout yet. The picture is written by `make
 layout-plot`.
 

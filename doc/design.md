@@ -29,16 +29,16 @@ which the loop then grows when aref rises.
 osc_core is drawn by layout/osc_core.tcl (Magic, from the kit's device
 generators). The three conveyors are one interdigitated cell placed three
 times, R, R1 and R3 one rppd row with dummies, and C1 and C2 one array of
-16 x 13 cap_cmim units in alternating column pairs with a ring of shorted
+16 x 14 cap_cmim units in alternating column pairs with a ring of shorted
 dummies. Bits 5 and 4 fill the middle rows of columns placed symmetrically
 about the centre. Bits 3 to 0 and the fraction of C0 sit at the bottom of
 an edge column, next to their switches, so that no bottom-plate line runs
 under another bit's plate and their buses stay a few microns long. C0 takes
-the rest, and the three places of each array that it leaves are shorted
-spares in the bottom row. A bit's bottom plate then carries 8 to 118 fF of
+the rest, and the six places of each array that it leaves are shorted
+spares in the bottom row. A bit's bottom plate then carries 8 to 112 fF of
 wiring, roughly in proportion to its weight, and couples to another bit's
-by at most 16 fF (extracted). The lv switches and their gates sit below
-the array. The core is 340 x 304 um.
+by at most 15 fF (extracted). The lv switches and their gates sit below
+the array. The core is 331 x 309 um.
 signoff/osc_core.toml holds it to zero DRC errors, an LVS match and its
 own frequency row, and plants one layout fault. layout/rules.py measures
 LU.b and the spaces beside wide metal on the GDS, beside the kit's DRC.

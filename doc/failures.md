@@ -789,28 +789,37 @@ and tt_3v3_27 (signoff run of signoff/osc_core.toml).
 
 ### Arrays that did not step in binary
 
-The bottom-plate lines of every bit ran down each column side by side and
-the bits' buses ran the whole width, so an off bit's plate coupled to its
-neighbours' (up to 103 fF between bits 4 and 5) and to vss out of
-proportion to its weight. Steps between neighbouring codes ran from 0.74 to
-1.95 LSB, largest at the carries into bits 3, 4 and 5, and trim at ss MOS,
-3.0 V, 85 C found code 15 at 1.0102 and code 16 at 0.9822 MHz (block runs).
-Code 63 also ran at 0.932 MHz with fast MOS at 3.6 V and -20 C. Fix: bits 3
-to 0 at the bottom of edge columns over their own switches, bits 4 and 5 in
-whole columns about the centre, buses only as long as their lines, and a
-unit 10% larger with C0 and code 32 nearly where they were. Steps now run
-0.94 to 1.14 LSB. Run: trim at ss_3v0_m20 with temp 85 and span at ff_3v6_85
-with temp -20, before and after (signoff sim).
+The bits weighed 1.02, 2.29, 4.47, 8.68, 17.5 and 33.2 LSB (AC at node a,
+tt_3v3_27, extracted). Each column carried every bit's bottom-plate line
+side by side under other bits' plates, and every bit's bus ran the whole
+width beside its neighbours', so an off bit's plate coupled to the others'
+(103 fF between bits 4 and 5 of C2) and to vss out of proportion to its
+weight. Steps between codes ran 0.74 to 1.95 LSB, and trim with slow MOS at
+3.0 V and 85 C found code 15 at 1.0102 and code 16 at 0.9822 MHz. Fix: bits
+5 and 4 in whole columns about the centre, bits 3 to 0 at the bottom of
+edge columns over their switches, buses only as long as their lines. Steps
+now run 0.93 to 1.16 LSB. Run: trim at ss_3v0_m20 with temp 85 (signoff sim).
+
+### Code 63 above 0.9 MHz with fast MOS in the cold: a larger unit
+
+Code 63 ran at 0.9294 MHz with fast MOS at 3.6 V and -20 C (span). With
+the new wiring, a unit of 9.77 um rather than 9.29 and C0 of 37 units, it
+ran at 0.8840 MHz, trim at ss, 3.0 V, 85 C found 1.0044 MHz and code 32
+ran at 0.9787 MHz at tt_3v3_27. But code 0 rang longer: its envelope moved
+by 7.6% (tt_3v3_27) and 32.0% (ff_3v6_85) at the end of span's record,
+against 4.3% and 24.4% with the old unit and the new wiring, and each ring
+kept 0.73 of the one before against 0.70. It raised f at code 0 by 1.6%.
+Not adopted, so span_low_ff_3v6_m20 stands unmet. Runs: .ci/run on a clean
+clone of fdb28a9 and span at tt_3v3_27 and ff_3v6_85 on both units.
 
 ### Time step too small in span with fast MOS in the cold
 
-With the new arrays, span at ff_3v6_85 with temp -20 stopped with
+With the larger unit above, span at ff_3v6_85 with temp -20 stopped with
 'Timestep too small' at node vdd 31.8 us into its code 63 half, as
 zcd's comparator output began to fall. This is the stop met at the
 sf_3v6_m20_vddl1v08 crossing: ldum, the level shifter's dummy output, is
 loaded by its own drains alone and flips within two time points. Fix: 54
-fF on ldum, which also shifts the mismatch draws of zcd and the blocks
-after it. Run: a copy of the run with every node saved, which stopped at
+fF on ldum. Run: a copy of the run with every node saved, which stopped at
 the same time point, then with the capacitor, which ran to 40 us.
 
 ## Trim logic
