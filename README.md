@@ -109,9 +109,15 @@ because span's code 0 run ends with its envelope still ringing (5.0% and
 24.6% over the last ten cycles), which the bench does not accept. The
 amplitude loop has too little phase margin at code 0, and eight attempts at
 it are in doc/failures.md. The model bench's block runs of the core found
-code 0 steady at 1.637 and 1.866 MHz there. amplitude is unmet at
-ss_3v0_m20, where a mismatch sample never starts and another is still
-settling at 62 us (signoff/pending).
+code 0 steady at 1.637 and 1.866 MHz there. span_low_ff_3v6_m20 is unmet: with fast MOS at
+3.6 V and -20 C code 63 runs above 0.9 MHz, and the larger unit that
+brought it to 0.884 MHz lengthened the ring at code 0, so it was left out
+(doc/failures.md). grow_small_start is unmet at ss_3v0_m20, where two
+mismatch samples decay when released from about 20 mV and a third gave
+no release time (signoff/pending). The arrays' steps between neighbouring
+codes run 0.93 to 1.17 LSB at the three corners (model bench), and
+trim_ss_3v0_85 holds the trim with slow MOS at 3.0 V and 85 C, where
+1 MHz lies lowest in the code.
 
 doc/datasheet.md orders the same run by parameter and adds the figures
 that no row judges. The block benches core, cccii_window, cccii_hd and

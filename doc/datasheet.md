@@ -56,12 +56,11 @@ each corner. Typical is tt_3v3_27 without mismatch.
 
 The IP is not signed off. `signoff run signoff/osc_core.toml` passed.
 `signoff run signoff/ishquadosc.toml` ended SIGNOFF OPEN: span_high and
-amplitude_code0 gave no value at tt_3v3_27 and ff_3v6_85 (see note 1) and
-stand in signoff/pending, every other row was met, and the three planted
-faults were caught. The amp bench with en and the code from logic cells,
-and the grow bench, find a mismatch sample at ss_3v0_m20 that never starts,
-so amplitude, startup_mismatch and grow_small_start stand unmet in
-signoff/pending.
+amplitude_code0 gave no value at tt_3v3_27 and ff_3v6_85 (see note 1),
+span_low_ff_3v6_m20 is unmet (see note 3), and the grow bench finds
+mismatch samples at ss_3v0_m20 that decay from a small start
+(grow_small_start). These stand in signoff/pending. Every other row was
+met, and the three planted faults were caught.
 
 | corner | process | vdd | vddl | temperature | resistors, capacitors, HBT |
 |---|---|---|---|---|---|
@@ -87,7 +86,7 @@ included the extracted osc_core (the run's netlists/osc_core.spice).
 | frequency at code 63 (MHz) | span_low | 0.6340 | 0.7351 | 0.8520 | at most 0.9 | span | extracted core | met |
 | frequency after trim (MHz) | trim | 0.9945 | 0.9956 | 0.9960 | 0.99-1.01 | trim | model | met |
 | model against transistors at code 32 (%) | model_agree | 1.07 | 1.18 | 1.29 | at most 2 | model | model, whole circuit | met |
-| v1 amplitude at code 32 (mV peak) | amplitude | 195.4 | 201.8 | 206.2 | 170-230 | amp (typ: tran) | whole circuit | unmet at ss_3v0_m20: one of eight samples never starts and one is unsettled at 62 us (signoff/pending) |
+| v1 amplitude at code 32 (mV peak) | amplitude | 195.4 | 201.8 | 206.2 | 170-230 | amp (typ: tran) | whole circuit | met, 24 of 24 samples |
 | v2 amplitude at code 32 (mV peak) | main_all | 205.3 | 207.1 | 208.0 | at least 100 | tran | whole circuit | met |
 | v1 amplitude at code 0 (mV peak) | amplitude_code0 | 204.2 | no value | no value | 170-230 | span | whole circuit | no value at tt_3v3_27 and ff_3v6_85 (1) |
 | v1 amplitude at code 63 (mV peak) | amplitude_code63 | 197.8 | 200.5 | 201.6 | 170-230 | span | whole circuit | met |
@@ -125,6 +124,12 @@ the frequency alone, settled at 1.6369 MHz (tt_3v3_27) and 1.8657 MHz
 
 (2) The settled level of vcm over the last ten cycles of tran, printed by
 `make datasheet`. It is not a row of the sign-off run.
+
+(3) With fast MOS at 3.6 V and -20 C, best-case passives, code 63 runs
+above 0.9 MHz, because the top of the arrays leaves the fastest point of
+the ranges short of capacitance. A unit of 9.77 um rather than 9.29 um
+brought it to 0.8840 MHz but lengthened the ring at code 0 (note 1), so it
+was left out (doc/failures.md).
 
 In the same run, the trim bench chose codes 33, 22 and 46 at tt_3v3_27,
 ss_3v0_m20 and ff_3v6_85, each with done high and err low. The power at

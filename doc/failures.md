@@ -798,7 +798,8 @@ weight. Steps between codes ran 0.74 to 1.95 LSB, and trim with slow MOS at
 3.0 V and 85 C found code 15 at 1.0102 and code 16 at 0.9822 MHz. Fix: bits
 5 and 4 in whole columns about the centre, bits 3 to 0 at the bottom of
 edge columns over their switches, buses only as long as their lines. Steps
-now run 0.93 to 1.16 LSB. Run: trim at ss_3v0_m20 with temp 85 (signoff sim).
+now run 0.93 to 1.17 LSB over the corners. Run: trim at ss_3v0_m20 with
+temp 85 (signoff sim) and the model bench at each corner.
 
 ### Code 63 above 0.9 MHz with fast MOS in the cold: a larger unit
 

@@ -80,38 +80,38 @@ search has not ended with done and without err after 10 ms. The search
 sees only clk_osc, so the other parameters are the specification's nominal
 values.
 
-Figures of the model and trim benches from `signoff sim` of each bench at
-each corner on revision a4712ac (the circuits of f6e85ea, osc_core
-extracted and the other blocks schematic):
+Figures of the model and trim benches from the sign-off run of revision
+7c5dc13 (.ci/run on a clean clone, osc_core extracted and the other blocks
+schematic):
 
 | figure | tt_3v3_27 | ss_3v0_m20 | ff_3v6_85 |
 |---|---|---|---|
-| f at code 0, block run, MHz | 1.6368 | 1.4312 | 1.8657 |
-| f at code 63, block run, MHz | 0.73409 | 0.63397 | 0.84959 |
-| a_s, ns | 610.93 | 698.73 | 535.99 |
-| b_s, ns | 11.925 | 13.947 | 10.175 |
-| amp_v, mV | 201.8 | 200.6 | 202.1 |
-| h2, % | 0.169 | 0.262 | 0.157 |
-| h3, % | 0.059 | 0.029 | 0.091 |
-| v2_ratio | 1.0262 | 1.0233 | 1.0291 |
-| phase_deg | 90.70 | 90.39 | 90.97 |
-| tstart_s, us | 20.68 | 11.74 | 20.93 |
-| f at code 32, whole circuit, MHz | 0.9958 | 0.8622 | 1.1483 |
-| f at code 32, model, MHz | 1.0075 | 0.8734 | 1.1606 |
-| f_err_pct (model_agree, at most 2) | 1.18 | 1.29 | 1.07 |
-| model: CPU time of the runs at codes 0, 63 and 32, s | 20, 29, 426 | 29, 23, 399 | 23, 22, 523 |
-| trim: code chosen | 33 | 22 | 46 |
+| f at code 0, block run, MHz | 1.6315 | 1.4257 | 1.8610 |
+| f at code 63, block run, MHz | 0.73312 | 0.63313 | 0.84847 |
+| C at codes 0 and 63, pF | 6.322, 14.340 | 6.879, 15.711 | 5.762, 12.968 |
+| largest and smallest step, LSB (code of the largest) | 1.158, 0.935 (32) | 1.145, 0.940 (32) | 1.175, 0.928 (32) |
+| a_s, ns | 612.92 | 701.43 | 537.34 |
+| b_s, ns | 11.922 | 13.937 | 10.179 |
+| amp_v, mV | 201.9 | 200.8 | 202.1 |
+| h2, % | 0.170 | 0.262 | 0.159 |
+| h3, % | 0.061 | 0.030 | 0.093 |
+| v2_ratio | 1.0272 | 1.0248 | 1.0307 |
+| phase_deg | 90.68 | 90.37 | 90.95 |
+| tstart_s, us | 20.58 | 12.91 | 20.79 |
+| f at code 32, whole circuit, MHz | 1.0071 | 0.8710 | 1.1629 |
+| f at code 32, model, MHz | 1.0039 | 0.8702 | 1.1565 |
+| f_err_pct (model_agree, at most 2) | 0.32 | 0.10 | 0.54 |
+| model: CPU time of the runs at codes 0, 63 and 32 and of the capacitance run, s | 33, 54, 817, 77 | 67, 35, 706, 154 | 33, 33, 881, 123 |
+| trim: codes of the second line | 32, 33 | 21, 22 | 45, 46 |
+| trim: code chosen | 32 | 21 | 45 |
 | trim: done, err | 1, 0 | 1, 0 | 1, 0 |
-| trim: f_mhz (0.99-1.01 MHz) | 0.99555 | 0.99448 | 0.99596 |
-| trim: CPU time of the runs at codes 0 and 63, s | 20, 30 | 29, 20 | 19, 18 |
+| trim: f_mhz (0.99-1.01 MHz) | 1.00483 | 1.00598 | 1.00327 |
 
-The whole circuit ran at 1.6434, 1.4330 and 1.8781 MHz at code 0 and at
-0.73515, 0.63405 and 0.85190 MHz at code 63 (the model bench's
-whole-circuit runs in the sign-off run of f6e85ea), so the block runs lie
-0.13 to 0.66% below it at code 0 and 0.01 to 0.27% below at code 63
-(failures.md). The model runs 1.1 to 1.3% fast at code 32 because 1/f
-is not quite linear in the code. Each chosen code is the one whose model
-frequency lies nearest to 1 MHz.
+With slow MOS at 3.0 V and 85 C (trim_ss_3v0_85, the same run) the second
+line passed through codes 15 and 16 at 1.0133 and 0.9972 MHz, and the
+logic chose code 16. The model runs 0.1 to 0.5% slow at code 32 against
+the whole circuit, because the block runs lie below it (failures.md).
+Each chosen code is the one whose model frequency lies nearest to 1 MHz.
 
 The planted fault code_bits_swapped (tests/faults/code_bits_swapped.patch)
 swaps code4 and code5 on the core's instance, so code 32 switches the
