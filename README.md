@@ -58,15 +58,17 @@ restart timer and the layout of osc_core.
 Results
 -------
 
-Every figure below is from the `signoff run` of revision 33f91fb (.ci/run
-on a clean clone with an empty HOME, 2026-12-26). osc_core is drawn, so
+Every figure below is from the `signoff run` of revision 7c5dc13 (.ci/run
+on a clean clone with an empty HOME, 2026-12-27). osc_core is drawn, so
 every whole-circuit bench ran on its extracted netlist (Magic, capacitance
 only) with the other blocks on their schematics, which carry junction areas
 and estimated wire loads. trim and model_agree come from the real-number
-model fitted at each corner to block runs of the extracted core. Amplitude
-gives the range over the eight fixed-seed mismatch samples at each corner.
-The run ended SIGNOFF OPEN: every row that failed stands in signoff/pending
-with its reason.
+model fitted at each corner to block runs of the extracted core and to its
+capacitance at every code. Amplitude gives the range over the eight
+fixed-seed mismatch samples at each corner. That run ended SIGNOFF FAIL
+only because signoff/pending still listed amplitude and startup_mismatch,
+which every sample met; they are removed here, and every row that failed
+stands in signoff/pending with its reason.
 
 | row | limit | tt_3v3_27 | ss_3v0_m20 | ff_3v6_85 | bench |
 |---|---|---|---|---|---|
@@ -105,11 +107,11 @@ with its reason.
 | core_f (own, signoff/osc_core.toml) | 0.8-1.2 MHz | 0.997 | 0.867 | 1.146 | core |
 
 span_high and amplitude_code0 have no value at tt_3v3_27 and ff_3v6_85
-because span's code 0 run ends with its envelope still ringing (5.0% and
-24.6% over the last ten cycles), which the bench does not accept. The
+because span's code 0 run ends with its envelope still ringing (4.3% and
+22.7% over the last ten cycles), which the bench does not accept. The
 amplitude loop has too little phase margin at code 0, and eight attempts at
 it are in doc/failures.md. The model bench's block runs of the core found
-code 0 steady at 1.637 and 1.866 MHz there. span_low_ff_3v6_m20 is unmet: with fast MOS at
+code 0 steady at 1.632 and 1.861 MHz there. span_low_ff_3v6_m20 is unmet: with fast MOS at
 3.6 V and -20 C code 63 runs above 0.9 MHz, and the larger unit that
 brought it to 0.884 MHz lengthened the ring at code 0, so it was left out
 (doc/failures.md). grow_small_start is unmet at ss_3v0_m20, where two

@@ -49,14 +49,16 @@ source riding on vcm, and the supplies through 1 Ohm with 100 pF at vdd and
 Electrical characteristics
 --------------------------
 
-Every figure is from the sign-off run of revision 33f91fb on a clean
-clone (`make test` under .ci/run). Min and max are taken over the three
+Every figure is from the sign-off run of revision 7c5dc13 on a clean
+clone (`make test` under .ci/run), unless a row names another run. Min and max are taken over the three
 corners and, where a row has them, the eight fixed-seed mismatch samples of
 each corner. Typical is tt_3v3_27 without mismatch.
 
 The IP is not signed off. `signoff run signoff/osc_core.toml` passed.
-`signoff run signoff/ishquadosc.toml` ended SIGNOFF OPEN: span_high and
-amplitude_code0 gave no value at tt_3v3_27 and ff_3v6_85 (see note 1),
+`signoff run signoff/ishquadosc.toml` ended SIGNOFF FAIL only because
+signoff/pending still listed amplitude and startup_mismatch, which every
+sample met, and they are removed from this revision. Otherwise span_high
+and amplitude_code0 gave no value at tt_3v3_27 and ff_3v6_85 (see note 1),
 span_low_ff_3v6_m20 is unmet (see note 3), and the grow bench finds
 mismatch samples at ss_3v0_m20 that decay from a small start
 (grow_small_start). These stand in signoff/pending. Every other row was
@@ -84,7 +86,10 @@ included the extracted osc_core (the run's netlists/osc_core.spice).
 | frequency at code 32, untrimmed (MHz) | main_tt | 0.8622 | 0.9958 | 1.1483 | 0.97-1.03 at tt_3v3_27 | tran | whole circuit | met |
 | frequency at code 0 (MHz) | span_high | 1.4331 | no value | no value | at least 1.1 | span | extracted core | no value at tt_3v3_27 and ff_3v6_85 (1) |
 | frequency at code 63 (MHz) | span_low | 0.6340 | 0.7351 | 0.8520 | at most 0.9 | span | extracted core | met |
+| frequency at code 63, ff MOS, 3.6 V, -20 C (MHz) | span_low_ff_3v6_m20 | | FFCOLD | | at most 0.9 | span | extracted core | unmet (3) |
 | frequency after trim (MHz) | trim | 0.9945 | 0.9956 | 0.9960 | 0.99-1.01 | trim | model | met |
+| frequency after trim, ss MOS, 3.0 V, 85 C (MHz) | trim_ss_3v0_85 | | 0.9972 | | 0.99-1.01 | trim | model | met |
+| largest step between neighbouring codes (LSB of (C(63) - C(0))/63) | | 1.145 | 1.158 | 1.175 | | model | extracted core | |
 | model against transistors at code 32 (%) | model_agree | 1.07 | 1.18 | 1.29 | at most 2 | model | model, whole circuit | met |
 | v1 amplitude at code 32 (mV peak) | amplitude | 195.4 | 201.8 | 206.2 | 170-230 | amp (typ: tran) | whole circuit | met, 24 of 24 samples |
 | v2 amplitude at code 32 (mV peak) | main_all | 205.3 | 207.1 | 208.0 | at least 100 | tran | whole circuit | met |
@@ -114,12 +119,12 @@ included the extracted osc_core (the run's netlists/osc_core.spice).
 | osc_core alone at code 32, buffers as loads (MHz) | core_f | 0.8665 | 0.9975 | 1.1463 | 0.8-1.2 | core (signoff/osc_core.toml) | extracted core | met |
 
 (1) The code 0 run of span did not settle at these corners, so neither
-figure was printed: the envelope still moved by 5.0% (tt_3v3_27) and 24.6%
+figure was printed: the envelope still moved by 4.3% (tt_3v3_27) and 22.7%
 (ff_3v6_85) over the last ten cycles of the record, against the 2% that
 the bench allows. signoff/pending gives the reason and doc/failures.md the
 eight attempts. The bottom plates at code 0 were read in the same runs and
 are met. The model bench's block runs of the core at code 0, which judge
-the frequency alone, settled at 1.6369 MHz (tt_3v3_27) and 1.8657 MHz
+the frequency alone, settled at 1.6315 MHz (tt_3v3_27) and 1.8610 MHz
 (ff_3v6_85), and the model lines of the frequency curve pass through them.
 
 (2) The settled level of vcm over the last ten cycles of tran, printed by
@@ -131,7 +136,7 @@ the ranges short of capacitance. A unit of 9.77 um rather than 9.29 um
 brought it to 0.8840 MHz but lengthened the ring at code 0 (note 1), so it
 was left out (doc/failures.md).
 
-In the same run, the trim bench chose codes 33, 22 and 46 at tt_3v3_27,
+In the same run, the trim bench chose codes 32, 21 and 45 at tt_3v3_27,
 ss_3v0_m20 and ff_3v6_85, each with done high and err low. The power at
 ss_3v0_m20 and ff_3v6_85 and the frequency at code 32 away from
 tt_3v3_27 are printed by tran and not judged.

@@ -808,10 +808,11 @@ the new wiring, a unit of 9.77 um rather than 9.29 and C0 of 37 units, it
 ran at 0.8840 MHz, trim at ss, 3.0 V, 85 C found 1.0044 MHz and code 32
 ran at 0.9787 MHz at tt_3v3_27. But code 0 rang longer: its envelope moved
 by 7.6% (tt_3v3_27) and 32.0% (ff_3v6_85) at the end of span's record,
-against 4.3% and 24.4% with the old unit and the new wiring, and each ring
-kept 0.73 of the one before against 0.70. It raised f at code 0 by 1.6%.
-Not adopted, so span_low_ff_3v6_m20 stands unmet. Runs: .ci/run on a clean
-clone of fdb28a9 and span at tt_3v3_27 and ff_3v6_85 on both units.
+against 4.3% and 22.7% with the old unit and the new wiring and 5.0% and
+24.6% before, and each ring kept 0.73 of the one before against 0.70. It
+raised f at code 0 by 1.6%. Not adopted, so span_low_ff_3v6_m20 stands
+unmet. Runs: .ci/run on clean clones of fdb28a9 and 7c5dc13, and span at
+tt_3v3_27 on the arrays before the new wiring.
 
 ### Time step too small in span with fast MOS in the cold
 
