@@ -257,4 +257,4 @@ schematics.
      - Steps of 0.74-1.95 LSB left no code within 1% at ss, 3.0 V, 85 C; code 63 ran 0.93 MHz at ff, 3.6 V, -20 C.
      - high
      - Bit wiring without coupling. Span open: a larger unit lengthened code 0's ring.
-     - trim_ss_3v0_85; span_low_ff_3v6_m20 pending.
+     - trim_ss_3v0_85: 0.9972 MHz (7c5dc13). span_low_ff_3v6_m20 in pending.
