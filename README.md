@@ -72,39 +72,43 @@ stands in signoff/pending with its reason.
 
 | row | limit | tt_3v3_27 | ss_3v0_m20 | ff_3v6_85 | bench |
 |---|---|---|---|---|---|
-| startup | at most 60 us | 20.7 | 11.8 | 21.0 | tran |
-| thd (THD of v1 at code 32, harmonics 2 to 10) | at most 1% | 0.205 | 0.276 | 0.223 | tran |
-| thd_stretch (THD of v1 at code 32, harmonics 2 to 10) | at most 0.5% (stretch) | 0.205 | 0.276 | 0.223 | tran |
-| amplitude | 170-230 mV, 8 mismatch samples | 199.8-206.2 | unmet (see below) | 201.2-205.9 | amp |
+| startup | at most 60 us | 20.6 | 12.9 | 20.8 | tran |
+| thd (THD of v1 at code 32, harmonics 2 to 10) | at most 1% | 0.208 | 0.277 | 0.227 | tran |
+| thd_stretch (THD of v1 at code 32, harmonics 2 to 10) | at most 0.5% (stretch) | 0.208 | 0.277 | 0.227 | tran |
+| amplitude | 170-230 mV, 8 mismatch samples | 198.0-209.5 | 193.1-203.7 | 199.3-208.8 | amp |
 | phase | 86-94 deg | 90.7 | 90.4 | 91.0 | tran |
-| span_high | at least 1.1 MHz | no value (unmet) | 1.433 | no value (unmet) | span |
-| span_low | at most 0.9 MHz | 0.735 | 0.634 | 0.852 | span |
-| trim | 0.99-1.01 MHz | 0.996 | 0.994 | 0.996 | trim (model) |
-| model_agree | at most 2% | 1.18 | 1.29 | 1.07 | model |
+| span_high | at least 1.1 MHz | no value (unmet) | 1.428 | no value (unmet) | span |
+| span_low | at most 0.9 MHz | 0.734 | 0.633 | 0.851 | span |
+| trim | 0.99-1.01 MHz | 1.005 | 1.006 | 1.003 | trim (model) |
+| model_agree | at most 2% | 0.32 | 0.10 | 0.54 | model |
 | power | at most 3.5 mW (tt only) | 2.68 | - | - | tran |
-| main_tt | 0.97-1.03 MHz (tt only) | 0.996 | - | - | tran |
-| main_all | at least 100 mV | 207 | 205 | 208 | tran |
+| main_tt | 0.97-1.03 MHz (tt only) | 1.007 | - | - | tran |
+| main_all | at least 100 mV | 207 | 206 | 208 | tran |
 | buf_stability | at least 50 deg | 78.1 | 84.5 | 70.8 | stab |
 | vcm_stability | at least 50 deg | 83.2 | 88.4 | 75.7 | stab |
-| agc_stability | at most 25% | 1.13 | 2.21 | 0.84 | agc |
+| agc_stability | at most 25% | 1.36 | 1.95 | 0.67 | agc |
 | bias_startup | at most 10 us | 4.56 | 5.00 | 4.32 | bias |
 | logic_bench | 0 failures | 0 | - | - | logic |
 | logic_reset | 0 unknown outputs | 0 | - | - | logic |
 | flow_slack | at least 0 ns | 0.104 | - | - | flow |
 | flow_violations | 0 | 0 | - | - | flow |
-| restart_after_aref (own) | at least 100 mV | 205 | 203 | 204 | restart |
+| restart_after_aref (own) | at least 100 mV | 211 | 203 | 204 | restart |
 | restart_timer_fired (own) | at least 1 | 2 | 1 | 2 | restart |
-| restart_sine_stopped (own) | at most 20 mV | 1.76 | 1.50 | 4.19 | restart |
-| plates_powerup (own) | at most 1.32 V | 0.212 | 0.162 | 0.284 | powerup |
-| plates_running (own) | at most 1.32 V | 0.355 | 0.363 | 0.477 | powerup |
-| plates_code0 (own) | at most 1.32 V | 0.490 | 0.463 | 0.683 | span |
+| restart_sine_stopped (own) | at most 20 mV | 2.09 | 1.55 | 4.45 | restart |
+| startup_mismatch (own) | at most 60 us, 8 mismatch samples | 12.6-27.0 | 11.7-27.4 | 19.2-24.6 | amp |
+| grow_small_start (own, ss only) | at least 100 mV, 8 mismatch samples | - | 0.0-277.3 | - | grow |
+| plates_powerup (own) | at most 1.32 V | 0.211 | 0.161 | 0.283 | powerup |
+| plates_running (own) | at most 1.32 V | 0.371 | 0.361 | 0.519 | powerup |
+| plates_code0 (own) | at most 1.32 V | 0.485 | 0.461 | 0.678 | span |
 | amplitude_code0 (own) | 170-230 mV | no value (unmet) | 204 | no value (unmet) | span |
 | amplitude_code63 (own) | 170-230 mV | 200 | 198 | 202 | span |
 | centre_moved (own, tt only) | at least 15 mV | 20.2 | - | - | centre |
-| centre_rejected (own, tt only) | at most 2 mV | 1.08 | - | - | centre |
+| centre_rejected (own, tt only) | at most 2 mV | 1.07 | - | - | centre |
 | agc_offset_sigma (own, tt only) | sigma at most 4 mV over 8 samples | 3.15 | - | - | agc_offset |
 | sampling_gap (own, ff only) | at least 1 ns | - | - | 1.57 | agc_offset |
-| core_f (own, signoff/osc_core.toml) | 0.8-1.2 MHz | 0.997 | 0.867 | 1.146 | core |
+| trim_ss_3v0_85 (own, ss MOS, 3.0 V, 85 C) | 0.99-1.01 MHz | - | 0.9972 | - | trim (model) |
+| span_low_ff_3v6_m20 (own, ff MOS, 3.6 V, -20 C) | at most 0.9 MHz | - | - | unmet (see below) | span |
+| core_f (own, signoff/osc_core.toml) | 0.8-1.2 MHz | 1.009 | 0.875 | 1.161 | core |
 
 span_high and amplitude_code0 have no value at tt_3v3_27 and ff_3v6_85
 because span's code 0 run ends with its envelope still ringing (4.3% and
@@ -112,7 +116,10 @@ because span's code 0 run ends with its envelope still ringing (4.3% and
 amplitude loop has too little phase margin at code 0, and eight attempts at
 it are in doc/failures.md. The model bench's block runs of the core found
 code 0 steady at 1.632 and 1.861 MHz there. span_low_ff_3v6_m20 is unmet: with fast MOS at
-3.6 V and -20 C code 63 runs above 0.9 MHz, and the larger unit that
+3.6 V and -20 C code 63 runs above 0.9 MHz (0.9294 MHz on the arrays
+before their rewiring, signoff sim, whose top capacitance the rewired
+arrays keep within 0.2%; that point of the run of 7c5dc13 had not ended
+when this was written), and the larger unit that
 brought it to 0.884 MHz lengthened the ring at code 0, so it was left out
 (doc/failures.md). grow_small_start is unmet at ss_3v0_m20, where two
 mismatch samples decay when released from about 20 mV and a third gave
@@ -209,8 +216,10 @@ On a clean clone of 33f91fb with an empty HOME, `make test` took 4626 s
 on 8 cores (499 minutes of CPU), of which 68 minutes in the spec rows and
 8 in the faults. For its last 30 minutes the machine also ran the
 crossings of doc/crossings.md, two and then six simulations beside it.
-The landing CI of 1a6a238, whose circuits, benches and checks are those
-of this revision, passed in 5440 s. The same runs cost up to 1.75 times
+The landing CI of eb46530 passed in 4035 s. The clean-clone .ci/run of
+fdb28a9, which ran beside other simulations, took 108 minutes, and this
+revision adds the capacitance run to the model and trim benches and the
+two runs of the new rows. The same runs cost up to 1.75 times
 more CPU on a busier machine (doc/failures.md, Run time). The aim of 30
 minutes (about 240 CPU minutes) is not met, and on a 2-core machine the
 run would take about four and a half hours, past CI's limit of two.

@@ -83,40 +83,40 @@ included the extracted osc_core (the run's netlists/osc_core.spice).
 
 | parameter | row | min | typ | max | limit | bench | from | status |
 |---|---|---|---|---|---|---|---|---|
-| frequency at code 32, untrimmed (MHz) | main_tt | 0.8622 | 0.9958 | 1.1483 | 0.97-1.03 at tt_3v3_27 | tran | whole circuit | met |
-| frequency at code 0 (MHz) | span_high | 1.4331 | no value | no value | at least 1.1 | span | extracted core | no value at tt_3v3_27 and ff_3v6_85 (1) |
-| frequency at code 63 (MHz) | span_low | 0.6340 | 0.7351 | 0.8520 | at most 0.9 | span | extracted core | met |
-| frequency at code 63, ff MOS, 3.6 V, -20 C (MHz) | span_low_ff_3v6_m20 | | FFCOLD | | at most 0.9 | span | extracted core | unmet (3) |
-| frequency after trim (MHz) | trim | 0.9945 | 0.9956 | 0.9960 | 0.99-1.01 | trim | model | met |
+| frequency at code 32, untrimmed (MHz) | main_tt | 0.8710 | 1.0071 | 1.1629 | 0.97-1.03 at tt_3v3_27 | tran | whole circuit | met |
+| frequency at code 0 (MHz) | span_high | 1.4278 | no value | no value | at least 1.1 | span | extracted core | no value at tt_3v3_27 and ff_3v6_85 (1) |
+| frequency at code 63 (MHz) | span_low | 0.6331 | 0.7342 | 0.8509 | at most 0.9 | span | extracted core | met |
+| frequency at code 63, ff MOS, 3.6 V, -20 C (MHz) | span_low_ff_3v6_m20 | | 0.9294 | | at most 0.9 | span | extracted core | unmet (3) |
+| frequency after trim (MHz) | trim | 1.0033 | 1.0048 | 1.0060 | 0.99-1.01 | trim | model | met |
 | frequency after trim, ss MOS, 3.0 V, 85 C (MHz) | trim_ss_3v0_85 | | 0.9972 | | 0.99-1.01 | trim | model | met |
 | largest step between neighbouring codes (LSB of (C(63) - C(0))/63) | | 1.145 | 1.158 | 1.175 | | model | extracted core | |
-| model against transistors at code 32 (%) | model_agree | 1.07 | 1.18 | 1.29 | at most 2 | model | model, whole circuit | met |
-| v1 amplitude at code 32 (mV peak) | amplitude | 195.4 | 201.8 | 206.2 | 170-230 | amp (typ: tran) | whole circuit | met, 24 of 24 samples |
-| v2 amplitude at code 32 (mV peak) | main_all | 205.3 | 207.1 | 208.0 | at least 100 | tran | whole circuit | met |
-| v1 amplitude at code 0 (mV peak) | amplitude_code0 | 204.2 | no value | no value | 170-230 | span | whole circuit | no value at tt_3v3_27 and ff_3v6_85 (1) |
+| model against transistors at code 32 (%) | model_agree | 0.10 | 0.32 | 0.54 | at most 2 | model | model, whole circuit | met |
+| v1 amplitude at code 32 (mV peak) | amplitude | 193.1 | 201.8 | 209.5 | 170-230 | amp (typ: tran) | whole circuit | met, 24 of 24 samples |
+| v2 amplitude at code 32 (mV peak) | main_all | 205.7 | 207.4 | 208.3 | at least 100 | tran | whole circuit | met |
+| v1 amplitude at code 0 (mV peak) | amplitude_code0 | 204.1 | no value | no value | 170-230 | span | whole circuit | no value at tt_3v3_27 and ff_3v6_85 (1) |
 | v1 amplitude at code 63 (mV peak) | amplitude_code63 | 197.8 | 200.5 | 201.6 | 170-230 | span | whole circuit | met |
-| THD of v1 at code 32, harmonics 2 to 10 (%) | thd, thd_stretch | 0.205 | 0.205 | 0.276 | at most 1 (stretch: 0.5) | tran | extracted core | met, stretch met |
-| phase of v2 behind v1 (deg) | phase | 90.39 | 90.70 | 90.97 | 86-94 | tran | extracted core | met |
-| start-up, en to v1 within 10% of its final amplitude (us) | startup | 11.8 | 20.7 | 21.0 | at most 60 | tran | whole circuit | met |
+| THD of v1 at code 32, harmonics 2 to 10 (%) | thd, thd_stretch | 0.208 | 0.208 | 0.277 | at most 1 (stretch: 0.5) | tran | extracted core | met, stretch met |
+| phase of v2 behind v1 (deg) | phase | 90.37 | 90.68 | 90.95 | 86-94 | tran | extracted core | met |
+| start-up, en to v1 within 10% of its final amplitude (us) | startup | 12.9 | 20.6 | 20.8 | at most 60 | tran | whole circuit | met |
 | start-up overshoot of the envelope (%) | | 35 | 56 | 79 | | tran | whole circuit | |
-| power from vdd and vddl, settled (mW) | power | 2.371 | 2.677 | 3.000 | at most 3.5 at tt_3v3_27 | tran | whole circuit | met |
-| vcm, settled (V) | | 1.343 | 1.491 | 1.635 | | tran (2) | whole circuit | |
-| amplitude recovery after a code change from 32 to 31, 36 us after en, within 5% (us) | | 11.5 | 13.6 | 21.2 | | powerup | whole circuit | |
-| amplitude loop: overshoot after a 10% step of aref (%) | agc_stability | 0.84 | 1.13 | 2.21 | at most 25 | agc | whole circuit | met |
+| power from vdd and vddl, settled (mW) | power | 2.370 | 2.677 | 2.999 | at most 3.5 at tt_3v3_27 | tran | whole circuit | met |
+| vcm, settled (V) | | 1.343 | 1.491 | 1.635 | | tran (2), run of 33f91fb | whole circuit | |
+| amplitude recovery after a code change from 32 to 31, 36 us after en, within 5% (us) | | 9.5 | 14.1 | 14.1 | | powerup | whole circuit | |
+| amplitude loop: overshoot after a 10% step of aref (%) | agc_stability | 0.67 | 1.36 | 1.95 | at most 25 | agc | whole circuit | met |
 | output buffer phase margin into its load (deg) | buf_stability | 70.8 | 78.1 | 84.5 | at least 50 | stab | schematic | met |
 | vcm buffer phase margin with its loads (deg) | vcm_stability | 75.7 | 83.2 | 88.4 | at least 50 | stab | schematic | met |
 | conveyor bias start-up from a supply ramp (us) | bias_startup | 4.32 | 4.56 | 5.00 | at most 10 | bias | schematic | met |
-| restart: v2 amplitude after aref rises (mV) | restart_after_aref | 202.7 | 205.1 | 205.1 | at least 100 | restart | whole circuit | met |
+| restart: v2 amplitude after aref rises (mV) | restart_after_aref | 203.3 | 211.5 | 211.5 | at least 100 | restart | whole circuit | met |
 | restart: timer pulses before aref rises | restart_timer_fired | 1 | 2 | 2 | at least 1 | restart | whole circuit | met |
-| restart: smallest v2 swing before aref rises (mV) | restart_sine_stopped | 1.50 | 1.76 | 4.19 | at most 20 | restart | whole circuit | met |
-| bottom plates, power-up until en (V) | plates_powerup | 0.162 | 0.212 | 0.284 | at most 1.32 | powerup | whole circuit | met |
-| bottom plates, running across a code change (V) | plates_running | 0.355 | 0.355 | 0.477 | at most 1.32 | powerup | whole circuit | met |
-| bottom plates, running at code 0 (V) | plates_code0 | 0.463 | 0.490 | 0.683 | at most 1.32 | span | whole circuit | met |
+| restart: smallest v2 swing before aref rises (mV) | restart_sine_stopped | 1.55 | 2.09 | 4.45 | at most 20 | restart | whole circuit | met |
+| bottom plates, power-up until en (V) | plates_powerup | 0.161 | 0.211 | 0.283 | at most 1.32 | powerup | whole circuit | met |
+| bottom plates, running across a code change (V) | plates_running | 0.361 | 0.371 | 0.519 | at most 1.32 | powerup | whole circuit | met |
+| bottom plates, running at code 0 (V) | plates_code0 | 0.461 | 0.485 | 0.678 | at most 1.32 | span | whole circuit | met |
 | centre of node a moved by the bench (mV) | centre_moved | | 20.16 | | at least 15, tt_3v3_27 only | centre | whole circuit | met |
-| v1 amplitude change for that move (mV) | centre_rejected | | 1.08 | | at most 2, tt_3v3_27 only | centre | whole circuit | met |
+| v1 amplitude change for that move (mV) | centre_rejected | | 1.07 | | at most 2, tt_3v3_27 only | centre | whole circuit | met |
 | amplitude loop offset, sigma of 8 samples (mV) | agc_offset_sigma | | 3.15 | | at most 4, tt_3v3_27 only | agc_offset | schematic | met |
 | peak detector, gap between master and slave (ns) | sampling_gap | 1.57 | | | at least 1, ff_3v6_85 only | agc_offset | schematic | met |
-| osc_core alone at code 32, buffers as loads (MHz) | core_f | 0.8665 | 0.9975 | 1.1463 | 0.8-1.2 | core (signoff/osc_core.toml) | extracted core | met |
+| osc_core alone at code 32, buffers as loads (MHz) | core_f | 0.8754 | 1.0089 | 1.1608 | 0.8-1.2 | core (signoff/osc_core.toml) | extracted core | met |
 
 (1) The code 0 run of span did not settle at these corners, so neither
 figure was printed: the envelope still moved by 4.3% (tt_3v3_27) and 22.7%
@@ -131,7 +131,10 @@ the frequency alone, settled at 1.6315 MHz (tt_3v3_27) and 1.8610 MHz
 `make datasheet`. It is not a row of the sign-off run.
 
 (3) With fast MOS at 3.6 V and -20 C, best-case passives, code 63 runs
-above 0.9 MHz, because the top of the arrays leaves the fastest point of
+above 0.9 MHz. The figure is from signoff sim of span on the arrays before
+their rewiring, whose top capacitance the rewired arrays keep within 0.2%
+(extracted); that point of the run of 7c5dc13 had not ended when this was
+written. It runs fast because the top of the arrays leaves the fastest point of
 the ranges short of capacitance. A unit of 9.77 um rather than 9.29 um
 brought it to 0.8840 MHz but lengthened the ring at code 0 (note 1), so it
 was left out (doc/failures.md).
