@@ -59,7 +59,7 @@ The IP is not signed off. `signoff run signoff/osc_core.toml` passed.
 signoff/pending still listed amplitude and startup_mismatch, which every
 sample met, and they are removed from this revision. Otherwise span_high
 and amplitude_code0 gave no value at tt_3v3_27 and ff_3v6_85 (see note 1),
-span_low_ff_3v6_m20 is unmet (see note 3), and the grow bench finds
+span_low_ff_3v6_m20 is unmet at its crossing (see note 3), and the grow bench finds
 mismatch samples at ss_3v0_m20 that decay from a small start
 (grow_small_start). These stand in signoff/pending. Every other row was
 met, and the three planted faults were caught.
@@ -86,7 +86,7 @@ included the extracted osc_core (the run's netlists/osc_core.spice).
 | frequency at code 32, untrimmed (MHz) | main_tt | 0.8710 | 1.0071 | 1.1629 | 0.97-1.03 at tt_3v3_27 | tran | whole circuit | met |
 | frequency at code 0 (MHz) | span_high | 1.4278 | no value | no value | at least 1.1 | span | extracted core | no value at tt_3v3_27 and ff_3v6_85 (1) |
 | frequency at code 63 (MHz) | span_low | 0.6331 | 0.7342 | 0.8509 | at most 0.9 | span | extracted core | met |
-| frequency at code 63, ff MOS, 3.6 V, -20 C (MHz) | span_low_ff_3v6_m20 | | 0.9294 | | at most 0.9 | span | extracted core | unmet (3) |
+| frequency at code 63, ff MOS, 3.6 V, -20 C (MHz) | span_low_ff_3v6_m20 | | 0.9294 | | at most 0.9 | span, crossing ff_3v6_m20 | extracted core | unmet (3) |
 | frequency after trim (MHz) | trim | 1.0033 | 1.0048 | 1.0060 | 0.99-1.01 | trim | model | met |
 | frequency after trim, ss MOS, 3.0 V, 85 C (MHz) | trim_ss_3v0_85 | | 0.9972 | | 0.99-1.01 | trim | model | met |
 | largest step between neighbouring codes (LSB of (C(63) - C(0))/63) | | 1.145 | 1.158 | 1.175 | | model | extracted core | |
@@ -133,8 +133,8 @@ the frequency alone, settled at 1.6315 MHz (tt_3v3_27) and 1.8610 MHz
 (3) With fast MOS at 3.6 V and -20 C, best-case passives, code 63 runs
 above 0.9 MHz. The figure is from signoff sim of span on the arrays before
 their rewiring, whose top capacitance the rewired arrays keep within 0.2%
-(extracted); that point of the run of 7c5dc13 had not ended when this was
-written. It runs fast because the top of the arrays leaves the fastest point of
+(extracted). The row is held at the crossing ff_3v6_m20 of make
+crossings, outside CI, and stands in signoff/pending. It runs fast because the top of the arrays leaves the fastest point of
 the ranges short of capacitance. A unit of 9.77 um rather than 9.29 um
 brought it to 0.8840 MHz but lengthened the ring at code 0 (note 1), so it
 was left out (doc/failures.md).
