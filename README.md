@@ -65,10 +65,13 @@ only) with the other blocks on their schematics, which carry junction areas
 and estimated wire loads. trim and model_agree come from the real-number
 model fitted at each corner to block runs of the extracted core and to its
 capacitance at every code. Amplitude gives the range over the eight
-fixed-seed mismatch samples at each corner. That run ended SIGNOFF FAIL
-only because signoff/pending still listed amplitude and startup_mismatch,
-which every sample met; they are removed here, and every row that failed
-stands in signoff/pending with its reason.
+fixed-seed mismatch samples at each corner. That run had not ended when this
+was written: every bench but span at ff_3v6_85 with temp -20 (now a
+crossing) had given its figures, and the planted faults had not yet run.
+Its signoff/pending still listed amplitude and startup_mismatch, which
+every sample met, and a pending row under which nothing fails fails the
+run, so they are removed here. Every row that failed stands in
+signoff/pending with its reason.
 
 | row | limit | tt_3v3_27 | ss_3v0_m20 | ff_3v6_85 | bench |
 |---|---|---|---|---|---|

@@ -55,14 +55,16 @@ corners and, where a row has them, the eight fixed-seed mismatch samples of
 each corner. Typical is tt_3v3_27 without mismatch.
 
 The IP is not signed off. `signoff run signoff/osc_core.toml` passed.
-`signoff run signoff/ishquadosc.toml` ended SIGNOFF FAIL only because
-signoff/pending still listed amplitude and startup_mismatch, which every
-sample met, and they are removed from this revision. Otherwise span_high
-and amplitude_code0 gave no value at tt_3v3_27 and ff_3v6_85 (see note 1),
-span_low_ff_3v6_m20 is unmet at its crossing (see note 3), and the grow bench finds
-mismatch samples at ss_3v0_m20 that decay from a small start
-(grow_small_start). These stand in signoff/pending. Every other row was
-met, and the three planted faults were caught.
+`signoff run signoff/ishquadosc.toml` had not ended when this was written
+(every bench but span with fast MOS at -20 C had given its figures, the
+planted faults had not run). Its signoff/pending still listed amplitude and
+startup_mismatch, which every sample met, so they are removed from this
+revision. span_high and amplitude_code0 gave no value at tt_3v3_27 and
+ff_3v6_85 (see note 1), span_low_ff_3v6_m20 is unmet at its crossing (see
+note 3), and the grow bench finds mismatch samples at ss_3v0_m20 that decay
+from a small start (grow_small_start). These stand in signoff/pending.
+Every other row was met. The three planted faults were caught in the
+run of fdb28a9, which differs in the arrays' unit and C0.
 
 | corner | process | vdd | vddl | temperature | resistors, capacitors, HBT |
 |---|---|---|---|---|---|
