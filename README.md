@@ -125,7 +125,7 @@ unmet: with fast MOS at 3.6 V and -20 C code 63 runs above 0.9 MHz
 capacitance the rewired arrays keep within 0.2%), and the larger unit that
 brought it to 0.884 MHz lengthened the ring at code 0, so it was left out
 (doc/failures.md). grow_small_start is unmet at ss_3v0_m20, where three
-mismatch samples decay when released from about 20 mV and a third gave
+mismatch samples decay when released from about 20 mV and a fourth gave
 no release time (signoff/pending). The arrays' steps between neighbouring
 codes run 0.93 to 1.17 LSB at the three corners (model bench), and
 trim_ss_3v0_85 holds the trim with slow MOS at 3.0 V and 85 C, where
