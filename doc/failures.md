@@ -824,6 +824,16 @@ loaded by its own drains alone and flips within two time points. Fix: 54
 fF on ldum. Run: a copy of the run with every node saved, which stopped at
 the same time point, then with the capacitor, which ran to 40 us.
 
+### Capacitance run lost a code to a solver note
+
+The first capacitance run echoed each code's capacitance into its log. At
+ss_3v0_m20 the operating point of code 28 started gmin stepping, and
+ngspice's note on stderr landed inside the echoed line on stdout, so the
+line could not be read and the model and trim benches stopped there
+(.ci/run of fdb28a9). Fix: the deck writes its values to caps.txt with
+echo's redirection, and every line of that file must parse. Run: trim at
+ss_3v0_m20 (signoff sim), 64 codes read.
+
 ## Trim logic
 
 ### Hold repair out of buffers
