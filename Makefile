@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: test meas sim tran model trim corners signoff plot-deps plots model-plot datasheet budget rules crossings clean layout lvs pex layout-plot logic flow
+.PHONY: test meas sim tran model trim corners signoff plot-deps plots model-plot datasheet budget rules crossings clean layout extracted lvs pex layout-plot logic flow
 
 test: meas rules signoff
 
@@ -13,27 +13,27 @@ meas:
 	python3 -m pytest -q tests
 
 # the drawn core first: the whole circuit's rows run on its extraction
-signoff: layout
+signoff: extracted
 	@echo "signoff/pending:"; cat signoff/pending
 	$(SIGNOFF) run signoff/osc_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # every whole-circuit bench runs on the drawn core's extraction, so the gds comes first
-tran: layout
+tran: extracted
 	$(SIGNOFF) sim $(CONFIG) tran --corner $(CORNER)
 
 # model fitted at one corner against the transistors, and the trim search on it
-model: layout
+model: extracted
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
-trim: layout
+trim: extracted
 	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER)
 
 # one bench at one corner: make sim BENCH=stab CORNER=ff_3v6_85
-sim: layout
+sim: extracted
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-corners: layout
+corners: extracted
 	$(SIGNOFF) run $(CONFIG) --only spec -v
 
 # trim logic around the model in Icarus; MODEL=path takes another model file
@@ -53,11 +53,11 @@ MODEL_RUN ?= $(SIGNOFF_RUN)/spec/model/tt_3v3_27
 plot-deps:
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q -r doc/requirements.txt
 
-plots: plot-deps layout
+plots: plot-deps extracted
 	[ -f $(TRAN_TABLE) ] || $(SIGNOFF) sim $(CONFIG) tran --corner tt_3v3_27 --out $(SIGNOFF_RUN)
 	python3 doc/plots.py $(TRAN_TABLE)
 
-model-plot: plot-deps layout
+model-plot: plot-deps extracted
 	[ -d $(MODEL_RUN) ] || $(SIGNOFF) sim $(CONFIG) model --corner tt_3v3_27 --out $(SIGNOFF_RUN)
 	python3 doc/model_plots.py $(MODEL_RUN)
 
@@ -79,8 +79,19 @@ build/gds/osc_core.gds: layout/osc_core.tcl layout/extblock.py
 		|| { tail -n 30 build/gds/magic.log; exit 1; }
 	python3 layout/extblock.py $@
 
-# match against the schematic; writes build/extracted/osc_core.spice
-lvs: layout
+# The netlist that the benches simulate: Magic extracts every gate finger as a
+# transistor of its own, and layout/merge.py merges each device's parallel fingers
+# into one instance with m, which costs a PSP evaluation a device rather than a finger
+EXTRACTED := build/extracted/osc_core_merged.spice
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): build/gds/osc_core.gds layout/merge.py signoff/extract.toml
+	$(SIGNOFF) extract signoff/extract.toml osc_core
+	python3 layout/merge.py build/extracted/osc_core.spice $@
+
+# match the merged netlist against the schematic
+lvs: extracted
 	$(SIGNOFF) extract signoff/osc_core.toml osc_core
 
 # whole circuit on the extracted core at one corner
@@ -104,7 +115,7 @@ CROSSING_BENCHES ?=
 CROSSINGS ?=
 JOBS ?= 2
 
-crossings: layout
+crossings: extracted
 	rm -rf build/crossings
 	mkdir -p build/crossings/logs
 	git describe --always --dirty > build/crossings/revision
