@@ -192,7 +192,7 @@ Make targets
 | `make model CORNER=ff_3v6_85` | the model bench at one corner: the fitted parameters beside the comparison at code 32 |
 | `make trim CORNER=ff_3v6_85` | the trim bench at one corner: the trim logic's code and the model's frequency there |
 | `make corners` | every bench at every corner, with the fixed-seed mismatch samples |
-| `make layout lvs pex` | the core's GDS in build/gds, the match and extraction (build/extracted), and tran at one corner on the extracted core |
+| `make layout extracted lvs pex` | the core's GDS in build/gds, its extraction with parallel fingers merged (build/extracted/osc_core_merged.spice, layout/merge.py), the match, and tran at one corner on the extracted core |
 | `make rules` | layout/rules.py on the drawn core |
 | `make layout-plot` | doc/osc_core_layout.png |
 | `make logic` | the trim logic's bench and reset test in Icarus (`MODEL=path` takes another model file) |

@@ -73,7 +73,8 @@ run of fdb28a9, which differs in the arrays' unit and C0.
 | ff_3v6_85 | ff | 3.6 V | 1.32 V | 85 C | bcs |
 
 Every whole-circuit bench simulates osc_core as extracted from its layout
-by Magic (capacitance only) and the other blocks on their schematics, which
+by Magic (capacitance only, each device's parallel fingers merged into one
+instance by layout/merge.py) and the other blocks on their schematics, which
 carry junction areas and estimated wire loads. In the table, "extracted
 core" marks the rows that signoff ties to the extraction (cell = "osc_core"
 in signoff/ishquadosc.limits.toml) and "whole circuit" the other rows of

@@ -754,6 +754,32 @@ from 0.2055 to 0.2059%, and abstol 1e-10 added nothing to KLU (397 s). Not
 changed. Run: tran at tt_3v3_27 and the copies, one ngspice each, with the
 user time of the process as CPU.
 
+### Sign-off CI past two hours
+
+The CI of 9f4b490 was stopped at 7200 s. tran at tt_3v3_27 took 737 s of
+analysis beside three other runs, against 416 to 507 s in earlier runs, so
+the sign-off's roughly 560 CPU minutes (budget of 33f91fb, the capacitance
+and trim runs added) no longer fit. Magic extracts every gate finger as a
+transistor, so the core's 75 MOS came out as 177 instances, each a PSP
+evaluation at every iteration. Fix: layout/merge.py merges parallel
+fingers into one instance with m. tran at tt_3v3_27 then took 440 s
+against 574 s, side by side, at the same 36951 time points, with thd
+0.2076 against 0.2075% and every other figure within 0.1%. Run: copies of
+the tran deck of a signoff sim, with Magic's and the merged netlist.
+
+### Solver settings at tt_3v3_27, again
+
+Copies of the tran deck at tt_3v3_27, 30 us each, against 14773 time
+points with the configuration's options: chgtol 1e-13, alone, with trtol
+15 or with KLU, stopped with 'Timestep too small' at node vdd 12.2 to 18.9
+us after the start; a step limit of 10 or 20 ns stopped at 19.9 and 20.9
+us, also with itl4 100 or gmin 1e-15; 20 ns ran with chgtol 3e-15 or trtol
+3, but at 15415 and 14866 points; 7 ns ran at 13274 points (10% fewer);
+KLU took 5% less at the same points; itl4 40, gmin 1e-10 and abstol 1e-10
+with vntol 1e-5 left the points as they were. Every stop is at the first
+chain of logic edges after enable or after the start. Not changed: the
+gains are small against a stop at some corner. Run: those copies.
+
 ## Drawn core
 
 ### Gate straps too close to the diffusion contacts
