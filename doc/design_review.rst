@@ -219,15 +219,15 @@ schematics.
        node and a slower fire inverter let the solver follow them. Both
        stopped amp samples then ran through (199.9 mV each, development
        copies with the ota of 0c9d58d).
-     - amp (33f91fb): 24 of 24 samples ran through. At the crossings
-       (doc/crossings.md, 33f91fb) tran ran through at all five and span
-       at four. At sf_3v6_m20_vddl1v08 span stopped where the level
-       shifter's dummy output in zcd, loaded by its own drains alone,
-       flipped within two or three time points. With 54 fF on it span ran
-       through there (1.486 / 0.657 MHz, 204.6 / 198.6 mV), but the
-       sign-off run of c91f6fb then found restart at ff_3v6_85 stopped by
-       the solver and one amp sample unsettled, so it is not adopted and
-       the stop at the crossing stays open.
+     - At the crossings (doc/crossings.md, 33f91fb) tran ran through at
+       all five and span at four. At sf_3v6_m20_vddl1v08 span stopped
+       where the level shifter's dummy output in zcd, loaded by its own
+       drains alone, flipped within two or three time points; 54 fF on it
+       is in the design since fdb28a9, where it let span with fast MOS at
+       -20 C run through, and make crossings has not run on it since. On
+       the merged extraction's dies amp sample 2 at ss_3v0_m20 stopped
+       with 'Timestep too small' at 58.5 us, after its sine had sunk to
+       about 32 mV (signoff sim of amp, 1ac432c).
    * - RV11
      - The sign-off run took 94 minutes on 8 cores.
      - medium

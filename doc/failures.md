@@ -687,6 +687,18 @@ eight samples (0.67-0.83 mV in 10 us) did not settle, so it was not
 adopted. Runs: amp, grow, span, restart and agc_offset on development
 copies of agc_ota and zcd, extracted core.
 
+### Weak cores among the merged extraction's dies
+
+Merging the core's fingers (Run time, below) leaves every nominal figure
+within 0.1% but draws new mismatch dies. On them amp gives no value for 4
+of 24 samples: at ss_3v0_m20 samples 2 and 5 sink after the clamp's kick
+(32 and 52 mV at 62 us, sample 2 stopping with 'Timestep too small' at
+58.5 us) and sample 8 still moves 2.9%; at tt_3v3_27 sample 2 falls to
+about 55 mV after the kick and regrows, still moving 3.9%. grow's samples
+2, 5 and 8 decay, the same dies. Cause: the weak start above, which the
+earlier dies missed. Not fixed; amplitude and startup_mismatch stand in
+signoff/pending. Run: signoff sim of amp and grow, merged extraction.
+
 ## Run time
 
 ### Sign-off run above its 30 minutes
