@@ -23,8 +23,9 @@ schematics.
      - high
      - Master-slave sample-and-hold in peak_det, on non-overlapping
        phases, so each held value steps once a cycle.
-     - amp: amp_mv 198-207 / 197-206 / 198-207 mV over eight mismatch samples a corner. tran:
-       pk_ripple_mv 13.0 / 8.64 / 17.0 mV.
+     - amp (11304e6): amp_mv 201-209 / 202-206 / 200-208 mV over the
+       samples that settled, 20 of 24 (weak start, below). tran:
+       pk_ripple_mv 11.5 / 8.87 / 14.7 mV.
    * - DR2
      - The conveyor stack has no room for the Y swing at ss_3v0_m20.
      - high
@@ -233,10 +234,12 @@ schematics.
      - medium
      - Partly fixed. The model and trim benches fit a_s and b_s from block
        runs of the core at codes 0 and 63, 16 us each, and `make budget`
-       prints each bench's runs and CPU time. The records are still set
-       by the loop's settling (RV7).
-     - model at tt_3v3_27: 478 s of CPU against 1383 s before. The CI
-       time and the budget table are in the README.
+       prints each bench's runs and CPU time. The extraction's parallel
+       fingers are merged (layout/merge.py). The records are still set by
+       the loop's settling (RV7).
+     - model at tt_3v3_27: 478 s of CPU against 1383 s before. tran at
+       tt_3v3_27: 440 s against 574 s with fingers merged. .ci/run of
+       11304e6: 94 minutes, 646 CPU minutes (README).
    * - RV11, lesser
      - powerup's code step came 18 us after enable, inside start-up, so the
        recovery that sets the trim logic's wait included the start-up tail;
@@ -257,4 +260,4 @@ schematics.
      - Steps of 0.74-1.95 LSB left no code within 1% at ss, 3.0 V, 85 C; code 63 ran 0.93 MHz at ff, 3.6 V, -20 C.
      - high
      - Bit wiring without coupling. Span open: a larger unit lengthened code 0's ring.
-     - trim_ss_3v0_85: 0.9972 MHz (7c5dc13). span_low_ff_3v6_m20 in pending.
+     - trim_ss_3v0_85: 0.9972 MHz (11304e6). span_low_ff_3v6_m20 in pending.

@@ -27,11 +27,11 @@ set-up:
 .ci/setup installs make, ngspice and Icarus Verilog from Debian's packages
 where they are missing and the Python packages of requirements.txt, and
 stops with a message when a design tool or the kit is missing. `make tran`
-draws the core into build/gds, extracts it and simulates the whole circuit
-at one corner, printing the figures of the tran bench, in about 8 minutes
-of CPU. .ci/run calls .ci/setup, checks that FLOW_HOME names the OpenROAD
-flow scripts and runs `make test`, which took 77 minutes on 8 cores (see
-Sign-off).
+draws the core into build/gds, extracts it, merges each device's parallel
+fingers and simulates the whole circuit at one corner, printing the figures
+of the tran bench, in about 9 minutes of CPU. .ci/run calls .ci/setup,
+checks that FLOW_HOME names the OpenROAD flow scripts and runs `make test`,
+which took 94 minutes on 8 cores (see Sign-off).
 
 ```
  ibias   en                                          aref  vcm
@@ -58,27 +58,23 @@ restart timer and the layout of osc_core.
 Results
 -------
 
-Every figure below is from the `signoff run` of revision 7c5dc13 (.ci/run
-on a clean clone with an empty HOME, 2026-12-27). osc_core is drawn, so
-every whole-circuit bench ran on its extracted netlist (Magic, capacitance
-only) with the other blocks on their schematics, which carry junction areas
-and estimated wire loads. trim and model_agree come from the real-number
-model fitted at each corner to block runs of the extracted core and to its
-capacitance at every code. Amplitude gives the range over the eight
-fixed-seed mismatch samples at each corner. That run had not ended when this
-was written: every bench but span at ff_3v6_85 with temp -20 (now a
-crossing) had given its figures, and the planted faults had not yet run.
-Its signoff/pending still listed amplitude and startup_mismatch, which
-every sample met, and a pending row under which nothing fails fails the
-run, so they are removed here. Every row that failed stands in
-signoff/pending with its reason.
+Every figure below is from the `signoff run` of revision 11304e6 (.ci/run
+on a clean clone with an empty HOME, 2026-12-28, SIGNOFF OPEN). osc_core is
+drawn, so every whole-circuit bench ran on its extracted netlist (Magic,
+capacitance only, each device's parallel fingers merged into one instance
+by layout/merge.py) with the other blocks on their schematics, which carry
+junction areas and estimated wire loads. trim and model_agree come from the
+real-number model fitted at each corner to block runs of the extracted core
+and to its capacitance at every code. Amplitude and startup_mismatch give
+the range over the fixed-seed mismatch samples at each corner that gave a
+value. Every row that failed stands in signoff/pending with its reason.
 
 | row | limit | tt_3v3_27 | ss_3v0_m20 | ff_3v6_85 | bench |
 |---|---|---|---|---|---|
 | startup | at most 60 us | 20.6 | 12.9 | 20.8 | tran |
 | thd (THD of v1 at code 32, harmonics 2 to 10) | at most 1% | 0.208 | 0.277 | 0.227 | tran |
 | thd_stretch (THD of v1 at code 32, harmonics 2 to 10) | at most 0.5% (stretch) | 0.208 | 0.277 | 0.227 | tran |
-| amplitude | 170-230 mV, 8 mismatch samples | 198.0-209.5 | 193.1-203.7 | 199.3-208.8 | amp |
+| amplitude | 170-230 mV, 8 mismatch samples | 201.2-209.3, sample 2 no value (unmet) | 201.9-205.9, samples 2, 5, 8 no value (unmet) | 199.7-208.1 | amp |
 | phase | 86-94 deg | 90.7 | 90.4 | 91.0 | tran |
 | span_high | at least 1.1 MHz | no value (unmet) | 1.428 | no value (unmet) | span |
 | span_low | at most 0.9 MHz | 0.734 | 0.633 | 0.851 | span |
@@ -89,7 +85,7 @@ signoff/pending with its reason.
 | main_all | at least 100 mV | 207 | 206 | 208 | tran |
 | buf_stability | at least 50 deg | 78.1 | 84.5 | 70.8 | stab |
 | vcm_stability | at least 50 deg | 83.2 | 88.4 | 75.7 | stab |
-| agc_stability | at most 25% | 1.36 | 1.95 | 0.67 | agc |
+| agc_stability | at most 25% | 1.31 | 1.93 | 0.63 | agc |
 | bias_startup | at most 10 us | 4.56 | 5.00 | 4.32 | bias |
 | logic_bench | 0 failures | 0 | - | - | logic |
 | logic_reset | 0 unknown outputs | 0 | - | - | logic |
@@ -98,8 +94,8 @@ signoff/pending with its reason.
 | restart_after_aref (own) | at least 100 mV | 211 | 203 | 204 | restart |
 | restart_timer_fired (own) | at least 1 | 2 | 1 | 2 | restart |
 | restart_sine_stopped (own) | at most 20 mV | 2.09 | 1.55 | 4.45 | restart |
-| startup_mismatch (own) | at most 60 us, 8 mismatch samples | 12.6-27.0 | 11.7-27.4 | 19.2-24.6 | amp |
-| grow_small_start (own, ss only) | at least 100 mV, 8 mismatch samples | - | 0.0-277.3 | - | grow |
+| startup_mismatch (own) | at most 60 us, 8 mismatch samples | 14.8-32.0, sample 2 no value (unmet) | 9.4-16.2, samples 2, 5, 8 no value (unmet) | 20.8-25.9 | amp |
+| grow_small_start (own, ss only) | at least 100 mV, 8 mismatch samples | - | 19.5-281.7 (unmet) | - | grow |
 | plates_powerup (own) | at most 1.32 V | 0.211 | 0.161 | 0.283 | powerup |
 | plates_running (own) | at most 1.32 V | 0.371 | 0.361 | 0.519 | powerup |
 | plates_code0 (own) | at most 1.32 V | 0.485 | 0.461 | 0.678 | span |
@@ -124,9 +120,14 @@ unmet: with fast MOS at 3.6 V and -20 C code 63 runs above 0.9 MHz
 (0.9294 MHz on the arrays before their rewiring, signoff sim, whose top
 capacitance the rewired arrays keep within 0.2%), and the larger unit that
 brought it to 0.884 MHz lengthened the ring at code 0, so it was left out
-(doc/failures.md). grow_small_start is unmet at ss_3v0_m20, where three
-mismatch samples decay when released from about 20 mV and a fourth gave
-no release time (signoff/pending). The arrays' steps between neighbouring
+(doc/failures.md). amplitude and startup_mismatch are unmet: of the 24
+mismatch samples, two at ss_3v0_m20 sink after the start's kick (one run
+stopping with 'Timestep too small' at 58.5 us) and one there and one at
+tt_3v3_27 still move by 2.9% and 3.9% at the end of the record. These are
+the weak cores that grow_small_start shows: released from about 20 mV at
+ss_3v0_m20, samples 2, 5 and 8 decay (signoff/pending). The dies were
+drawn anew when the extraction's fingers were merged, and the earlier dies
+of 7c5dc13 had met both rows in every sample. The arrays' steps between neighbouring
 codes run 0.93 to 1.17 LSB at the three corners (model bench), and
 trim_ss_3v0_85 holds the trim with slow MOS at 3.0 V and 85 C, where
 1 MHz lies lowest in the code.
@@ -215,17 +216,17 @@ figure to the specification's locked limits. The last line of each is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending, which CI prints.
 
-On a clean clone of 33f91fb with an empty HOME, `make test` took 4626 s
-on 8 cores (499 minutes of CPU), of which 68 minutes in the spec rows and
-8 in the faults. For its last 30 minutes the machine also ran the
-crossings of doc/crossings.md, two and then six simulations beside it.
-The landing CI of eb46530 passed in 4035 s. The clean-clone .ci/run of
-fdb28a9, which ran beside other simulations, took 108 minutes, and this
-revision adds the capacitance run to the model and trim benches and the
-two runs of the new rows. The same runs cost up to 1.75 times
-more CPU on a busier machine (doc/failures.md, Run time). The aim of 30
-minutes (about 240 CPU minutes) is not met, and on a 2-core machine the
-run would take about four and a half hours, past CI's limit of two.
+On a clean clone of 11304e6 with an empty HOME, 8 cores and nothing else
+running, .ci/run took 93.8 minutes, of which 5623 s for `make test`
+(646 minutes of CPU): 81.8 minutes in the spec rows, whose runs kept all
+eight cores busy until their last three minutes, and 10.7 in the faults,
+which start after them. The CI of 9f4b490, before the extraction's fingers
+were merged, was stopped at 120 minutes; the landing CI of eb46530 had
+passed in 4035 s. The same runs cost up to 1.75 times more CPU on a busier
+or slower machine (doc/failures.md, Run time), so a CI machine slower than
+this one by a quarter would reach the two hours. The aim of 30 minutes
+(about 240 CPU minutes) is not met, and on a 2-core machine the run would
+take about five and a half hours.
 
 The budget below is printed by `make budget` (doc/budget.py) from that
 run's folder. CPU minutes are ngspice's own analysis time where the deck
@@ -234,24 +235,25 @@ and wall clock for the short benches.
 
 | bench | runs | record, us | CPU min per run, mean | max | CPU min in all | timed by |
 |---|---|---|---|---|---|---|
-| agc | 3 | 85 | 12.0 | 14.1 | 35.9 | ngspice |
-| agc_offset | 9 | 65 | 4.4 | 5.1 | 39.8 | ngspice |
-| amp | 24 | 62 | 9.0 | 15.6 | 216.4 | ngspice |
+| agc | 3 | 85 | 15.0 | 16.5 | 44.9 | ngspice |
+| agc_offset | 9 | 65 | 5.0 | 5.5 | 45.1 | ngspice |
+| amp | 24 | 62 | 11.1 | 13.7 | 267.4 | ngspice |
 | bias | 3 | 20 | 0.0 | 0.0 | 0.1 | wall clock |
-| centre | 1 | 55+55 | 17.1 | 17.1 | 17.1 | ngspice |
-| flow | 1 | - | 3.3 | 3.3 | 3.3 | wall clock |
-| logic | 1 | - | 0.3 | 0.3 | 0.3 | wall clock |
-| model | 3 | 60+16+16 | 8.5 | 8.9 | 25.4 | command |
-| powerup | 3 | 94 | 15.8 | 17.6 | 47.4 | ngspice |
-| restart | 3 | 75 | 13.4 | 17.8 | 40.1 | ngspice |
-| span | 3 | 70+70 | 21.4 | 24.4 | 64.2 | ngspice |
+| centre | 1 | 55+55 | 15.2 | 15.2 | 15.2 | ngspice |
+| flow | 1 | - | 4.4 | 4.4 | 4.4 | wall clock |
+| grow | 8 | 30 | 3.5 | 4.1 | 28.4 | ngspice |
+| logic | 1 | - | 0.4 | 0.4 | 0.4 | wall clock |
+| model | 3 | 60+16+16 | 11.6 | 12.5 | 34.9 | command |
+| powerup | 3 | 94 | 13.3 | 14.4 | 39.8 | ngspice |
+| restart | 3 | 75 | 13.6 | 16.5 | 40.7 | ngspice |
+| span | 3 | 70+70 | 27.6 | 30.9 | 82.9 | ngspice |
 | stab | 3 | - | 0.0 | 0.0 | 0.1 | wall clock |
-| tran | 3 | 60 | 8.0 | 8.7 | 24.0 | ngspice |
-| trim | 3 | 16+16 | 0.8 | 0.9 | 2.3 | command |
-| logic (fault trim_neighbours) | 1 | - | 0.2 | 0.2 | 0.2 | wall clock |
+| tran | 3 | 60 | 8.6 | 9.4 | 25.7 | ngspice |
+| trim | 4 | 16+16+16+16 | 2.8 | 3.3 | 11.1 | command |
+| logic (fault trim_neighbours) | 1 | - | 0.4 | 0.4 | 0.4 | wall clock |
 | stab (fault buf_miller_cap) | 3 | - | 0.0 | 0.0 | 0.1 | wall clock |
-| tran (fault code_bits_swapped) | 1 | 60 | 7.9 | 7.9 | 7.9 | ngspice |
-| total | 68 | | | | 524.5 | |
+| tran (fault code_bits_swapped) | 1 | 60 | 10.6 | 10.6 | 10.6 | ngspice |
+| total | 77 | | | | 652.1 | |
 
 amp's 24 records and the whole-circuit runs of span, powerup, restart and
 agc take most of it. Their records are set by the amplitude loop's

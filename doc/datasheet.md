@@ -49,22 +49,21 @@ source riding on vcm, and the supplies through 1 Ohm with 100 pF at vdd and
 Electrical characteristics
 --------------------------
 
-Every figure is from the sign-off run of revision 7c5dc13 on a clean
-clone (`make test` under .ci/run), unless a row names another run. Min and max are taken over the three
-corners and, where a row has them, the eight fixed-seed mismatch samples of
-each corner. Typical is tt_3v3_27 without mismatch.
+Every figure is from the sign-off run of revision 11304e6 on a clean
+clone (`make test` under .ci/run, 2026-12-28), unless a row names another
+run. Min and max are taken over the three corners and, where a row has
+them, the fixed-seed mismatch samples of each corner that gave a value.
+Typical is tt_3v3_27 without mismatch.
 
-The IP is not signed off. `signoff run signoff/osc_core.toml` passed.
-`signoff run signoff/ishquadosc.toml` had not ended when this was written
-(every bench but span with fast MOS at -20 C had given its figures, the
-planted faults had not run). Its signoff/pending still listed amplitude and
-startup_mismatch, which every sample met, so they are removed from this
-revision. span_high and amplitude_code0 gave no value at tt_3v3_27 and
-ff_3v6_85 (see note 1), span_low_ff_3v6_m20 is unmet at its crossing (see
-note 3), and the grow bench finds mismatch samples at ss_3v0_m20 that decay
-from a small start (grow_small_start). These stand in signoff/pending.
-Every other row was met. The three planted faults were caught in the
-run of fdb28a9, which differs in the arrays' unit and C0.
+The IP is not signed off. `signoff run signoff/osc_core.toml` passed, and
+`signoff run signoff/ishquadosc.toml` ended SIGNOFF OPEN, with the three
+planted faults caught. span_high and amplitude_code0 gave no value at
+tt_3v3_27 and ff_3v6_85 (see note 1), span_low_ff_3v6_m20 is unmet at its
+crossing (see note 3), amplitude and startup_mismatch are unmet at
+tt_3v3_27 and ss_3v0_m20, where four of the 24 mismatch samples gave no
+value (see note 4), and the grow bench finds three mismatch samples at
+ss_3v0_m20 that decay from a small start (grow_small_start), the same dies.
+These stand in signoff/pending. Every other row was met.
 
 | corner | process | vdd | vddl | temperature | resistors, capacitors, HBT |
 |---|---|---|---|---|---|
@@ -90,11 +89,12 @@ included the extracted osc_core (the run's netlists/osc_core.spice).
 | frequency at code 0 (MHz) | span_high | 1.4278 | no value | no value | at least 1.1 | span | extracted core | no value at tt_3v3_27 and ff_3v6_85 (1) |
 | frequency at code 63 (MHz) | span_low | 0.6331 | 0.7342 | 0.8509 | at most 0.9 | span | extracted core | met |
 | frequency at code 63, ff MOS, 3.6 V, -20 C (MHz) | span_low_ff_3v6_m20 | | 0.9294 | | at most 0.9 | span, crossing ff_3v6_m20 | extracted core | unmet (3) |
-| frequency after trim (MHz) | trim | 1.0033 | 1.0048 | 1.0060 | 0.99-1.01 | trim | model | met |
+| frequency after trim (MHz) | trim | 1.0033 | 1.0049 | 1.0060 | 0.99-1.01 | trim | model | met |
 | frequency after trim, ss MOS, 3.0 V, 85 C (MHz) | trim_ss_3v0_85 | | 0.9972 | | 0.99-1.01 | trim | model | met |
 | largest step between neighbouring codes (LSB of (C(63) - C(0))/63) | | 1.145 | 1.158 | 1.175 | | model | extracted core | |
 | model against transistors at code 32 (%) | model_agree | 0.10 | 0.32 | 0.54 | at most 2 | model | model, whole circuit | met |
-| v1 amplitude at code 32 (mV peak) | amplitude | 193.1 | 201.8 | 209.5 | 170-230 | amp (typ: tran) | whole circuit | met, 24 of 24 samples |
+| v1 amplitude at code 32 (mV peak) | amplitude | 199.7 | 201.9 | 209.3 | 170-230 | amp (typ: tran) | whole circuit | unmet: 20 of 24 samples gave a value (4) |
+| start-up with mismatch, en to v1 within 10% of its final amplitude (us) | startup_mismatch | 9.4 | 20.6 | 32.0 | at most 60 | amp (typ: tran) | whole circuit | unmet: 20 of 24 samples gave a value (4) |
 | v2 amplitude at code 32 (mV peak) | main_all | 205.7 | 207.4 | 208.3 | at least 100 | tran | whole circuit | met |
 | v1 amplitude at code 0 (mV peak) | amplitude_code0 | 204.1 | no value | no value | 170-230 | span | whole circuit | no value at tt_3v3_27 and ff_3v6_85 (1) |
 | v1 amplitude at code 63 (mV peak) | amplitude_code63 | 197.8 | 200.5 | 201.6 | 170-230 | span | whole circuit | met |
@@ -103,9 +103,9 @@ included the extracted osc_core (the run's netlists/osc_core.spice).
 | start-up, en to v1 within 10% of its final amplitude (us) | startup | 12.9 | 20.6 | 20.8 | at most 60 | tran | whole circuit | met |
 | start-up overshoot of the envelope (%) | | 35 | 56 | 79 | | tran | whole circuit | |
 | power from vdd and vddl, settled (mW) | power | 2.370 | 2.677 | 2.999 | at most 3.5 at tt_3v3_27 | tran | whole circuit | met |
-| vcm, settled (V) | | 1.343 | 1.491 | 1.635 | | tran (2), run of 33f91fb | whole circuit | |
+| vcm, settled (V) | | 1.343 | 1.491 | 1.635 | | tran (2) | whole circuit | |
 | amplitude recovery after a code change from 32 to 31, 36 us after en, within 5% (us) | | 9.5 | 14.1 | 14.1 | | powerup | whole circuit | |
-| amplitude loop: overshoot after a 10% step of aref (%) | agc_stability | 0.67 | 1.36 | 1.95 | at most 25 | agc | whole circuit | met |
+| amplitude loop: overshoot after a 10% step of aref (%) | agc_stability | 0.63 | 1.31 | 1.93 | at most 25 | agc | whole circuit | met |
 | output buffer phase margin into its load (deg) | buf_stability | 70.8 | 78.1 | 84.5 | at least 50 | stab | schematic | met |
 | vcm buffer phase margin with its loads (deg) | vcm_stability | 75.7 | 83.2 | 88.4 | at least 50 | stab | schematic | met |
 | conveyor bias start-up from a supply ramp (us) | bias_startup | 4.32 | 4.56 | 5.00 | at most 10 | bias | schematic | met |
@@ -141,6 +141,16 @@ crossings, outside CI, and stands in signoff/pending. It runs fast because the t
 the ranges short of capacitance. A unit of 9.77 um rather than 9.29 um
 brought it to 0.8840 MHz but lengthened the ring at code 0 (note 1), so it
 was left out (doc/failures.md).
+
+(4) Four of the 24 mismatch samples of amp gave no value, so both rows are
+unmet at tt_3v3_27 and ss_3v0_m20. At ss_3v0_m20 samples 2 and 5 sink
+after the start's kick (about 32 and 52 mV at the end of the 62 us record,
+sample 2's run stopping with 'Timestep too small' at 58.5 us), and sample
+8 still moves by 2.9%. At tt_3v3_27 sample 2 falls to about 55 mV after
+the kick and grows back, still moving by 3.9%. grow finds samples 2, 5 and
+8 at ss_3v0_m20 decaying from a small start: their cores' balance lies
+above the loop's preset (doc/failures.md, weak start). The samples that
+gave a value lie in the columns above.
 
 In the same run, the trim bench chose codes 32, 21 and 45 at tt_3v3_27,
 ss_3v0_m20 and ff_3v6_85, each with done high and err low. The power at

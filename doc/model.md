@@ -81,17 +81,17 @@ sees only clk_osc, so the other parameters are the specification's nominal
 values.
 
 Figures of the model and trim benches from the sign-off run of revision
-7c5dc13 (.ci/run on a clean clone, osc_core extracted and the other blocks
-schematic):
+11304e6 (.ci/run on a clean clone, osc_core extracted with its parallel
+fingers merged and the other blocks schematic):
 
 | figure | tt_3v3_27 | ss_3v0_m20 | ff_3v6_85 |
 |---|---|---|---|
-| f at code 0, block run, MHz | 1.6315 | 1.4257 | 1.8610 |
+| f at code 0, block run, MHz | 1.6315 | 1.4259 | 1.8610 |
 | f at code 63, block run, MHz | 0.73312 | 0.63313 | 0.84847 |
 | C at codes 0 and 63, pF | 6.322, 14.340 | 6.879, 15.711 | 5.762, 12.968 |
 | largest and smallest step, LSB (code of the largest) | 1.158, 0.935 (32) | 1.145, 0.940 (32) | 1.175, 0.928 (32) |
-| a_s, ns | 612.92 | 701.43 | 537.34 |
-| b_s, ns | 11.922 | 13.937 | 10.179 |
+| a_s, ns | 612.92 | 701.33 | 537.34 |
+| b_s, ns | 11.923 | 13.939 | 10.179 |
 | amp_v, mV | 201.9 | 200.8 | 202.1 |
 | h2, % | 0.170 | 0.262 | 0.159 |
 | h3, % | 0.061 | 0.030 | 0.093 |
@@ -101,11 +101,11 @@ schematic):
 | f at code 32, whole circuit, MHz | 1.0071 | 0.8710 | 1.1629 |
 | f at code 32, model, MHz | 1.0039 | 0.8702 | 1.1565 |
 | f_err_pct (model_agree, at most 2) | 0.32 | 0.10 | 0.54 |
-| model: CPU time of the runs at codes 0, 63 and 32 and of the capacitance run, s | 33, 54, 817, 77 | 67, 35, 706, 154 | 33, 33, 881, 123 |
+| model: CPU time of the runs at codes 0, 63 and 32 and of the capacitance run, s | 25, 25, 576, 60 | 30, 30, 503, 95 | 25, 22, 631, 72 |
 | trim: codes of the second line | 32, 33 | 21, 22 | 45, 46 |
 | trim: code chosen | 32 | 21 | 45 |
 | trim: done, err | 1, 0 | 1, 0 | 1, 0 |
-| trim: f_mhz (0.99-1.01 MHz) | 1.00483 | 1.00598 | 1.00327 |
+| trim: f_mhz (0.99-1.01 MHz) | 1.00490 | 1.00605 | 1.00327 |
 
 With slow MOS at 3.0 V and 85 C (trim_ss_3v0_85, the same run) the second
 line passed through codes 15 and 16 at 1.0133 and 0.9972 MHz, and the
