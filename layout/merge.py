@@ -1,8 +1,8 @@
 """Writes the drawn core's netlist for simulation: Magic's extraction of osc_core
 (signoff extract) with each device's parallel fingers merged into one instance.
 
-Magic extracts every gate finger as a transistor of its own, so the three conveyors'
-63 MOS come out as 165 instances, and each costs a PSP evaluation at every Newton
+Magic extracts every gate finger as a transistor of its own, so the core's 75 hv MOS
+come out as 177 instances, and each costs a PSP evaluation at every Newton
 iteration. Fingers that share all four nets, W and L are one device: they become one
 instance with m set to their number, and their drain and source areas and perimeters
 are averaged, so that m times each gives the fingers' sums. The kit's mismatch scales
