@@ -90,7 +90,8 @@ $(EXTRACTED): build/gds/osc_core.gds layout/merge.py signoff/extract.toml
 	$(SIGNOFF) extract signoff/extract.toml osc_core
 	python3 layout/merge.py build/extracted/osc_core.spice $@
 
-# match the merged netlist against the schematic
+# Magic's extraction matched against the schematic (signoff extract); osc_core.toml
+# names the merged netlist, which must exist first
 lvs: extracted
 	$(SIGNOFF) extract signoff/osc_core.toml osc_core
 

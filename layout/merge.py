@@ -5,8 +5,9 @@ Magic extracts every gate finger as a transistor of its own, so the core's 75 hv
 come out as 177 instances, and each costs a PSP evaluation at every Newton
 iteration. Fingers that share all four nets, W and L are one device: they become one
 instance with m set to their number, and their drain and source areas and perimeters
-are averaged, so that m times each gives the fingers' sums. The kit's mismatch scales
-with 1/sqrt(m*W*L), as for the fingers drawn apart. Drain and source are swapped
+are averaged, so that m times each gives the fingers' sums. The kit's threshold and
+mobility mismatch scale with 1/sqrt(m*W*L), as for the fingers drawn apart; its offsets
+of W and L (3 nm) are drawn once for the merged device rather than once a finger. Drain and source are swapped
 where needed to find parallel fingers, the model being symmetric. Capacitors,
 resistors and the parasitic capacitance are left as Magic wrote them.
 
