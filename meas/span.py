@@ -29,9 +29,14 @@ def code_figures(table, code, name):
     return figures, None
 
 
+NAMES = {0: "fmax_mhz", 63: "fmin_mhz"}
+
+
 if __name__ == "__main__":
+    # the codes that the deck ran, 0 and 63 unless named (span_low runs 63 alone)
+    codes = [int(code) for code in sys.argv[1:]] or [0, 63]
     figures = {}
-    for code, name in ((0, "fmax_mhz"), (63, "fmin_mhz")):
+    for code, name in ((code, NAMES[code]) for code in codes):
         found, missing = code_figures(load(run_file(f"span_code{code}.dat")), code, name)
         figures.update(found)
         if missing:

@@ -106,7 +106,7 @@ value. Every row that failed stands in signoff/pending with its reason.
 | agc_offset_sigma (own, tt only) | sigma at most 4 mV over 8 samples | 3.15 | - | - | agc_offset |
 | sampling_gap (own, ff only) | at least 1 ns | - | - | 1.57 | agc_offset |
 | trim_ss_3v0_85 (own, ss MOS, 3.0 V, 85 C) | 0.99-1.01 MHz | - | 0.9972 | - | trim (model) |
-| span_low_ff_3v6_m20 (own, crossing ff_3v6_m20 of make crossings, outside CI) | at most 0.9 MHz | - | - | unmet (see below) | span |
+| span_low_ff_3v6_m20 (own, ff MOS, 3.6 V, -20 C) | at most 0.9 MHz | - | - | 0.9284, unmet (see below) | span_low |
 | core_f (own, signoff/osc_core.toml) | 0.8-1.2 MHz | 1.009 | 0.875 | 1.161 | core |
 
 span_high and amplitude_code0 have no value at tt_3v3_27 and ff_3v6_85
@@ -114,13 +114,11 @@ because span's code 0 run ends with its envelope still ringing (4.3% and
 22.7% over the last ten cycles), which the bench does not accept. The
 amplitude loop has too little phase margin at code 0, and eight attempts at
 it are in doc/failures.md. The model bench's block runs of the core found
-code 0 steady at 1.632 and 1.861 MHz there. span_low_ff_3v6_m20, held by span at the crossing ff_3v6_m20 of
-crossings/crossings.toml because its run takes about 45 CPU minutes, is
-unmet: with fast MOS at 3.6 V and -20 C code 63 runs above 0.9 MHz
-(0.9294 MHz on the arrays before their rewiring, signoff sim, whose top
-capacitance the rewired arrays keep within 0.2%), and the larger unit that
-brought it to 0.884 MHz lengthened the ring at code 0, so it was left out
-(doc/failures.md). amplitude and startup_mismatch are unmet: of the 24
+code 0 steady at 1.632 and 1.861 MHz there. span_low_ff_3v6_m20 is
+unmet: with fast MOS at 3.6 V and -20 C code 63 runs at 0.9284 MHz (signoff
+sim of span_low at ff_3v6_85 with temp -20 on 5170806's circuit), because
+the top of the arrays leaves the fastest point of the ranges short of
+capacitance. amplitude and startup_mismatch are unmet: of the 24
 mismatch samples, two at ss_3v0_m20 sink after the start's kick (one run
 stopping with 'Timestep too small' at 58.5 us) and one there and one at
 tt_3v3_27 still move by 2.9% and 3.9% at the end of the record. These are

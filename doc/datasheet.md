@@ -88,7 +88,7 @@ included the extracted osc_core (the run's netlists/osc_core.spice).
 | frequency at code 32, untrimmed (MHz) | main_tt | 0.8710 | 1.0071 | 1.1629 | 0.97-1.03 at tt_3v3_27 | tran | whole circuit | met |
 | frequency at code 0 (MHz) | span_high | 1.4278 | no value | no value | at least 1.1 | span | extracted core | no value at tt_3v3_27 and ff_3v6_85 (1) |
 | frequency at code 63 (MHz) | span_low | 0.6331 | 0.7342 | 0.8509 | at most 0.9 | span | extracted core | met |
-| frequency at code 63, ff MOS, 3.6 V, -20 C (MHz) | span_low_ff_3v6_m20 | | 0.9294 | | at most 0.9 | span, crossing ff_3v6_m20 | extracted core | unmet (3) |
+| frequency at code 63, ff MOS, 3.6 V, -20 C (MHz) | span_low_ff_3v6_m20 | | 0.9284 | | at most 0.9 | span_low, ff_3v6_85 at -20 C | extracted core | unmet (3) |
 | frequency after trim (MHz) | trim | 1.0033 | 1.0049 | 1.0060 | 0.99-1.01 | trim | model | met |
 | frequency after trim, ss MOS, 3.0 V, 85 C (MHz) | trim_ss_3v0_85 | | 0.9972 | | 0.99-1.01 | trim | model | met |
 | largest step between neighbouring codes (LSB of (C(63) - C(0))/63) | | 1.145 | 1.158 | 1.175 | | model | extracted core | |
@@ -134,13 +134,10 @@ the frequency alone, settled at 1.6315 MHz (tt_3v3_27) and 1.8610 MHz
 `make datasheet`. It is not a row of the sign-off run.
 
 (3) With fast MOS at 3.6 V and -20 C, best-case passives, code 63 runs
-above 0.9 MHz. The figure is from signoff sim of span on the arrays before
-their rewiring, whose top capacitance the rewired arrays keep within 0.2%
-(extracted). The row is held at the crossing ff_3v6_m20 of make
-crossings, outside CI, and stands in signoff/pending. It runs fast because the top of the arrays leaves the fastest point of
-the ranges short of capacitance. A unit of 9.77 um rather than 9.29 um
-brought it to 0.8840 MHz but lengthened the ring at code 0 (note 1), so it
-was left out (doc/failures.md).
+at 0.9284 MHz, above 0.9 MHz (signoff sim of span_low at ff_3v6_85 with
+temp -20 on 5170806's circuit, extracted core). The top of the arrays
+leaves the fastest point of the ranges short of capacitance. The row runs
+in the sign-off and stands in signoff/pending.
 
 (4) Four of the 24 mismatch samples of amp gave no value, so both rows are
 unmet at tt_3v3_27 and ss_3v0_m20. At ss_3v0_m20 samples 2 and 5 sink
