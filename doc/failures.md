@@ -862,6 +862,17 @@ loaded by its own drains alone and flips within two time points. Fix: 54
 fF on ldum. Run: a copy of the run with every node saved, which stopped at
 the same time point, then with the capacitor, which ran to 40 us.
 
+### An ideal capacitor on zcd's dummy output
+
+The 54 fF that made the step across ldum converge was a plain SPICE
+capacitor, not a kit device (tests/test_schematics.py found it). An n+ to
+substrate diode of 8.5 x 8.5 um (dantenna) put in its place stopped span at
+ff_3v6_85 with 'Timestep too small' 12.6 us into its code 0 half, at the
+diode's internal node: its corner part has series resistance and no
+capacitance. Fix: a 6 x 6 um cap_cmim (55 fF). Runs: signoff sim of span at
+ff_3v6_85 with each device, span at the crossings sf_3v6_m20_vddl1v08 and
+ff_3v6_m20, span_low at ff_3v6_85 with temp -20.
+
 ### Capacitance run lost a code to a solver note
 
 The first capacitance run echoed each code's capacitance into its log. At
