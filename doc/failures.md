@@ -852,6 +852,20 @@ raised f at code 0 by 1.6%. Not adopted, so span_low_ff_3v6_m20 stands
 unmet. Runs: .ci/run on clean clones of fdb28a9 and 7c5dc13, and span at
 tt_3v3_27 on the arrays before the new wiring.
 
+### Code 63 above 0.9 MHz in the cold, second attempt: code 0 held
+
+A unit of 9.65 um (0.141 pF), C0 of 39 units and a 6.38 um fraction kept
+code 0's capacitance (6.335 against 6.322 pF, tt, extracted) and put 31
+larger units above code 32: code 63 ran at 0.8885 MHz with fast MOS at 3.6
+V and -20 C, code 32 at 0.9759 MHz (tt), trim 0.9963-1.0003 MHz and 0.9939
+at ss, 3.0 V, 85 C, code 0's ring 3.8% and 18.9% against 4.3% and 22.7%,
+DRC and LVS clean. But Magic's extraction came out in a new device order,
+so every mismatch die was new: amp gave no value for 8 of 24 samples (tt 4;
+ss 1, 3, 4, 5, 7, 8; ff 4), against 1 at tt and 3 at ss (tt 2; ss 2, 5,
+8) on the old arrays with the same zcd, most still settling after the start's overshoot. amp
+without mismatch settled at ss (200.2 mV, 12.0 us). Left out. Runs: signoff
+sim of span_low, span, tran, trim, model and amp on a worktree.
+
 ### Time step too small in span with fast MOS in the cold
 
 With the larger unit above, span at ff_3v6_85 with temp -20 stopped with
@@ -870,8 +884,10 @@ substrate diode of 8.5 x 8.5 um (dantenna) put in its place stopped span at
 ff_3v6_85 with 'Timestep too small' 12.6 us into its code 0 half, at the
 diode's internal node: its corner part has series resistance and no
 capacitance. Fix: a 6 x 6 um cap_cmim (55 fF). Runs: signoff sim of span at
-ff_3v6_85 with each device, span at the crossings sf_3v6_m20_vddl1v08 and
-ff_3v6_m20, span_low at ff_3v6_85 with temp -20.
+ff_3v6_85 with each device, then with the cap_cmim span at the crossings
+sf_3v6_m20_vddl1v08 and ff_3v6_m20 and span_low at ff_3v6_85 with temp -20,
+all on the second attempt's arrays below; on these arrays, amp at the three
+corners and the sign-off run.
 
 ### Capacitance run lost a code to a solver note
 
