@@ -80,8 +80,8 @@ xmldn ldum l2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1
 xmldp ldum l2 vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * With its own drains alone ldum flipped within two time points at each fall of
 * l2, and at 3.6 v in the cold (ff, and sf at vddl 1.08 v) the step across it
-* failed to converge. 55 fF of mim slows that flip to a few ns.
-xcldum ldum vss cap_cmim w=6u l=6u
+* failed to converge. The capacitor slows that flip to a few ns.
+cldum ldum vss 54f
 
 * edge delay
 * long channels, about 10 ns a stage

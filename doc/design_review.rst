@@ -224,8 +224,9 @@ schematics.
        all five and span at four. At sf_3v6_m20_vddl1v08 span stopped
        where the level shifter's dummy output in zcd, loaded by its own
        drains alone, flipped within two or three time points; 54 fF on it
-       is in the design since fdb28a9, where it let span with fast MOS at
-       -20 C run through, and make crossings has not run on it since. On
+       let span run through, but it is an ideal capacitor, and two kit
+       devices in its place stopped span or restart at ff_3v6_85 (listed in
+       signoff/pending). On
        the merged extraction's dies amp sample 2 at ss_3v0_m20 stopped
        with 'Timestep too small' at 58.5 us, after its sine had sunk to
        about 32 mV (signoff sim of amp, 1ac432c).
@@ -259,5 +260,5 @@ schematics.
    * - Array steps
      - Steps of 0.74-1.95 LSB left no code within 1% at ss, 3.0 V, 85 C; code 63 ran 0.93 MHz at ff, 3.6 V, -20 C.
      - high
-     - Bit wiring without coupling. Span open: a larger unit lengthened code 0's ring.
+     - Bit wiring without coupling. Span open: a 9.77 um unit lengthened code 0's ring; a 9.65 um unit holding code 0 met the row but its new dies left 8 of 24 amp samples unsettled.
      - trim_ss_3v0_85: 0.9972 MHz (11304e6). span_low_ff_3v6_m20 in pending.

@@ -5,7 +5,8 @@ the kit's ngspice models define, or of a cell that circuits/ defines. The one
 exception is an estimated wire load: a C card named cw_* and marked
 '$ wire load', which the drawn core's extraction replaces where it exists. An R,
 C or L card of any other kind, a source, a switch or a controlled source is an
-ideal element and fails."""
+ideal element and fails, unless signoff/pending lists it as a miss under the key
+ideal_card_<file>_<card> (printed, and it must still be there)."""
 
 import os
 import re
@@ -14,6 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUITS = sorted((ROOT / "circuits").glob("*.spice"))
 CASES = ROOT / "tests" / "cases"
+PENDING = ROOT / "signoff" / "pending"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 
@@ -83,9 +85,27 @@ def foreign(paths, allowed):
     return found
 
 
+def miss_key(where):
+    """Key of a found card in signoff/pending: ideal_card_<file stem>_<card name>."""
+    name, _, card = where.partition(":")
+    return f"ideal_card_{Path(name).stem}_{card.split(': ', 1)[1].split()[0].lower()}"
+
+
+def listed_misses():
+    return {line.split()[0] for line in PENDING.read_text().splitlines()
+            if line.strip() and line.split()[0].startswith("ideal_card_")}
+
+
 def test_shipped_schematics_hold_only_kit_devices_and_wire_loads():
     allowed = kit_devices() | subckt_names(CIRCUITS)
-    assert foreign(CIRCUITS, allowed) == []
+    found = foreign(CIRCUITS, allowed)
+    listed = listed_misses()
+    for where in found:
+        if miss_key(where) in listed:
+            print(f"listed miss, in signoff/pending: {where}")
+    assert [where for where in found if miss_key(where) not in listed] == []
+    # a listed miss whose card has gone must leave the list
+    assert listed - {miss_key(where) for where in found} == set()
 
 
 def test_an_ideal_card_in_a_cell_is_found():
@@ -98,3 +118,7 @@ def test_a_device_of_no_kit_is_found():
     case = CASES / "ideal_cards.spice"
     assert "nokit_cap" not in kit_devices()
     assert any("nokit_cap" in where for where in foreign([case], kit_devices() | subckt_names([case])))
+
+
+def test_miss_key_names_the_file_and_card():
+    assert miss_key("zcd.spice:84: cldum ldum vss 54f") == "ideal_card_zcd_cldum"

@@ -118,7 +118,9 @@ code 0 steady at 1.632 and 1.861 MHz there. span_low_ff_3v6_m20 is
 unmet: with fast MOS at 3.6 V and -20 C code 63 runs at 0.9284 MHz (signoff
 sim of span_low at ff_3v6_85 with temp -20 on 5170806's circuit), because
 the top of the arrays leaves the fastest point of the ranges short of
-capacitance. amplitude and startup_mismatch are unmet: of the 24
+capacitance. zcd keeps an ideal 54 fF capacitor on
+its level shifter's dummy output, a listed miss in signoff/pending: two
+kit devices in its place stopped a run at ff_3v6_85 (doc/failures.md). amplitude and startup_mismatch are unmet: of the 24
 mismatch samples, two at ss_3v0_m20 sink after the start's kick (one run
 stopping with 'Timestep too small' at 58.5 us) and one there and one at
 tt_3v3_27 still move by 2.9% and 3.9% at the end of the record. These are
@@ -185,7 +187,7 @@ Make targets
 
 | target | runs |
 |---|---|
-| `make test` | the measurement and rule-script tests, the drawn core's rules, then `signoff run` on both configurations (the CI command) |
+| `make test` | the measurement and rule-script tests and the check that the schematics hold only kit devices and marked wire loads (tests/test_schematics.py), the drawn core's rules, then `signoff run` on both configurations (the CI command) |
 | `make tran CORNER=ss_3v0_m20` | the whole circuit from enable to a settled sine at one corner |
 | `make sim BENCH=stab CORNER=ff_3v6_85` | any bench at one corner |
 | `make model CORNER=ff_3v6_85` | the model bench at one corner: the fitted parameters beside the comparison at code 32 |

@@ -63,7 +63,9 @@ crossing (see note 3), amplitude and startup_mismatch are unmet at
 tt_3v3_27 and ss_3v0_m20, where four of the 24 mismatch samples gave no
 value (see note 4), and the grow bench finds three mismatch samples at
 ss_3v0_m20 that decay from a small start (grow_small_start), the same dies.
-These stand in signoff/pending. Every other row was met.
+These stand in signoff/pending, with zcd's ideal 54 fF capacitor on its
+level shifter's dummy output, which no kit device has replaced yet. Every
+other row was met.
 
 | corner | process | vdd | vddl | temperature | resistors, capacitors, HBT |
 |---|---|---|---|---|---|

@@ -861,8 +861,8 @@ V and -20 C, code 32 at 0.9759 MHz (tt), trim 0.9963-1.0003 MHz and 0.9939
 at ss, 3.0 V, 85 C, code 0's ring 3.8% and 18.9% against 4.3% and 22.7%,
 DRC and LVS clean. But Magic's extraction came out in a new device order,
 so every mismatch die was new: amp gave no value for 8 of 24 samples (tt 4;
-ss 1, 3, 4, 5, 7, 8; ff 4), against 1 at tt and 3 at ss (tt 2; ss 2, 5,
-8) on the old arrays with the same zcd, most still settling after the start's overshoot. amp
+ss 1, 3, 4, 5, 7, 8; ff 4), against 4 (tt 2; ss 2, 5, 8) on the old
+arrays with the same zcd (.ci/run of 602d1c8), most still settling after the start's overshoot. amp
 without mismatch settled at ss (200.2 mV, 12.0 us). Left out. Runs: signoff
 sim of span_low, span, tran, trim, model and amp on a worktree.
 
@@ -878,16 +878,16 @@ the same time point, then with the capacitor, which ran to 40 us.
 
 ### An ideal capacitor on zcd's dummy output
 
-The 54 fF that made the step across ldum converge was a plain SPICE
-capacitor, not a kit device (tests/test_schematics.py found it). An n+ to
-substrate diode of 8.5 x 8.5 um (dantenna) put in its place stopped span at
-ff_3v6_85 with 'Timestep too small' 12.6 us into its code 0 half, at the
-diode's internal node: its corner part has series resistance and no
-capacitance. Fix: a 6 x 6 um cap_cmim (55 fF). Runs: signoff sim of span at
-ff_3v6_85 with each device, then with the cap_cmim span at the crossings
-sf_3v6_m20_vddl1v08 and ff_3v6_m20 and span_low at ff_3v6_85 with temp -20,
-all on the second attempt's arrays below; on these arrays, amp at the three
-corners and the sign-off run.
+The 54 fF that lets the step across ldum converge is a plain SPICE
+capacitor, not a kit device (tests/test_schematics.py). An 8.5 x 8.5 um
+n+ diode (dantenna) in its place stopped span at ff_3v6_85 with 'Timestep
+too small' 12.6 us into code 0, at the diode's internal node (its corner
+part has series resistance and no capacitance). A 6 x 6 um cap_cmim, 55
+fF (49.5 fF with best-case capacitors), ran span at ff_3v6_85, at the
+crossings sf_3v6_m20_vddl1v08 and ff_3v6_m20 and span_low through (second
+span_low attempt's arrays), but in the .ci/run of 602d1c8 restart at
+ff_3v6_85 stopped with 'Timestep too small' at node vdd at 41.3 us. Both
+left out: cldum stays, listed in signoff/pending.
 
 ### Capacitance run lost a code to a solver note
 
