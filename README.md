@@ -224,7 +224,12 @@ which start after them. The CI of 9f4b490, before the extraction's fingers
 were merged, was stopped at 120 minutes; the landing CI of eb46530 had
 passed in 4035 s. The same runs cost up to 1.75 times more CPU on a busier
 or slower machine (doc/failures.md, Run time), so a CI machine slower than
-this one by a quarter would reach the two hours. The aim of 30 minutes
+this one by a quarter would reach the two hours. The .ci/run of 602d1c8 (a clean clone, empty
+HOME, 8 cores), whose zcd carried a cap_cmim on ldum that was then taken
+out again, took 84.2 minutes and 588 CPU minutes and ended SIGNOFF FAIL
+at restart ff_3v6_85 (doc/failures.md); the present revision, with the
+circuits of 5170806 and the span_low bench added, has not had a whole
+.ci/run. The aim of 30 minutes
 (about 240 CPU minutes) is not met, and on a 2-core machine the run would
 take about five and a half hours.
 
